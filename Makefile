@@ -1,0 +1,63 @@
+# railtrim-sampler: build everything from source, run the whole macro at typical, test and sign off.
+#   make          netlists, logic, then the whole macro at typical (function, gain, idd), printing its figures
+#   make test     pytest, then `signoff run` whole on each configuration in signoff/, then signoff/pending
+#   make ratio    regenerate trim/mirror_ratio.json (committed) from a typical schematic simulation
+#   make gmid     the gm/ID sweeps of the kit's sg13_lv devices (build/gmid/)
+#   make corners  every row's bench at every corner through signoff sim (recorded in build/corners.log)
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+CONFIG := signoff/railtrim.toml
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export TMPDIR ?= /tmp
+
+CELLS := core bias sampler
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGIC := build/rtl/phase_logic.spice
+
+.PHONY: all netlists logic macro test pytest signoff pending ratio gmid corners clean
+.DELETE_ON_ERROR:
+
+all: netlists logic macro
+
+netlists: $(NETLISTS)
+
+# core is hierarchical: its netlist holds ota and cmfb too.
+build/xschem/core.spice: xschem/core.sch xschem/core.sym xschem/ota.sch xschem/ota.sym xschem/cmfb.sch xschem/cmfb.sym tools/netlist.sh
+	tools/netlist.sh $< $@
+build/xschem/%.spice: xschem/%.sch xschem/%.sym tools/netlist.sh
+	tools/netlist.sh $< $@
+
+logic: $(LOGIC)
+$(LOGIC): rtl/phase_logic.sv tools/synth_logic.sh tools/gates2spice.py
+	tools/synth_logic.sh
+
+# The whole macro at typical: its figures, as signoff sim prints them.
+macro: netlists logic
+	@for bench in function gain idd; do signoff sim $(CONFIG) $$bench --corner tt --samples 0; done
+
+test: netlists logic pytest signoff pending
+
+pytest: netlists logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists logic
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+pending:
+	@echo "== signoff/pending (unmet and not yet built)"; cat signoff/pending
+
+ratio: netlists logic
+	$(PYTHON) trim/make_ratio.py
+
+gmid:
+	$(PYTHON) tools/gmid.py
+
+corners: netlists logic
+	@for bench in $$($(PYTHON) -c "import tomllib;print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)','rb'))['bench']))"); do \
+	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || true; done; \
+	done 2>&1 | tee build/corners.log
+
+clean:
+	rm -rf build

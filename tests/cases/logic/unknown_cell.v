@@ -1,0 +1,9 @@
+// Converter case, refused: no such cell in the kit.
+module unknown_cell(a, y);
+  input a;
+  output y;
+  sg13g2_inv_3 u1 (
+    .A(a),
+    .Y(y)
+  );
+endmodule

@@ -1,0 +1,52 @@
+# railtrim-sampler: design notes
+
+Each design failure met while building the macro: what failed, its cause, and the fix. Newest issue last. Figures name
+the run that made them (signoff sim BENCH at a corner, on the schematic, 2026-12-25, unless said).
+
+## Issue 2: the whole circuit at first cut
+
+### bias
+1. **R came out 13-16% above U_T ln(8)/2 uA.** Cause: M1 at 40u/2u sat at an inversion coefficient of about 0.13;
+   the moderate-inversion term adds about 0.3 U_T to I R, so 2 uA needed 31 kOhm, not 26.9 (DR6's weak-inversion
+   equation is the limit). Fix: M1 doubled to 80u (IC about 0.07) and M2 to 640u; R sized by simulation to 30.7 kOhm
+   at code 5 and the trim range centred there. A trial at 8 times the width still left about 6%: DR6's ideal figure
+   within a few percent would take an impractical area.
+2. **Current sinks made as weak-inversion copies of M1 carried 37% too much.** Cause: drain-induced barrier lowering;
+   the copy's V_DS was 0.66 V against M1's 0.15 V (other finger widths were off by -8.6% and +3.5%). Fix: an NMOS
+   reference leg (MNR, gm/ID 10, L = 20 um) with cascoded copies and a low-voltage cascode on MNR; the ratio now holds
+   within 0.3% (tt).
+3. **PMOS legs in single 3.4 um fingers carried 3.1% more than the mirror's 6.4 um fingers predicted.** Cause: the
+   kit's width dependence. Fix: mirror and legs in fingers of nearly one width (3.2 and 3.41 um); error -0.13% (tt).
+4. **At ff_hot the start-up never fired; the multiplier started by itself only after 18.3 us.** Cause: the sense device
+   watched ng, only 75 mV at ff_hot, and leaked more than the pull-up (M2 leaked 0.4 uA), so the start-up node stayed
+   low. Fix: sense vnr (0.36 V at every corner once running); start-up 0.88 us at ff_hot.
+5. **The startup bench picked the wrong code at ff_hot.** Cause: trim pins as B-sources with {param} expressions
+   did not follow alterparam/reset. Fix: plain V sources with a DC value and a PWL, both from .params.
+6. **The startup bench's operating point failed at ss_cold.** Cause: gmin stepping fails there for this cell, and
+   source stepping did not scale a supply given as PWL only. Fix: give every PWL source a DC value.
+
+### sampler and phase_logic
+7. **tg_ron printed zero, then divided by zero.** Cause: the ammeter sources were written so that the current ran
+   backwards. Fix: each written as `V node ref dc value`, signs checked.
+8. **tg_ron's alters were skipped, so the s_fl pole was measured with the wrong switches on.** Cause: `.param` values
+   are not visible inside `.control`. Fix: R from node voltages; the supply copied into a control variable.
+9. **Yosys's `check -assert` failed: "s_* used but has no driver".** Cause: Yosys did not know the kit cells' pin
+   directions. Fix: `read_liberty -lib` before the RTL.
+10. **The first N/P ratio of s_in missed the flattest R_on.** Cause: extrapolated from single-finger sweeps (optimum near
+    Wp/Wn = 3.25); with the real finger counts it moved to 3.5 (narrow-finger effect). Fix: direct sweeps of 12 whole
+    TGs at the three corners.
+11. **A wider s_bp NMOS, meant to cancel clock feedthrough on x, made it worse** (x's CM step -1.86 mV at ff_hot against
+    +0.6 mV before). Reverted to 2 um.
+
+### benches
+12. **Every `.meas` result was missing in the control scripts.** Cause: in batch mode, `.meas` lines of the netlist
+    print their results but make no vectors for `.control` to use. Fix: every measure is a `meas` command inside
+    `.control`.
+13. **`vector(N)` holds 0..N-1, not zeros,** so a maximum over a partly filled vector read a stale index. Fix: every
+    such vector is `vector(N)*0`.
+14. **`meas ... FIND v(outp,outn)` is refused.** Fix: a B-source `outd = v(outp) - v(outn)` in each bench.
+15. **The hold configuration (dm_loop, noise) had no operating point, and with 1 TOhm on x the node sat at 0.6 V, not
+    0.7 V.** Cause: with the switches open, x's only DC path was the resistor, so the OTA's full open-loop gain set the
+    operating point, and pA of leakage moved x by tenths of a volt. Fix: 1 GOhm (still 60 times Cs' impedance at 10 kHz)
+    and the differential DC loop closed through a 1 GOhm/1 F low-pass (DR7's method, as in ota_ac); x now prints
+    0.7004 V (tt, signoff sim dm_loop).
