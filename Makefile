@@ -2,6 +2,7 @@
 #   make          netlists, logic, then the whole macro at typical (function, gain, idd), printing its figures
 #   make test     pytest, then `signoff run` whole on each configuration in signoff/, then signoff/pending
 #   make ratio    regenerate trim/mirror_ratio.json (committed) from a typical schematic simulation
+#                 (make test checks that the committed one is not stale: make ratio-check)
 #   make gmid     the gm/ID sweeps of the kit's sg13_lv devices (build/gmid/)
 #   make corners  every row's bench at every corner through signoff sim (recorded in build/corners.log)
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ CELLS := core bias sampler
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/rtl/phase_logic.spice
 
-.PHONY: all netlists logic macro test pytest signoff pending ratio gmid corners clean
+.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners clean
 .DELETE_ON_ERROR:
 
 all: netlists logic macro
@@ -37,7 +38,7 @@ $(LOGIC): rtl/phase_logic.sv tools/synth_logic.sh tools/gates2spice.py
 macro: netlists logic
 	@for bench in function gain idd; do signoff sim $(CONFIG) $$bench --corner tt --samples 0; done
 
-test: netlists logic pytest signoff pending
+test: netlists logic pytest ratio-check signoff pending
 
 pytest: netlists logic
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +51,9 @@ pending:
 
 ratio: netlists logic
 	$(PYTHON) trim/make_ratio.py
+
+ratio-check: netlists logic
+	$(PYTHON) trim/make_ratio.py --check
 
 gmid:
 	$(PYTHON) tools/gmid.py

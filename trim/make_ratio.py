@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Generator of trim/mirror_ratio.json: the mirror ratio IDD/I_bias that the trim procedure converts with.
 
-Run as `make ratio` (python3 trim/make_ratio.py). It asks signoff to run the bench `ratio` (this same file, as a
+Run as `make ratio` (python3 trim/make_ratio.py); `make ratio-check` (--check) regenerates it into the build folder
+and fails if the committed file differs from it by more than 0.1% at any code (a design change without `make ratio`). It asks signoff to run the bench `ratio` (this same file, as a
 command bench) at the typical corner on the schematic with no mismatch: the whole macro static in track
 (trk = trk_e = 1, hld = 0, the tester's state, DR12) at 1.2 V and 27 C, at each code 0..15. The bench writes
 IDD/I_bias for each code to its folder, and this script copies it to trim/mirror_ratio.json (committed).
@@ -35,7 +36,10 @@ def bench():
     return 0
 
 
-def main():
+CHECK_PCT = 0.1
+
+
+def main(check=False):
     done = subprocess.run(["signoff", "sim", "signoff/railtrim.toml", "ratio", "--corner", "tt", "--samples", "0",
                            "--schematic"], cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
@@ -44,10 +48,22 @@ def main():
         print(done.stderr, file=sys.stderr, end="")
         print("make_ratio: the ratio bench gave no mirror_ratio.json; trim/mirror_ratio.json is unchanged", file=sys.stderr)
         return 1
-    (ROOT / "trim" / "mirror_ratio.json").write_text(Path(found[0]).read_text())
+    fresh = Path(found[0]).read_text()
+    if check:
+        committed = json.loads((ROOT / "trim" / "mirror_ratio.json").read_text())["ratio"]
+        built = json.loads(fresh)["ratio"]
+        worst = max(abs(committed[code] / built[code] - 1) * 100 for code in built)
+        print(f"make_ratio: the committed mirror ratio is within {worst:.3f}% of a fresh one (bound {CHECK_PCT}%)")
+        if sorted(committed) != sorted(built) or worst > CHECK_PCT:
+            print("make_ratio: trim/mirror_ratio.json is stale: run `make ratio` and commit it", file=sys.stderr)
+            return 1
+        return 0
+    (ROOT / "trim" / "mirror_ratio.json").write_text(fresh)
     print("make_ratio: wrote trim/mirror_ratio.json")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(bench() if os.environ.get("SIGNOFF_DIR") else main())
+    if os.environ.get("SIGNOFF_DIR"):
+        sys.exit(bench())
+    sys.exit(main(check="--check" in sys.argv[1:]))

@@ -28,7 +28,7 @@ T {and rfix. A bench copies RFIX (rppd w=2u l=44u b=3, mm_ok=0), drives it with 
 T {of this instance: xdut, or xdut.xmacro.xbias in the top level) and reads its current: that is I (benches/bias_code.sp).} -600 -884 0 0 0.17 0.17 {}
 T {START-UP: su is high while vnr is low (multiplier off): MNST1 and MNST2 pull pg and vbcp low and the PMOS mirrors} -600 -860 0 0 0.17 0.17 {}
 T {conduct. Once leg F runs, MNSU pulls su to a few mV and the start-up devices are off (pA at tt).} -600 -836 0 0 0.17 0.17 {}
-T {LEGS: copies of the reference devices of the core's bias contract (unit current u = 0.53125 uA), each fed} -600 -812 0 0 0.17 0.17 {}
+T {LEGS: copies of the reference devices the core needs (unit current u = 0.53125 uA), each fed} -600 -812 0 0 0.17 0.17 {}
 T {from a PMOS mirror of MP3: strong inversion (gm/ID 10.4), 8 um long, large area (DR12). Legs C and D sink their} -600 -788 0 0 0.17 0.17 {}
 T {current through MNRC/MNRD, copies of the NMOS reference MNR (gm/ID 10.3, 20 um long) fed by leg F.} -600 -764 0 0 0.17 0.17 {}
 T {Supply current at tt: multiplier 4.0 uA, legs A..F 4.5 uA, start-up 0.07 uA.} -600 -740 0 0 0.17 0.17 {}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 5120 430 2 0 {name=l150 lab=vss}
 C {lab_pin.sym} 5080 400 0 0 {name=l151 lab=su}
 C {lab_pin.sym} 5120 400 2 0 {name=l152 lab=vss}
 T {MNST2: as MNST1, pulls the PMOS cascode gate vbcp low, so MP3C and MP4C conduct from the start} 5190 370 0 0 0.15 0.15 {}
-T {Output legs: the core's reference devices (bias contract, u = 0.53125 uA), fed from mirrors of I} 0 2180 0 0 0.2 0.2 {}
+T {Output legs: the core's reference devices (unit u = 0.53125 uA), fed from mirrors of I} 0 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MPLA l=8u w=13.64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 2 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 20 2330 2 0 {name=l154 lab=pla}
@@ -292,13 +292,13 @@ C {lab_pin.sym} 20 2570 2 0 {name=l161 lab=vbn}
 C {lab_pin.sym} 20 2630 2 0 {name=l162 lab=sa}
 C {lab_pin.sym} -20 2600 0 0 {name=l163 lab=vicm}
 C {lab_pin.sym} 20 2600 2 0 {name=l164 lab=vss}
-T {MA1: copy of one finger of the OTA input pair, gate at vicm: sa sits at the tail's V_S (contract)} 90 2570 0 0 0.15 0.15 {}
+T {MA1: copy of one finger of the OTA input pair, gate at vicm: sa sits at the tail's V_S (the core's reference)} 90 2570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MA2 l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2720 2 0 {name=l165 lab=sa}
 C {lab_pin.sym} 20 2780 2 0 {name=l166 lab=vss}
 C {lab_pin.sym} -20 2750 0 0 {name=l167 lab=vbn}
 C {lab_pin.sym} 20 2750 2 0 {name=l168 lab=vss}
-T {MA2: ten fingers of the OTA main tail, carries legs A + B (contract)} 90 2720 0 0 0.15 0.15 {}
+T {MA2: ten fingers of the OTA main tail, carries legs A + B (the core's reference)} 90 2720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2300 0 0 {name=MPLB l=8u w=3.41u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2270 2 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1020 2330 2 0 {name=l170 lab=plb}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 2020 2720 2 0 {name=l193 lab=vbcm}
 C {lab_pin.sym} 2020 2780 2 0 {name=l194 lab=vss}
 C {lab_pin.sym} 1980 2750 0 0 {name=l195 lab=vbcm}
 C {lab_pin.sym} 2020 2750 2 0 {name=l196 lab=vss}
-T {ME: copy of one CMFB half-tail (contract)} 2090 2720 0 0 0.15 0.15 {}
+T {ME: copy of one CMFB half-tail (the core's reference)} 2090 2720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2300 0 0 {name=MPLF l=8u w=3.41u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 2270 2 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 3020 2330 2 0 {name=l198 lab=plf}
@@ -373,13 +373,13 @@ C {lab_pin.sym} 4020 2270 2 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 4020 2330 2 0 {name=l214 lab=pc}
 C {lab_pin.sym} 3980 2300 0 0 {name=l215 lab=vbp}
 C {lab_pin.sym} 4020 2300 2 0 {name=l216 lab=vdd}
-T {MC2: copy of one finger of the OTA's PMOS load (contract)} 4090 2270 0 0 0.15 0.15 {}
+T {MC2: copy of one finger of the OTA's PMOS load (the core's reference)} 4090 2270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2450 0 0 {name=MC1 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 2420 2 0 {name=l217 lab=pc}
 C {lab_pin.sym} 4020 2480 2 0 {name=l218 lab=vbp}
 C {lab_pin.sym} 3980 2450 0 0 {name=l219 lab=vbcp}
 C {lab_pin.sym} 4020 2450 2 0 {name=l220 lab=vdd}
-T {MC1: copy of one finger of the PMOS cascode, gate at vbcp (contract)} 4090 2420 0 0 0.15 0.15 {}
+T {MC1: copy of one finger of the PMOS cascode, gate at vbcp (the core's reference)} 4090 2420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2600 0 0 {name=MNSC l=1u w=10.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 2570 2 0 {name=l221 lab=vbp}
 C {lab_pin.sym} 4020 2630 2 0 {name=l222 lab=nsc}
@@ -397,7 +397,7 @@ C {lab_pin.sym} 5020 2270 2 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 5020 2330 2 0 {name=l230 lab=vbcp}
 C {lab_pin.sym} 4980 2300 0 0 {name=l231 lab=vbcp}
 C {lab_pin.sym} 5020 2300 2 0 {name=l232 lab=vdd}
-T {MD: offset diode from vdd (contract); also the gate of MP3C, MP4C and the leg cascodes} 5090 2270 0 0 0.15 0.15 {}
+T {MD: offset diode from vdd (the core's reference); also the gate of MP3C, MP4C and the leg cascodes} 5090 2270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5000 2600 0 0 {name=MNSD l=1u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 2570 2 0 {name=l233 lab=vbcp}
 C {lab_pin.sym} 5020 2630 2 0 {name=l234 lab=nsd}
