@@ -14,7 +14,8 @@
 * feedback since outp - outn = -A (xp - xn); open at every AC frequency.
 * Figures: pm_deg = worst phase margin of the four cases; ugf_mhz = highest unity-gain frequency; lf_gain_db = lowest
 * |T| at 10 Hz; lf_drop_db = worst drop of |T| at 10 Hz from zero to full-scale output (same load).
-* The bench fails (prints an Error, no pm_deg) unless T at 10 Hz is real-positive and above 1 in every case.
+* The row fails unless T at 10 Hz is real-positive and above 1 in every case: a loop without the negative-feedback
+* sign (or gain) has no phase margin, and the bench prints pm_deg = -180 for it, with the case that lacks it.
 * Phase: cph(T) (continuous) from 10 Hz, where T is real-positive, so the margin is 180 + cph(T) at the first 0 dB
 * crossing and cannot be taken from a wrapped phase.
 .param vfs=0.3
@@ -104,7 +105,7 @@ foreach c t0 tf h0 hf
   let tph_{$c} = 180/pi*cph(t_{$c})
   let lfre = real(t_{$c}[0])
   if lfre <= 1
-    echo "Error: CM loop case $c: Re T at 10 Hz is $&lfre, not above 1: the loop lacks the negative-feedback sign or gain"
+    echo "cm_loop: case $c: Re T at 10 Hz is $&lfre, not above 1: the loop lacks the negative-feedback sign or gain"
     let bad = 1
   end
 end
@@ -136,6 +137,9 @@ if bad = 0
   let lf_gain_db = vecmin(lfs)
   let lf_drop_db = vecmax(drops)
   print pm_deg ugf_mhz lf_gain_db lf_drop_db
+else
+  let pm_deg = -180
+  print pm_deg
 end
 .endc
 .end

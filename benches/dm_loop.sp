@@ -1,7 +1,7 @@
 * dm_loop: differential loop of the railtrim macro in hold (flip-around feedback), loop closed
 * Row dm_pm: phase margin of the differential loop, by Middlebrook's double injection at the core's outputs
-* (voltage in series, then current into the load side); T = (Tv Ti - 1)/(Tv + Ti + 2). The bench prints no pm_deg
-* unless T has the negative-feedback sign (real part > 0) at its lowest frequency.
+* (voltage in series, then current into the load side); T = (Tv Ti - 1)/(Tv + Ti + 2). Unless T has the
+* negative-feedback sign (real part > 0) at its lowest frequency, the loop has no phase margin: pm_deg = -180.
 .include benches/include/hold_static.spice
 .save v(outp) v(outn) v(outp_c) v(outn_c) i(vip) i(vin) v(xp) v(xn)
 .control
@@ -36,7 +36,9 @@ if lf_sign > 0
   let pm_deg = pm_raw
   print pm_deg
 else
-  echo "dm_loop: the loop gain has the wrong sign at low frequency (positive feedback); no phase margin printed"
+  echo "dm_loop: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
+  let pm_deg = -180
+  print pm_deg
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 * function: the whole railtrim macro with its phase logic, 8 full-scale levels at 1 MS/s
 * Row function: worst |held output - sampled input| (differential, mV), read 450 ns into each hold.
-* Runs: (1) the standard clock; (2) hld rising 5 ns before trk_e falls (DR11): the order must hold, the error must not
-* move; (3) the supply ramped from 0 V with uic: the output common mode must reach vocm (every start, no latch-up).
+* Runs: (1) the standard clock; (2) hld rising 5 ns before trk_e falls (DR11): the order must hold (s_bp falls before
+* s_in: bp_lead_*_ns > 0), the error must not move. The start from 0 V supply is benches/macro_start.sp.
 .include spice/railtrim.spice
 .include benches/include/macro_env.spice
 * The input: 8 levels over the 0.6 Vpp differential full scale, in an order that alternates sign, so that a sample

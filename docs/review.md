@@ -7,8 +7,8 @@ project, and its state now. "Now" is the state at the last landing; each state n
 | id | failing case (short) | test or run that shows it | state now |
 |---|---|---|---|
 | DR1 | CMFB with the wrong sign latches the outputs; .op can sit on the unstable balance; an unwrapped phase can print a good margin | `cm_loop` prints no pm_deg unless Re T > 0 at low frequency (row cm_pm); `macro_start` starts the whole macro from 0 V (project row start_cm); planted fault `cm_sign_other_diode.patch` must fail cm_pm and cm_track | cm_pm met at all corners (86.1-89.9 deg); start from 0 V settles at vocm at tt (0.44 mV), corners as cm_track; the fault is caught (signoff run, faults) |
-| DR2 | weak-inversion CMFB linear to +-70 mV: CM loop gain falls at full scale, CM error > 10 mV; no tail headroom at ss_cold | `cm_loop` at outputs 0 and full scale, every corner; `cm_track`/`cm_track_mc` at 0 and full scale, vocm 0.58/0.60/0.62 V | degenerated long-L NMOS pairs built; loop gain falls 2.5 dB at full scale (tt); cm_track met at tt (9.15 mV), missed at ss_cold/ff_hot and with mismatch: pending |
-| DR3 | telescopic headroom: tail in triode at ss_cold, stack short of swing at ff_hot | `headroom` bench (project row headroom_margin) at every corner; dc_gain at every corner | +1.9 mV at tt, -34.8 (ss_cold), -99.8 mV (ff_hot): pending, next design the isolated p-well input pair (step 2) |
+| DR2 | weak-inversion CMFB linear to +-70 mV: CM loop gain falls at full scale, CM error > 10 mV; no tail headroom at ss_cold | `cm_loop` at outputs 0 and full scale, every corner; `cm_track`/`cm_track_mc` at 0 and full scale, vocm 0.58/0.60/0.62 V | degenerated long-L NMOS pairs built; loop gain falls 2.5 dB at full scale (tt); cm_track met at tt (9.23 mV), missed at ss_cold/ff_hot and with mismatch: pending |
+| DR3 | telescopic headroom: tail in triode at ss_cold, stack short of swing at ff_hot | `headroom` bench (project row headroom_margin) at every corner; dc_gain at every corner | +1.9 mV at tt, -34.9 (ss_cold), -99.8 mV (ff_hot): pending, next design the isolated p-well input pair (step 2) |
 | DR4 | TGs at ss_cold, 1.08 V barely conduct: slow track, s_fl pole costs dm_pm | `tg_ron` (project row tg_in_tau) at every corner; dm_pm and settle at ss_cold | tg_in_tau 5.4 ns at ss_cold (limit 49); s_fl pole 295 MHz at ss_cold; dm_pm 87 deg, settle met at every corner |
 | DR5 | s_in's R_on peaks at mid-rail: HD3 under the 60 dB SFDR row | `tg_ron` (project row tg_in_ron_var) at tt; `sfdr` | 151.5 Ohm at tt (limit 300); SFDR 78.5 dB at tt (stretch row) |
 | DR6 | bias equation without n: R sized so that the top code can't reach 2 uA at ss/wcs | `bias_code` (project row bias_code_nominal) at tt; code sweep brackets 2 uA at every corner; the trim rows | 2.0018 uA at the nominal code (tt); the code sweep brackets 2 uA at every corner with a code to spare (codes 1-2 at ss_cold, 13-14 at ff_hot; signoff sim bias_code, 2026-12-25); bias_trim met |
