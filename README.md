@@ -35,7 +35,7 @@ so the differential output equals the sampled differential input. Figures are re
 
 | file | what |
 |---|---|
-| `xschem/` | leaf cells: `core` (children `ota`, `cmfb`; ports `ctl_o`, `ctl_i` apart), `bias`, `sampler` |
+| `xschem/` | leaf cells: `core` (children `ota`, `cmfb`; ports `ctl_o`, `ctl_i` apart), `bias`, `sampler`; text schematics whose first versions were placed by a throwaway script from each designer's device list, kept and edited as schematics since |
 | `spice/railtrim.spice` | the hand-written top level (`railtrim`, and `railtrim_open` with the CM loop open) |
 | `rtl/phase_logic.sv` | the switch-phase logic; `tools/synth_logic.sh` maps it onto sg13g2 cells, `tools/gates2spice.py` writes SPICE |
 | `benches/` | one plain ngspice deck per row (command benches in Python where a row needs a trim search) |
@@ -46,7 +46,45 @@ so the differential output equals the sampled differential input. Figures are re
 
 ## Results
 
-RESULTS-PLACEHOLDER
+Every row of the specification, as `signoff run signoff/railtrim.toml` judged it in `make test` at commit ff28943
+(2026-12-25; verdict SIGNOFF OPEN: everything that failed is in `signoff/pending`), copied from the run's
+`build/signoff/railtrim/spec/table.md`. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ff_hot
+(ff, 1.32 V, 85 C, bcs passives); mismatch rows draw 8 fixed seeds at tt. All figures are from the schematic: the core
+is not drawn yet, so the rows that name the extracted core hold the schematic until it is (step 2). The last rows are
+the project's own (design-review findings and issue 4's cases).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| open-loop differential DC gain, CM loop closed, extracted core | at least 56 | 63.985 | dB | ff_hot | 63.985 | 68.692 | met on the schematic |
+| common-mode loop phase margin, loop closed at its control node (ctl_o/ctl_i), track and hold, outputs at 0 and full scale, extracted core | at least 55 | 86.133 | deg | ff_hot | 86.133 | 89.913 | met on the schematic |
+| \|output 450 ns into hold - output at the end of a 5 us hold of the same sample\|, 0.6 V differential step both ways, after trim, extracted core | at most 0.6 | 0.0203 | mV | ff_hot | 0 | 0.0203 | met on the schematic |
+| \|held-output gain - 1\| over full scale, before trim (nominal code) | at most 0.5 | 0.2822 | % | ff_hot | 0.044173 | 0.2822 | met on the schematic |
+| held-output gain error with mismatch, typical corner, before trim | at most 0.5 | 0.051587 | % | tt sample 2 | 0.03992 | 0.051587 | met on the schematic |
+| average supply current over a 1 MS/s period, nominal code | at most 30 | 20.943 | uA | tt | 20.943 | 20.943 | met on the schematic |
+| worst \|Ibias/2 uA - 1\| from 1.08 to 1.32 V at the code that the trim procedure picks from whole-macro supply current at 1.2 V, 27 C | at most 4 | 2.317 | % | ff_hot temp=27 vdd=1.2 | 0.2264 | 2.317 | met on the schematic |
+| bias error after trim with mismatch, typical corner | at most 4 | 0.8506 | % | tt sample 4 | 0.2304 | 0.8506 | met on the schematic |
+| whole circuit with its logic: worst \|held output - sampled input\| over a full-scale sequence at 1 MS/s | at most 3 | 1.0111 | mV | ff_hot | 0.1339 | 1.0111 | met on the schematic |
+| differential loop phase margin in hold (flip-around feedback), loop closed | at least 60 | 87.23 | deg | ff_hot | 87.23 | 87.546 | met on the schematic |
+| worst \|output CM - vocm\| at end of hold, held outputs at 0 and full scale, vocm 0.58 to 0.62 V | at most 10 | 63.531 | mV | ff_hot | 9.2305 | 63.531 | missed on the schematic |
+| output CM error with mismatch (CMFB pair offsets), typical corner | at most 10 | 40.459 | mV | tt sample 4 | 11.802 | 40.459 | missed on the schematic |
+| from the supply reaching 95% (ramps of 1 us and 100 us from 0 V) to bias within 2% of its final value | at most 20 | 1.1471 | us | ss_cold | 0.88483 | 1.1471 | met on the schematic |
+| \|model - transistors\| held output at end of hold, model parameters from block benches at the same corner | at most 0.5 |  | mV |  |  |  | not measured |
+| self-checking bench of the phase logic around the behavioural model | at most 0 |  | failures |  |  |  | not measured |
+| comparisons that the logic bench made | at least 100 |  | checks |  |  |  | not measured |
+| outputs unknown after power-up and reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| detailed-route violations of the phase logic in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| estimate: differential input-referred noise from .noise plus kT/C | at most 200 | 242.03 | uVrms | ff_hot | 215.94 | 242.03 | missed on the schematic (stretch) |
+| 0.5 Vpp coherent tone near 480 kHz, 64 samples | at least 60 | 78.495 | dB | tt | 78.495 | 78.495 | met on the schematic (stretch) |
+| project row (DR3): least V_DS - V_DS,sat over the core's devices, hold operating point, outputs forced to 0.43-0.77 V | at least 0 | -99.78 | mV | ff_hot | -99.78 | 1.8624 | missed on the schematic |
+| project row (DR1): output CM error 11.5 us after the supply starts from 0 V, clock running; cm_track's limit | at most 10 | 53.159 | mV | ff_hot | 0.4448 | 53.159 | missed on the schematic |
+| project row (DR6): bias current at the nominal code, tt (half a step is about 2.3%; this holds 2.5%) | at least 1.95, at most 2.05 | 2.0018 | uA | tt | 2.0018 | 2.0018 | met on the schematic |
+| project row (DR4): (1 kOhm + worst s_in R_on over 0.43-0.77 V) x Cs | at most 49 | 5.4059 | ns | ss_cold | 1.8071 | 5.4059 | met on the schematic |
+| project row (DR5): s_in R_on variation over 0.475-0.725 V | at most 300 | 151.54 | Ohm | tt | 151.54 | 151.54 | met on the schematic |
+| project row (issue 4, case 1): headroom_margin at 1.08 V and 85 C | at least 0 | -115.73 | mV | ff_hot temp=85 vdd=1.08 | -115.73 | -92.709 | missed on the schematic |
+| project row (issue 4, case 1): gain_err at 1.08 V and 85 C | at most 0.5 | 0.29006 | % | ff_hot temp=85 vdd=1.08 | 0.11523 | 0.29006 | met on the schematic |
+| project row (issue 4, case 1): settle at 1.08 V and 85 C, after trim at 27 C and 1.2 V | at most 0.6 | 0.009 | mV | ff_hot temp=85 vdd=1.08 | 0.0001 | 0.009 | met on the schematic |
 
 ## Tools
 
