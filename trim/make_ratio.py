@@ -2,8 +2,8 @@
 """Generator of trim/mirror_ratio.json: the mirror ratio IDD/I_bias that the trim procedure converts with.
 
 Run as `make ratio` (python3 trim/make_ratio.py); `make ratio-check` (--check) regenerates it into the build folder
-and fails if the committed file differs from it by more than 0.1% at any code (a design change without `make ratio`). It asks signoff to run the bench `ratio` (this same file, as a
-command bench) at the typical corner on the schematic with no mismatch: the whole macro static in track
+and fails if the committed file differs from it by more than 0.1% at any code (a design change without `make ratio`).
+It asks signoff to run the bench `ratio` (this same file, as a command bench) at the typical corner on the schematic with no mismatch: the whole macro static in track
 (trk = trk_e = 1, hld = 0, the tester's state, DR12) at 1.2 V and 27 C, at each code 0..15. The bench writes
 IDD/I_bias for each code to its folder, and this script copies it to trim/mirror_ratio.json (committed).
 """
@@ -52,9 +52,12 @@ def main(check=False):
     if check:
         committed = json.loads((ROOT / "trim" / "mirror_ratio.json").read_text())["ratio"]
         built = json.loads(fresh)["ratio"]
+        if sorted(committed) != sorted(built):
+            print("make_ratio: trim/mirror_ratio.json lists other codes than a fresh one: run `make ratio`", file=sys.stderr)
+            return 1
         worst = max(abs(committed[code] / built[code] - 1) * 100 for code in built)
         print(f"make_ratio: the committed mirror ratio is within {worst:.3f}% of a fresh one (bound {CHECK_PCT}%)")
-        if sorted(committed) != sorted(built) or worst > CHECK_PCT:
+        if worst > CHECK_PCT:
             print("make_ratio: trim/mirror_ratio.json is stale: run `make ratio` and commit it", file=sys.stderr)
             return 1
         return 0
