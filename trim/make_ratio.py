@@ -3,8 +3,9 @@
 
 Run as `make ratio` (python3 trim/make_ratio.py); `make ratio-check` (--check) regenerates it into the build folder
 and fails if the committed file differs from it by more than 0.1% at any code (a design change without `make ratio`).
-It asks signoff to run the bench `ratio` (this same file, as a command bench) at the typical corner on the schematic with no mismatch: the whole macro static in track
-(trk = trk_e = 1, hld = 0, the tester's state, DR12) at 1.2 V and 27 C, at each code 0..15. The bench writes
+It asks signoff to run the bench `ratio` (this same file, as a command bench) at the typical corner on the
+schematic with no mismatch: the whole macro static in track (trk = trk_e = 1, hld = 0, the tester's state, DR12)
+at 1.2 V and 27 C, at each code 0..15. The bench writes
 IDD/I_bias for each code to its folder, and this script copies it to trim/mirror_ratio.json (committed).
 """
 import glob
