@@ -14,12 +14,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vvicm vicm 0 {vicm}
 vvocm vocm 0 {cm}
-* trim pins at the bias cell's nominal code (benches/include/code_nom.spice, as xschem/bias.sch states it)
-.include benches/include/code_nom.spice
-vt0 t0 0 {vdd*(code_nom - 2*floor(code_nom/2))}
-vt1 t1 0 {vdd*(floor(code_nom/2) - 2*floor(code_nom/4))}
-vt2 t2 0 {vdd*(floor(code_nom/4) - 2*floor(code_nom/8))}
-vt3 t3 0 {vdd*(floor(code_nom/8) - 2*floor(code_nom/16))}
+.include benches/include/trim_nominal.spice
 xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
 xdut vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm ctl ctl core
 vxp xp 0 {vicm + beta*(cm - vincm)}

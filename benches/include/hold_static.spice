@@ -11,11 +11,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vocm vocm 0 {vocm}
 Vicm vicm 0 {vicm}
-.include benches/include/code_nom.spice
-Vt0 t0 0 {vdd*(code_nom - 2*floor(code_nom/2))}
-Vt1 t1 0 {vdd*(floor(code_nom/2) - 2*floor(code_nom/4))}
-Vt2 t2 0 {vdd*(floor(code_nom/4) - 2*floor(code_nom/8))}
-Vt3 t3 0 {vdd*(floor(code_nom/8) - 2*floor(code_nom/16))}
+.include benches/include/trim_nominal.spice
 Vsfl s_fl 0 {vdd}
 Vsflb s_fl_b 0 0
 Vsin s_in 0 0
