@@ -54,24 +54,24 @@ the run that made them (signoff sim BENCH at a corner, on the schematic, 2026-12
 ### core (ota + cmfb)
 16. **DC gain 48.8-50.9 dB with the plain telescopic OTA (tt, limit 56).** Cause: DR3's window puts the 0.13 um input
     pair at V_DS = V_DS,sat + 20 mV, where its gm/gds is about 9, and the weak-inversion NMOS cascode reaches about 34
-    even at L = 3 um, so A is about 310 whatever the sizing (cascode L 2, 3, 4 um gave 48.8, 50.2, 50.9 dB). Fix: the
+    even at L = 3 um, so A is about 310 whatever the sizing (cascode L 2, 3, 4 um gave 48.8, 50.2, 50.9 dB; ota_ac, tt). Fix: the
     NMOS cascodes are gain-boosted: a one-stage PMOS-input amplifier per side holds the cascode's source at
     dref = vbcn - V_GS(M12), the level vbcn alone set, so the bias meaning of vbcn is kept (DR3). 68.7 dB at tt,
-    GBW 8.4 MHz; 0.92 uA and 12 devices more. A first boost with the cascode at 48/3 um slowed the boost loop and
-    cut GBW to 7.45 MHz; the cascode at L 0.5 um fixed it. The boost loops have no stability bench of their own yet
+    GBW 8.4 MHz (ota_ac); 0.92 uA and 12 devices more. A first boost with the cascode at 48/3 um slowed the boost loop and
+    cut GBW to 7.45 MHz (ota_ac, tt); the cascode at L 0.5 um fixed it. The boost loops have no stability bench of their own yet
     (signoff/pending: boost-loop-stability).
-17. **Held output CM 21.5 mV high at tt with the first control diode.** Cause: the control diode works at V_DS = V_GS
+17. **Held output CM 21.5 mV high at tt with the first control diode (cm_track).** Cause: the control diode works at V_DS = V_GS
     (0.25 V), the split tail at V_DS = V_S (0.14 V); drain-induced barrier lowering put their current ratio 11% off.
     Fix: the diode's fingers 8% narrower and the CMFB mirror 0.5% longer (a centring trim at tt). The V_DS difference
     drifts with the corner: open (cm_track at ss_cold and ff_hot).
 18. **A self-cascode control replica (to put the control diode at V_DS = V_S) was tried and dropped.** It tracked at tt
-    and ss, but leaves no room for two devices (headroom -17 to -54 mV), and at ff_hot V_GS(tail) < V_S.
+    and ss, but leaves no room for two devices (headroom -17 to -54 mV in the headroom bench), and at ff_hot V_GS(tail) < V_S.
 19. **Headroom -7 mV at vocm 0.62 V.** Cause: in hold x's CM moves by beta (vocm - vincm), +-18 mV, and V_S with it,
     while vbcn's replica sits at vicm. Fix: a deeper weak-inversion cascode and a new vbcn diode width (the bias cell's
-    MB at 0.58 um): +1.9 mV at tt. The window at tt is only about 3 mV wide.
-20. **cm_track 10.3-10.7 mV at tt.** Cause: in hold x follows the output CM, and the tail, 20 mV above V_DS,sat, forms
+    MB at 0.58 um): +1.9 mV at tt (headroom). The window at tt is only about 3 mV wide.
+20. **cm_track 10.3-10.7 mV at tt (cm_track).** Cause: in hold x follows the output CM, and the tail, 20 mV above V_DS,sat, forms
     a second CM path (about 6-7 uS against the CMFB's 13-17 uS), so the output CM follows only about 60% of a vocm
-    change. Fix at tt: degeneration 300 kOhm and the centring trim give 9.2 mV. Structurally open.
+    change. Fix at tt: degeneration 300 kOhm and the centring trim give 9.2 mV (cm_track, tt). Structurally open.
 21. **Bench slips.** `sgn` as a .param name breaks ngspice's expressions (a built-in function); currents of sources
     inside a deck's own subcircuit are not saved, so injection sources sit at the top level.
 
