@@ -5,6 +5,8 @@
 #                 (make test checks that the committed one is not stale: make ratio-check)
 #   make gmid     the gm/ID sweeps of the kit's sg13_lv devices (build/gmid/)
 #   make corners  every row's bench at every corner through signoff sim (recorded in build/corners.log)
+#   make layout   the drawn core: build/layout/core.gds from layout/core.tcl (Magic, then EXTBlock over the rppd)
+#   make layout-png  docs/core-layout.png from that GDS (KLayout; commit the result)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -17,7 +19,7 @@ CELLS := core bias sampler
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/rtl/phase_logic.spice
 
-.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners clean
+.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png clean
 .DELETE_ON_ERROR:
 
 all: netlists logic macro
@@ -62,6 +64,19 @@ corners: netlists logic
 	@for bench in $$($(PYTHON) -c "import tomllib;print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)','rb'))['bench']))"); do \
 	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || true; done; \
 	done 2>&1 | tee build/corners.log
+
+# The drawn core. Magic writes build/layout/core_magic.gds; tools/gds_extblock.py adds EXTBlock over the rppd.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl tools/gds_extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "core.tcl:" build/layout/magic.log
+	$(PYTHON_EXE) tools/gds_extblock.py build/layout/core_magic.gds $@
+
+layout-png: build/layout/core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds docs/core-layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,622 @@
+# core.tcl: the drawn core of railtrim-sampler (ota + cmfb, as xschem/core.sch), for Magic in batch:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# `make layout` runs it and writes build/layout/core.gds (then tools/gds_extblock.py adds EXTBlock over the rppd).
+#
+# Every device is drawn by the kit's generators (sg13g2::sg13_lv_nmos/pmos, sg13g2::rppd) and wired by this script
+# with explicit paint: no router. The arrangement (architecture.md, Layout):
+#   - one common-centroid NMOS array: the input pair M1/M2 (ABBA, one finger per unit) in the row above the tails
+#     M9 (main), M10 and M11 (split tail, ctl_i), the tail units symmetric about the centre line, dummies at the ends;
+#   - the NMOS cascodes M3/M4, PMOS cascodes M5/M6 and loads M7/M8 mirrored about the centre line (M3, M5, M7 left);
+#   - each gain-boost amplifier beside its cascode (gcp's left of M3, gcn's right of M4, its PMOS straight above);
+#   - the CMFB pairs (M1a/M2a, M1b/M2b), their sources (M3a..M4b) and the PMOS diodes (M5/M6) mirrored;
+#   - the degeneration resistors R1/R2 interdigitated (ABAB bars, b+1 bars each, joined in series);
+#   - a substrate tie row under each NMOS row and an n-well tie row over each PMOS row, tied to vss / vdd;
+#   - every net has one Metal3 trunk in the channel between the NMOS and PMOS halves; each device terminal reaches
+#     it by a Metal4 stub (Metal3 combs join a device's sources and drains; gates leave on Metal1 at one side).
+# Ports are labelled on their Metal3 trunks in the top cell; ctl_o and ctl_i are two nets (DR9).
+#
+# THE DEVICE TABLE. w is the total width (um), l the length, ng the fingers, as in the schematic (netlist names of
+# xschem/ota.sch and xschem/cmfb.sch). The lead updates this table to the final sizes; the placement follows from it.
+# The split devices (M1, M2, M9, M10, M11) are drawn as units in the array: `unit` fingers per unit (ng must be a
+# multiple of 2*unit for M9/M10/M11 so that their units fall symmetrically; M1/M2 split into ng units of one finger).
+# R1/R2: rppd of width w, segment length l and b bends (the model's leff = (b+1) l + (2 w/1.85 + 0.18 um) b);
+# each is drawn as b+1 straight bars joined in series, each bar leff/(b+1) long so that the series has the model's
+# length.
+array set dev {
+    M1  {nmos 0.8  0.13 2}
+    M2  {nmos 0.8  0.13 2}
+    M3  {nmos 32   0.5  16}
+    M4  {nmos 32   0.5  16}
+    M5  {pmos 12   0.5  8}
+    M6  {pmos 12   0.5  8}
+    M7  {pmos 6    2    8}
+    M8  {pmos 6    2    8}
+    M9  {nmos 16   1    16}
+    M10 {nmos 8    1    8}
+    M11 {nmos 8    1    8}
+    M12 {nmos 2    0.5  1}
+    M13 {nmos 1    1    1}
+    M14 {pmos 0.38 2    1}
+    M15 {pmos 2    0.5  2}
+    M16 {pmos 2    0.5  2}
+    M17 {nmos 1    1    1}
+    M18 {nmos 1    1    1}
+    M19 {pmos 0.38 2    1}
+    M20 {pmos 2    0.5  2}
+    M21 {pmos 2    0.5  2}
+    M22 {nmos 1    1    1}
+    M23 {nmos 1    1    1}
+    cM5  {pmos 2    2    2}
+    cM6  {pmos 2    2    2}
+    cM7  {pmos 1    2.01 1}
+    cM1a {nmos 2    2    2}
+    cM1b {nmos 2    2    2}
+    cM2a {nmos 2    2    2}
+    cM2b {nmos 2    2    2}
+    cM3a {nmos 1    2    1}
+    cM3b {nmos 1    2    1}
+    cM4a {nmos 1    2    1}
+    cM4b {nmos 1    2    1}
+    cM8  {nmos 1.84 1    2}
+}
+# cmfb's devices carry a "c" here only to keep them apart from ota's of the same name (cmfb: M1a.., M5-M8).
+array set res {
+    R1 {0.5 36 15}
+    R2 {0.5 36 15}
+}
+# Fingers per unit of the tail array.
+set tail_unit 4
+# Terminals: device -> {drain gate source}; bulk is vss for nmos, vdd for pmos. ota's inner nets keep their names,
+# cmfb's (do dr s1a s1b s2a s2b) too: the two children share no inner net name.
+array set pins {
+    M1  {dp xp tail}       M2  {dn xn tail}
+    M3  {outp gcp dp}      M4  {outn gcn dn}
+    M5  {outp vbcp pp}     M6  {outn vbcp pn}
+    M7  {pp vbp vdd}       M8  {pn vbp vdd}
+    M9  {tail vbn vss}     M10 {tail ctl_i vss}   M11 {tail ctl_i vss}
+    M12 {vdd vbcn dref}    M13 {dref vbn vss}
+    M14 {sap vbp vdd}      M15 {gcp dp sap}       M16 {dmp dref sap}
+    M17 {dmp dmp vss}      M18 {gcp dmp vss}
+    M19 {san vbp vdd}      M20 {gcn dn san}       M21 {dmn dref san}
+    M22 {dmn dmn vss}      M23 {gcn dmn vss}
+    cM5 {do do vdd}        cM6 {dr dr vdd}        cM7 {ctl_o do vdd}
+    cM1a {do outp s1a}     cM1b {dr vocm s1b}     cM2a {do outn s2a}     cM2b {dr vocm s2b}
+    cM3a {s1a vbcm vss}    cM3b {s1b vbcm vss}    cM4a {s2a vbcm vss}    cM4b {s2b vbcm vss}
+    cM8 {ctl_o ctl_o vss}
+    DUM {vss vss vss}
+}
+array set rpins { R1 {s1a s1b} R2 {s2a s2b} }
+set ports {vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm ctl_o ctl_i}
+# Trunk order in the channel, bottom (NMOS side) to top (PMOS side).
+set trunks {vss s1a s1b s2a s2b vbcm vocm ctl_o tail vbn ctl_i xp xn dref vbcn dp dn dmp dmn gcp gcn outp outn \
+            vbcp pp pn sap san vbp do dr vdd}
+
+# ---------------------------------------------------------------------------------------------------------------
+# Geometry helpers (um). Magic's grid is 5 nm: every coordinate is snapped to it.
+proc g {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
+proc rect {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+# a via (0.2 um square, Magic's contact size) centred at x y
+proc via {n x y} { rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+# a vertical or horizontal wire of width w
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+
+set m4rects {}
+set trunkx [dict create]
+set errors 0
+set ntrunk 0
+
+# Place a kit-generated MOS with its centre at cx cy; returns its geometry. wf = width per finger.
+# Source and drain stripes carry Via1 and Metal2 over half their width (viasrc/viadrn 50), which keeps their Metal2
+# 0.21 um from the Metal2 gate bar. Narrow fingers (wf < 0.7 um) get no Metal2 gate bar and no bottom gate contact:
+# their gate leaves on Metal1 at one side, and their stripes are widened below the channel for the metal area rules.
+proc mos {name type wf l nf cx cy} {
+    box 0 0 0 0
+    if {$wf < 0.7} { set narrow 1 } else { set narrow 0 }
+    if {$narrow} {
+        magic::gencell sg13g2::sg13_lv_$type $name w [g $wf] l [g $l] nf $nf conn_gates 1 doports 0 \
+            viasrc 50 viadrn 50 viagate 0 botc 0
+    } else {
+        magic::gencell sg13g2::sg13_lv_$type $name w [g $wf] l [g $l] nf $nf conn_gates 1 doports 0 viasrc 50 viadrn 50
+    }
+    select cell $name
+    set bb [box values]
+    # the cell's top is its top gate contact's poly, wf/2 + 0.37 um above the channel's centre
+    set dx [g [expr {$cx - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
+    set dy [g [expr {$cy - ([lindex $bb 3] - $wf / 2.0 - 0.37)}]]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [g [expr {-$dx}]]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [g [expr {-$dy}]]um}
+    select clear
+    set p [expr {$l + 0.38}]
+    if {!$narrow} {
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$cx + ($i - $nf / 2.0) * $p}]
+            rect metal2 [expr {$x - 0.15}] [expr {$cy - $wf / 2.0 + 0.09}] [expr {$x + 0.15}] [expr {$cy + $wf / 2.0 - 0.09}]
+        }
+    } else {
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$cx + ($i - $nf / 2.0) * $p}]
+            rect metal1 [expr {$x - 0.15}] [expr {$cy - 0.3}] [expr {$x + 0.15}] [expr {$cy + $wf / 2.0 - 0.07}]
+            rect metal2 [expr {$x - 0.125}] [expr {$cy - 0.5}] [expr {$x + 0.125}] [expr {$cy + 0.145}]
+        }
+    }
+    return [dict create name $name type $type wf $wf l $l nf $nf cx $cx cy $cy p $p \
+        x0 [expr {$cx - $nf * $p / 2.0}] xn [expr {$cx + $nf * $p / 2.0}] \
+        gy [expr {$cy + $wf / 2.0 + 0.22}] yS [expr {$cy - $wf / 2.0 - 0.62}] yD [expr {$cy + $wf / 2.0 + 0.8}]]
+}
+
+# Join a device's sources (even stripes) on a Metal3 comb below it and its drains (odd stripes) on one above it; both
+# combs span the whole device, so that a stub can leave anywhere along them. The gate leaves from the generator's
+# Metal2 gate bar by a via at an even stripe (wide fingers), or on Metal1 at one side (narrow ones).
+# Returns the pins {D {kind xlo xhi y} G {...} S {...}}; kind "r" (a range), "x" (a list of places), "side".
+proc wire_mos {d} {
+    set nf [dict get $d nf]; set p [dict get $d p]; set x0 [dict get $d x0]; set xn [dict get $d xn]
+    set cy [dict get $d cy]; set yS [dict get $d yS]; set yD [dict get $d yD]; set gy [dict get $d gy]
+    set wf [dict get $d wf]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $i * $p}]
+        via 2 $x $cy
+        if {$i % 2 == 0} { vwire metal3 $x $yS [expr {$cy + 0.15}] 0.2 } else { vwire metal3 $x [expr {$cy - 0.15}] $yD 0.2 }
+    }
+    hwire metal3 $yS [expr {$x0 - 1.0}] [expr {$xn + 0.1}] 0.3
+    hwire metal3 $yD [expr {$x0 - 0.1}] [expr {$xn + 1.0}] 0.3
+    if {$wf >= 0.7} {
+        set xs {}
+        for {set i 0} {$i <= $nf} {incr i 2} { lappend xs [expr {$x0 + $i * $p}] }
+        set g [list x $xs $gy]
+    } else {
+        set g [list side [list $x0 $xn] $gy]
+    }
+    return [dict create S [list r [list [expr {$x0 - 0.85}] $xn] $yS] D [list r [list $x0 [expr {$xn + 0.85}]] $yD] G $g]
+}
+# The gate's pad at an even stripe x (on the Metal2 gate bar), or its side exit (pad at xg).
+proc gate_pad {d x} {
+    set p [dict get $d p]; set gy [dict get $d gy]; set x0 [dict get $d x0]; set xn [dict get $d xn]
+    set a [expr {min(0.3, $p - 0.31)}]
+    set xl [expr {abs($x - $x0) < 1e-6 ? $x - 0.3 : $x - $a}]
+    set xr [expr {abs($x - $xn) < 1e-6 ? $x + 0.3 : $x + $a}]
+    rect metal2 [expr {$x - 0.15}] [expr {$gy - 0.1}] [expr {$x + 0.15}] [expr {$gy + 0.1}]
+    via 2 $x $gy
+    rect metal3 $xl [expr {$gy - 0.2}] $xr [expr {$gy + 0.2}]
+}
+proc gate_side {d xg} {
+    set gy [dict get $d gy]; set x0 [dict get $d x0]; set xn [dict get $d xn]
+    if {$xg > $xn} { hwire metal1 $gy $xn [expr {$xg + 0.15}] 0.21 } else { hwire metal1 $gy [expr {$xg - 0.15}] $x0 0.21 }
+    via 1 $xg $gy
+    rect metal2 [expr {$xg - 0.225}] [expr {$gy - 0.2}] [expr {$xg + 0.225}] [expr {$gy + 0.14}]
+    via 2 $xg $gy
+    rect metal3 [expr {$xg - 0.225}] [expr {$gy - 0.2}] [expr {$xg + 0.225}] [expr {$gy + 0.14}]
+}
+
+# Reserve an M4 rectangle, or say where it collides.
+proc m4_free {x1 y1 x2 y2} {
+    global m4rects
+    foreach r $m4rects {
+        lassign $r a1 b1 a2 b2
+        if {$x1 < $a2 + 0.25 && $a1 < $x2 + 0.25 && $y1 < $b2 + 0.25 && $b1 < $y2 + 0.25} { return 0 }
+    }
+    return 1
+}
+proc m4_take {x1 y1 x2 y2} { global m4rects; lappend m4rects [list $x1 $y1 $x2 $y2]; rect metal4 $x1 $y1 $x2 $y2 }
+
+# A stub from a pin on Metal3 (at one of the places xs, at height y) to the net's trunk: Metal4 where it is free,
+# else Metal5 (with Metal4 pads at both ends). Returns the x taken.
+set m5rects {}
+proc m5_free {x1 y1 x2 y2} {
+    global m5rects
+    foreach r $m5rects {
+        lassign $r a1 b1 a2 b2
+        if {$x1 < $a2 + 0.25 && $a1 < $x2 + 0.25 && $y1 < $b2 + 0.25 && $b1 < $y2 + 0.25} { return 0 }
+    }
+    return 1
+}
+proc trunk_add {net x} {
+    global trunkx
+    if {[dict exists $trunkx $net]} {
+        lassign [dict get $trunkx $net] a b
+        dict set trunkx $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+    } else { dict set trunkx $net [list $x $x] }
+}
+proc stub_at {net xs y} {
+    global trunky m5rects
+    set yt $trunky($net)
+    set y1 [expr {min($y,$yt) - 0.15}]; set y2 [expr {max($y,$yt) + 0.15}]
+    foreach x $xs {
+        set x [g $x]
+        if {[m4_free [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2]} {
+            m4_take [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+            via 3 $x $y; via 3 $x $yt
+            trunk_add $net $x
+            return $x
+        }
+    }
+    foreach x $xs {
+        set x [g $x]
+        if {[m5_free [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2] && \
+            [m4_free [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]] && \
+            [m4_free [expr {$x - 0.15}] [expr {$yt - 0.25}] [expr {$x + 0.15}] [expr {$yt + 0.25}]]} {
+            lappend m5rects [list [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2]
+            rect metal5 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+            foreach yy [list $y $yt] {
+                m4_take [expr {$x - 0.15}] [expr {$yy - 0.25}] [expr {$x + 0.15}] [expr {$yy + 0.25}]
+                via 3 $x $yy; via 4 $x $yy
+            }
+            trunk_add $net $x
+            return $x
+        }
+    }
+    return ""
+}
+# the places along a range, from its middle outwards, 0.05 um apart
+proc places {xlo xhi} {
+    set mid [g [expr {($xlo + $xhi) / 2.0}]]
+    set n [expr {int(($xhi - $xlo) / 0.05) / 2 + 1}]
+    set out {}
+    for {set k 0} {$k <= $n} {incr k} {
+        foreach s {1 -1} {
+            set x [expr {$mid + $s * $k * 0.05}]
+            if {$x >= $xlo - 1e-6 && $x <= $xhi + 1e-6 && [lsearch -exact $out [g $x]] < 0} { lappend out [g $x] }
+        }
+    }
+    return $out
+}
+proc stub {net xs y what} {
+    global errors
+    set x [stub_at $net $xs $y]
+    if {$x eq ""} { puts stderr "core.tcl: no free stub for $what ($net) at y [g $y]"; incr errors }
+    return $x
+}
+
+# ---------------------------------------------------------------------------------------------------------------
+load core
+
+set devs {}
+proc add {name type wf l nf cx cy side} {
+    global devs curnames
+    set d [mos $name $type $wf $l $nf $cx $cy]
+    lappend curnames $name
+    dict set d side $side
+    lappend devs $d
+    return $d
+}
+# Extent of a device in x beside its centre, with room for a gate's side exit on either side.
+proc halfw {wf l nf side} {
+    set h [expr {$nf * ($l + 0.38) / 2.0 + 1.0}]
+    return [list $h $h]
+}
+# Place a row of devices {name type wf l nf side} left to right, centred on x = 0, gap between cells.
+proc rowwidth {items gap} {
+    set tot 0
+    foreach it $items { lassign $it name type wf l nf side; lassign [halfw $wf $l $nf $side] a b; set tot [expr {$tot + $a + $b + $gap}] }
+    return [expr {$tot - $gap}]
+}
+proc row {items cy gap} {
+    global xc
+    set tot 0
+    foreach it $items { lassign $it name type wf l nf side; lassign [halfw $wf $l $nf $side] a b; set tot [expr {$tot + $a + $b + $gap}] }
+    set x [expr {$xc - ($tot - $gap) / 2.0}]
+    set out {}
+    foreach it $items {
+        lassign $it name type wf l nf side
+        lassign [halfw $wf $l $nf $side] a b
+        set cx [expr {$x + $a}]
+        lappend out [add $name $type $wf $l $nf [g $cx] $cy $side]
+        set x [expr {$cx + $b + $gap}]
+    }
+    return [list [expr {$xc - ($tot - $gap) / 2.0}] [expr {$xc + ($tot - $gap) / 2.0}]]
+}
+proc spec {n side {inst ""}} {
+    global dev
+    lassign $dev($n) type w l ng
+    if {$inst eq ""} { set inst X$n }
+    return [list $inst $type [expr {double($w) / $ng}] $l $ng $side]
+}
+proc maxwf {items} { set m 0; foreach it $items { set m [expr {max($m, [lindex $it 2])}] }; return $m }
+
+# Tie rows: a psd (vss) or nsd (vdd, in the n-well) strip with contacts, Metal1 on it.
+set ties {}
+proc tie {kind x1 x2 y} {
+    global ties
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    rect $d $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $c [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
+    lappend ties [list $kind $x1 $x2 $y]
+    global curties
+    lappend curties [list $kind $x1 $x2 $y]
+}
+# Close a row: its devices and tie rows, for the wiring.
+set curnames {}; set curties {}
+proc endrow {key} {
+    global curnames curties rowrec
+    set rowrec($key) [list $curnames $curties]
+    set curnames {}; set curties {}
+}
+
+# ---------------------------------------------------------------------------------------------------------------
+# Floorplan, bottom to top. Rows are spaced by their tallest device: a device reaches wf/2 + 0.95 um from its
+# centre line (its Metal3 combs); a tie row sits 0.5 um beyond.
+set gap 1.2
+set yrow 0.0
+proc nextrow {items} {
+    global yrow
+    set h [expr {[maxwf $items] / 2.0 + 0.95}]
+    set cy [expr {$yrow + 0.9 + $h}]
+    set yrow [expr {$cy + $h}]
+    return $cy
+}
+
+set xc 0.0
+# --- Tail array: M10 M9 M11 M9 ... symmetric; dummies at the ends.
+proc tail_seq {} {
+    global dev tail_unit
+    set n9 [expr {[lindex $dev(M9) 3] / $tail_unit}]
+    set n10 [expr {[lindex $dev(M10) 3] / $tail_unit}]
+    set n11 [expr {[lindex $dev(M11) 3] / $tail_unit}]
+    # left half: M10 M9 M11 M9 ... alternating split and main units, then mirrored
+    set h9 [expr {$n9 / 2}]; set h10 [expr {$n10 / 2}]; set h11 [expr {$n11 / 2}]
+    set left {}
+    while {$h9 + $h10 + $h11 > 0} {
+        if {$h10 > 0} { lappend left M10; incr h10 -1 }
+        if {$h9 > 0} { lappend left M9; incr h9 -1 }
+        if {$h11 > 0} { lappend left M11; incr h11 -1 }
+        if {$h9 > 0} { lappend left M9; incr h9 -1 }
+    }
+    return [concat $left [lreverse $left]]
+}
+set seq [tail_seq]
+set rowC {}
+lassign $dev(M9) t w l ng
+set wfu [expr {double($w) / $ng}]
+lappend rowC [list XDT0 nmos $wfu $l $tail_unit r]
+set i 0
+foreach n $seq {
+    lassign $dev($n) t w l ng
+    set side [expr {$i < [llength $seq] / 2 ? "r" : "l"}]
+    lappend rowC [list X${n}_u$i nmos [expr {double($w) / $ng}] $l $tail_unit $side]
+    incr i
+}
+lappend rowC [list XDT1 nmos $wfu $l $tail_unit l]
+set cy [nextrow $rowC]
+set ext [row $rowC $cy $gap]
+tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowC] / 2.0 - 1.25}]
+set xmin_c [lindex $ext 0]; set xmax_c [lindex $ext 1]
+endrow C
+set yrow [expr {$yrow + 0.3}]
+
+# --- Input pair ABBA with dummies, in one finger per unit; M13 and M12 (dref) at the ends.
+lassign $dev(M1) t w l ng
+set wf1 [expr {double($w) / $ng}]
+set rowB [list [spec M13 l XM13] [list XDI0 nmos $wf1 $l 1 r]]
+set half {}
+for {set k 0} {$k < $ng} {incr k} { if {$k % 2 == 0} { lappend half M1 M2 } else { lappend half M2 M1 } }
+set i 0
+foreach n $half {
+    set side [expr {$i < [llength $half] / 2 ? "r" : "l"}]
+    lappend rowB [list X${n}_u$i nmos $wf1 $l 1 $side]
+    incr i
+}
+lappend rowB [list XDI1 nmos $wf1 $l 1 l] [spec M12 r XM12]
+set cy [nextrow $rowB]
+set ext [row $rowB $cy $gap]
+tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowB] / 2.0 - 1.25}]
+endrow B
+set yrow [expr {$yrow + 0.3}]
+
+# --- NMOS cascodes mirrored, each boost amplifier's NMOS beside its cascode.
+set rowA [list [spec M17 l XM17] [spec M18 l XM18] [spec M3 l XM3] [spec M4 r XM4] [spec M23 r XM23] [spec M22 r XM22]]
+set cy [nextrow $rowA]
+set ext [row $rowA $cy $gap]
+tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowA] / 2.0 - 1.25}]
+endrow A
+set xmin_n [lindex $ext 0]; set xmax_n [lindex $ext 1]
+
+# --- The CMFB column, right of the OTA's: the resistors at its bottom, its NMOS row above them.
+set ota_half [expr {max(abs($xmin_n), abs($xmax_n), abs($xmin_c), abs($xmax_c))}]
+set yota $yrow
+# --- CMFB NMOS: pairs and their sources mirrored about the centre line; M8 (ctl_o diode) on the line.
+set rowD [list [spec cM3a l XcM3a] [spec cM1a l XcM1a] [spec cM1b l XcM1b] [spec cM8 r XcM8] \
+               [spec cM2b r XcM2b] [spec cM2a r XcM2a] [spec cM4a r XcM4a]]
+# M3b/M4b: the b sides' sources, at the ends
+set rowD [linsert $rowD 0 [spec cM3b l XcM3b]]
+lappend rowD [spec cM4b r XcM4b]
+set cm_half [expr {max([rowwidth $rowD $gap] / 2.0, ([lindex $res(R1) 2] + 1) * ([lindex $res(R1) 0] + 0.48) + 2.0)}]
+set xc [g [expr {$ota_half + 4.0 + $cm_half}]]
+set rxc $xc
+set yrow 0.0
+# --- R1/R2 interdigitated (bottom of the NMOS half).
+lassign $res(R1) rw rl rb
+set nb [expr {$rb + 1}]
+set leff [expr {($rb + 1) * $rl + (2.0 * ($rw + 0.006) / 1.85 + 0.18) * $rb}]
+set lbar [g [expr {$leff / $nb}]]
+set nbar [expr {2 * $nb}]
+set rcy [expr {1.5 + $lbar / 2.0 + 0.61}]
+box 0 0 0 0
+magic::gencell sg13g2::rppd XR w $rw l $lbar nx $nbar bar 0 guard 0 doports 0
+select cell XR
+set bb [box values]
+set dx [g [expr {$rxc - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
+set dy [g [expr {$rcy - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]
+if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [g [expr {-$dx}]]um}
+if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [g [expr {-$dy}]]um}
+select clear
+set rpitch [expr {$rw + 0.48}]
+set yht [expr {$rcy + $lbar / 2.0 + 0.28}]
+set yhb [expr {$rcy - $lbar / 2.0 - 0.28}]
+# bar i at x; R1 on even bars (A), R2 on odd bars (B). Series joints alternate bottom (k even) and top (k odd),
+# so that both ends of each resistor are at the top. R1's joints: Metal3 0.7 um beyond the heads; R2's: Metal4
+# 1.5 um beyond (R2's heads reach Metal4 by via stacks, which R1's Metal3 joints pass by).
+proc barx {i} { global rpitch nbar rxc; return [expr {$rxc + ($i - ($nbar - 1) / 2.0) * $rpitch}] }
+for {set i 0} {$i < $nbar} {incr i} {
+    # the generator's Metal2 head (0.36 x 0.37 um) is under Metal2's least area: widened to 0.4 x 0.4 um
+    foreach yh [list $yht $yhb] {
+        rect metal2 [expr {[barx $i] - 0.2}] [expr {$yh - 0.2}] [expr {[barx $i] + 0.2}] [expr {$yh + 0.2}]
+        via 2 [barx $i] $yh
+    }
+}
+for {set k 0} {$k < $nb - 1} {incr k} {
+    if {$k % 2 == 0} { set yh $yhb; set s -1 } else { set yh $yht; set s 1 }
+    # R1: bars 2k and 2k+2
+    set xa [barx [expr {2 * $k}]]; set xb [barx [expr {2 * $k + 2}]]
+    set yj [expr {$yh + $s * 0.7}]
+    vwire metal3 $xa [expr {$yh - $s * 0.15}] $yj 0.3; vwire metal3 $xb [expr {$yh - $s * 0.15}] $yj 0.3; hwire metal3 $yj [expr {$xa - 0.15}] [expr {$xb + 0.15}] 0.3
+    # R2: bars 2k+1 and 2k+3
+    set xa [barx [expr {2 * $k + 1}]]; set xb [barx [expr {2 * $k + 3}]]
+    set yj [expr {$yh + $s * 1.5}]
+    foreach x [list $xa $xb] {
+        rect metal3 [expr {$x - 0.15}] [expr {$yh - 0.25}] [expr {$x + 0.15}] [expr {$yh + 0.25}]
+        via 3 $x $yh
+        m4_take [expr {$x - 0.15}] [expr {min($yh,$yj) - 0.15}] [expr {$x + 0.15}] [expr {max($yh,$yj) + 0.15}]
+    }
+    m4_take [expr {$xa - 0.15}] [expr {$yj - 0.15}] [expr {$xb + 0.15}] [expr {$yj + 0.15}]
+}
+# ends at the top: R1 bars 0 and 2(nb-1), R2 bars 1 and 2nb-1
+set rends [list [list [lindex $rpins(R1) 0] 0] [list [lindex $rpins(R1) 1] [expr {2 * ($nb - 1)}]] \
+                [list [lindex $rpins(R2) 0] 1] [list [lindex $rpins(R2) 1] [expr {2 * $nb - 1}]]]
+foreach e $rends { rect metal3 [expr {[barx [lindex $e 1]] - 0.15}] [expr {$yht - 0.25}] [expr {[barx [lindex $e 1]] + 0.15}] [expr {$yht + 0.25}] }
+set rx [expr {[barx [expr {$nbar - 1}]] + 1.0}]
+set lx [expr {[barx 0] - 1.0}]
+tie p $lx $rx [expr {$yhb - 2.4}]
+endrow R
+set yrow [expr {$yht + 2.2}]
+
+set cy [nextrow $rowD]
+set ext [row $rowD $cy $gap]
+tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowD] / 2.0 - 1.25}]
+endrow D
+set yrow [expr {$yrow + 0.3}]
+
+set ycm $yrow
+set yrow [expr {max($yota, $ycm)}]
+
+# --- The channel: one Metal3 trunk a net, 0.7 um apart.
+set ych [expr {$yrow + 1.5}]
+set k 0
+foreach net $trunks { set trunky($net) [expr {$ych + $k * 0.7}]; incr k }
+set yrow [expr {$ych + ($k - 1) * 0.7 + 1.5}]
+set ywell0 [expr {$yrow}]
+
+set ytop_ch $yrow
+set xc 0.0
+# --- PMOS half: cascodes (boost PMOS beside), loads (boost tails beside), CMFB PMOS; n-well tie rows above each.
+set rowP1 [list [spec M16 l XM16] [spec M15 l XM15] [spec M5 l XM5] [spec M6 r XM6] [spec M20 r XM20] [spec M21 r XM21]]
+set cy [nextrow $rowP1]
+set ext [row $rowP1 $cy $gap]
+set yt [expr {$cy + [maxwf $rowP1] / 2.0 + 1.5}]
+tie n [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] $yt
+endrow P1
+set yrow [expr {$yrow + 0.3}]
+set rowP2 [list [spec M14 l XM14] [spec M7 l XM7] [spec M8 r XM8] [spec M19 r XM19]]
+set cy [nextrow $rowP2]
+set ext [row $rowP2 $cy $gap]
+tie n [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy + [maxwf $rowP2] / 2.0 + 1.5}]
+endrow P2
+set yrow [expr {$yrow + 0.3}]
+set ytop_ota $yrow
+set xc $rxc
+set yrow $ytop_ch
+set rowP3 [list [spec cM5 l XcM5] [spec cM7 r XcM7] [spec cM6 r XcM6]]
+set cy [nextrow $rowP3]
+set ext [row $rowP3 $cy $gap]
+tie n [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy + [maxwf $rowP3] / 2.0 + 1.5}]
+endrow P3
+set yrow [expr {$yrow + 0.3}]
+
+# ---------------------------------------------------------------------------------------------------------------
+# Wiring, row by row from the channel outwards (the nearer rows take their places first): in each row the gates,
+# then drains and sources, then the tie row; the resistor ends last.
+proc devnets {name} {
+    global pins
+    set n [string range $name 1 end]
+    if {[string match "D*" $n]} { return $pins(DUM) }
+    regsub {_u[0-9]+$} $n "" n
+    return $pins($n)
+}
+proc wire_pin {d pin net what} {
+    lassign $pin kind xr y
+    if {$kind eq "r"} {
+        stub $net [places [lindex $xr 0] [lindex $xr 1]] $y $what
+    } elseif {$kind eq "x"} {
+        # even stripes, from the middle outwards
+        set xs [lsort -command [list bymid [dict get $d cx]] $xr]
+        set x [stub $net $xs $y $what]
+        if {$x ne ""} { gate_pad $d $x }
+    } else {
+        set xs [list [expr {[lindex $xr 1] + 0.75}] [expr {[lindex $xr 0] - 0.75}]]
+        set x [stub $net $xs $y $what]
+        if {$x ne ""} { gate_side $d $x }
+    }
+}
+proc bymid {c a b} { return [expr {abs($a - $c) < abs($b - $c) ? -1 : (abs($a - $c) > abs($b - $c) ? 1 : 0)}] }
+proc tie_wire {t} {
+    lassign $t kind x1 x2 y
+    set net [expr {$kind eq "p" ? "vss" : "vdd"}]
+    # a via stack near each end of the strip, each with its stub
+    foreach xr [list [list [expr {$x1 + 0.4}] [expr {$x1 + 3.0}]] [list [expr {$x2 - 3.0}] [expr {$x2 - 0.4}]]] {
+        set x [stub $net [places {*}$xr] $y "tie"]
+        if {$x eq ""} continue
+        via 1 $x $y
+        vwire metal2 $x [expr {$y - 0.25}] [expr {$y + 0.25}] 0.3
+        via 2 $x $y
+        vwire metal3 $x [expr {$y - 0.25}] [expr {$y + 0.25}] 0.3
+    }
+}
+foreach key {A P1 B P2 C P3 R D} {
+    if {$key eq "R"} { foreach e $rends { set x [barx [lindex $e 1]]; stub [lindex $e 0] [list $x] $yht "resistor end" } }
+    lassign $rowrec($key) names rties
+    foreach d $devs {
+        if {[lsearch -exact $names [dict get $d name]] < 0} continue
+        set p [wire_mos $d]
+        if {[string match "XD*" [dict get $d name]]} {
+            # a dummy: gate, drain and source joined to its source comb, which one stub takes to vss
+            set x0 [dict get $d x0]; set xn [dict get $d xn]; set yS [dict get $d yS]; set yD [dict get $d yD]
+            set gy [dict get $d gy]
+            gate_side $d [expr {$xn + 0.75}]
+            vwire metal3 [expr {$xn + 0.75}] $yS [expr {$gy + 0.14}] 0.3
+            hwire metal3 $yS $xn [expr {$xn + 0.9}] 0.3
+            hwire metal3 $yD [expr {$x0 - 0.85}] $x0 0.3
+            vwire metal3 [expr {$x0 - 0.7}] $yS $yD 0.3
+            wire_pin $d [list r [list [expr {$x0 - 0.85}] [expr {$xn + 0.75}]] $yS] vss "[dict get $d name] source"
+            continue
+        }
+        lassign [devnets [dict get $d name]] nd ng ns
+        wire_pin $d [dict get $p G] $ng "[dict get $d name] gate"
+        lappend pending [list $d $p $nd $ns]
+    }
+    foreach q $pending {
+        lassign $q d p nd ns
+        wire_pin $d [dict get $p D] $nd "[dict get $d name] drain"
+        wire_pin $d [dict get $p S] $ns "[dict get $d name] source"
+    }
+    set pending {}
+    foreach t $rties { tie_wire $t }
+}
+# Trunks, and the port labels on them.
+dict for {net xr} $trunkx {
+    lassign $xr a b
+    hwire metal3 $trunky($net) [expr {$a - 0.25}] [expr {$b + 0.25}] 0.3
+}
+set pi 1
+foreach net $ports {
+    lassign [dict get $trunkx $net] a b
+    set y $trunky($net)
+    box [g $a]um [g [expr {$y - 0.15}]]um [g [expr {$a + 0.3}]]um [g [expr {$y + 0.15}]]um
+    label $net c metal3
+    port make $pi
+    incr pi
+}
+
+# One n-well over the whole PMOS half, ties included.
+set yrow [expr {max($yrow, $ytop_ota)}]
+rect nwell [expr {-$ota_half - 2.0}] [expr {$ywell0 + 0.2}] [expr {$rxc + $cm_half + 2.0}] [expr {$yrow + 1.5}]
+
+if {$errors > 0} { puts stderr "core.tcl: $errors stubs not placed"; exit 1 }
+select top cell
+puts "core.tcl: bounding box [box values]"
+file mkdir build/layout
+gds write build/layout/core_magic.gds
+puts "core.tcl: wrote build/layout/core_magic.gds"
+quit -noprompt
