@@ -349,6 +349,15 @@ proc nextrow {items} {
     return $cy
 }
 
+# The OTA column starts as high as the CMFB column (resistors, then its NMOS row) is tall, less its own rows, so that
+# both columns end at the channel: each row is 0.9 + 2 (wf/2 + 0.95) + 0.3 um, the resistors lbar + 4.59 um.
+proc wfmax {names} { global dev; set m 0; foreach n $names { lassign $dev($n) t w l ng; set m [expr {max($m, double($w) / $ng)}] }; return $m }
+proc rowh {names} { return [expr {0.9 + 2 * ([wfmax $names] / 2.0 + 0.95) + 0.3}] }
+lassign $res(R1) rw0 rl0 rb0
+set leff0 [expr {($rb0 + 1) * $rl0 + (2.0 * ($rw0 + 0.006) / 1.85 + 0.18) * $rb0}]
+set cm_h [expr {[g [expr {$leff0 / ($rb0 + 1)}]] + 4.59 + [rowh {cM1a cM1b cM2a cM2b cM3a cM3b cM4a cM4b cM8}]}]
+set ota_h [expr {[rowh {M9 M10 M11}] + [rowh {M1 M2 M12 M13}] + [rowh {M3 M4 M17 M18 M22 M23}]}]
+set yrow [expr {max(0.0, $cm_h - $ota_h)}]
 set xc 0.0
 # --- Tail array: M10 M9 M11 M9 ... symmetric; dummies at the ends.
 proc tail_seq {} {
