@@ -85,3 +85,33 @@ the run that made them (signoff sim BENCH at a corner, on the schematic, 2026-12
     the procedure picked a code one step off. Fix: `make ratio`; `make test` now runs `make ratio-check`, which fails
     when the committed ratio is more than 0.1% from a fresh one. With it: 0.23% (tt), 0.51% (ss_cold), 2.32% (ff_hot),
     and 0.23-0.85% over 8 seeds (signoff sim trim, 2026-12-25).
+
+## Issue 6: corners, review repairs and the drawn core
+
+### layout
+Runs: `signoff run signoff/core.toml --only drc,lvs` while drawing, then `signoff run signoff/core.toml` whole
+(SIGNOFF PASS, 2026-12-25: DRC clean, LVS 37 devices and 14 ports, 597 fF of wiring, dc_gain 68.69 / 67.63 / 63.97 dB
+at tt / ss_cold / ff_hot on the extracted core alone, the split-tail fault caught by LVS).
+
+L1. **57 of the script's Metal4 stubs found no free track (first run of layout/core.tcl).** Cause: one channel of trunks
+    for every net, with the CMFB rows and resistors under the OTA rows, so each outer row's stubs had to pass between
+    the inner rows' stubs, and a narrow device (0.51 um finger pitch) had no room for three. Fix: the CMFB (resistors,
+    NMOS row) in a column of its own beside the OTA's, both ending at the channel; source and drain combs that reach
+    into the gaps; a gate taken at any even stripe; stubs placed row by row from the channel outwards, Metal5 where
+    Metal4 is taken; dummies joined locally to one stub. The script stops (exit 1) if a stub still finds no place.
+L2. **430 Metal2 spacings of 0.15 um inside the kit generator's own transistors (M2.b), and Metal1/Metal2 areas under
+    the minimum on 0.38-0.4 um fingers (M1.d, M2.d).** Cause: with vias over 100% of source, drain and gate, the
+    generator's Metal2 stripes end 0.15 um from its Metal2 gate bar. Fix: viasrc/viadrn 50 and Metal2 widened to
+    0.3 um over the stripes; fingers under 0.7 um get no Metal2 gate bar and no bottom gate contact (gate out on Metal1
+    at one side), and their stripes are lengthened downwards for area.
+L3. **EXTBlock 0.12 um apart between rppd bars (EXTB.b), and the rppd heads' Metal2 at 0.133 um2 (M2.d).** Cause:
+    tools/gds_extblock.py grew each bar's poly alone; the generator's head pad is 0.36 x 0.37 um. Fix: gaps under
+    0.4 um closed across bars; heads widened to 0.4 x 0.4 um in the script.
+L4. **Via2 endcaps (M3.c1, V2.c1), an n-well 0.05 um beyond its tie (NW.e), a tie's Metal3 0.05 um from a drain comb
+    (M3.b).** Cause: wires that stopped at a via's edge; the well and the PMOS tie rows placed by the same margins as
+    the NMOS ones. Fix: 0.05 um endcaps, the well 1.5 um beyond the last tie, PMOS tie rows 1.5 um off the devices.
+
+Not in the layout yet, and worth a look at the review: the resistors have no dummy bars at the ends of their
+interdigitated row; each of R1/R2 is 16 straight bars of leff/16 = 36.68 um (b = 0 each) in series, so the extraction
+carries 30 more head resistances than the schematic's one bent device (about 0.7% of 300 kOhm, estimated from the
+kit's rz, not simulated).
