@@ -20,8 +20,9 @@
 # The split devices (M1, M2, M9, M10, M11) are drawn as units in the array: `unit` fingers per unit (ng must be a
 # multiple of 2*unit for M9/M10/M11 so that their units fall symmetrically; M1/M2 split into ng units of one finger).
 # R1/R2: rppd of width w, segment length l and b bends (the model's leff = (b+1) l + (2 w/1.85 + 0.18 um) b);
-# each is drawn as b+1 straight bars joined in series, each bar leff/(b+1) long so that the series has the model's
-# length.
+# each is drawn as rsplit (b+1) straight bars joined in series. The series has the schematic's resistance at typical:
+# the bars share leff less the length that the extra heads add (2 (n-1) heads of rz = 35e-6/w Ohm each, at the
+# typical sheet resistance rsh_tt), so that the extraction simulates what the schematic does.
 array set dev {
     M1  {nmos 0.8  0.13 2}
     M2  {nmos 0.8  0.13 2}
@@ -64,6 +65,8 @@ array set res {
     R1 {0.5 36 15}
     R2 {0.5 36 15}
 }
+set rsplit 2
+set rsh_tt 260.0
 # Fingers per unit of the tail array.
 set tail_unit 4
 # Terminals: device -> {drain gate source}; bulk is vss for nmos, vdd for pmos. ota's inner nets keep their names,
@@ -318,15 +321,41 @@ proc maxwf {items} { set m 0; foreach it $items { set m [expr {max($m, [lindex $
 
 # Tie rows: a psd (vss) or nsd (vdd, in the n-well) strip with contacts, Metal1 on it.
 set ties {}
-proc tie {kind x1 x2 y} {
-    global ties
+proc tie_draw {kind x1 x2 y1 y2} {
+    global colties col
     if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
-    rect $d $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect $c [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
+    rect $d $x1 [expr {$y1 - 0.2}] $x2 [expr {$y2 + 0.2}]
+    rect $c [expr {$x1 + 0.1}] [expr {$y1 - 0.1}] [expr {$x2 - 0.1}] [expr {$y2 + 0.1}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 - 0.15}] [expr {$x2 - 0.05}] [expr {$y2 + 0.15}]
+}
+# A tie row (with its stubs to vss / vdd), recorded for the column's ring.
+proc tie {kind x1 x2 y} {
+    global ties curties colties col
+    tie_draw $kind $x1 $x2 $y $y
     lappend ties [list $kind $x1 $x2 $y]
-    global curties
     lappend curties [list $kind $x1 $x2 $y]
+    lappend colties($col) [list $kind $x1 $x2 $y]
+}
+# A tie row closing a ring, joined to the others by the ring's sides (no stub of its own).
+proc tie_close {kind x1 x2 y} {
+    global colties col
+    tie_draw $kind $x1 $x2 $y $y
+    lappend colties($col) [list $kind $x1 $x2 $y]
+}
+# The rings: between each two tie rows of a column, a 0.4 um tie strip at each end of the row that lies between them
+# (an NMOS row's extent is its lower tie row's, a PMOS row's its upper one's).
+proc rings {} {
+    global colties
+    foreach c [array names colties] {
+        set ts [lsort -real -index 3 $colties($c)]
+        for {set k 0} {$k < [llength $ts] - 1} {incr k} {
+            lassign [lindex $ts $k] kind a1 a2 ya
+            lassign [lindex $ts [expr {$k + 1}]] kind b1 b2 yb
+            if {$kind eq "p"} { set x1 $a1; set x2 $a2 } else { set x1 $b1; set x2 $b2 }
+            tie_draw $kind $x1 [expr {$x1 + 0.4}] $ya $yb
+            tie_draw $kind [expr {$x2 - 0.4}] $x2 $ya $yb
+        }
+    }
 }
 # Close a row: its devices and tie rows, for the wiring.
 set curnames {}; set curties {}
@@ -353,12 +382,22 @@ proc nextrow {items} {
 # both columns end at the channel: each row is 0.9 + 2 (wf/2 + 0.95) + 0.3 um, the resistors lbar + 4.59 um.
 proc wfmax {names} { global dev; set m 0; foreach n $names { lassign $dev($n) t w l ng; set m [expr {max($m, double($w) / $ng)}] }; return $m }
 proc rowh {names} { return [expr {0.9 + 2 * ([wfmax $names] / 2.0 + 0.95) + 0.3}] }
-lassign $res(R1) rw0 rl0 rb0
-set leff0 [expr {($rb0 + 1) * $rl0 + (2.0 * ($rw0 + 0.006) / 1.85 + 0.18) * $rb0}]
-set cm_h [expr {[g [expr {$leff0 / ($rb0 + 1)}]] + 4.59 + [rowh {cM1a cM1b cM2a cM2b cM3a cM3b cM4a cM4b cM8}]}]
+# the bars of a resistor {w l b}: their number and length
+proc rbars {r} {
+    global rsplit rsh_tt
+    lassign $r w l b
+    set weff [expr {$w + 0.006}]
+    set leff [expr {($b + 1) * $l + (2.0 * $weff / 1.85 + 0.18) * $b}]
+    set n [expr {$rsplit * ($b + 1)}]
+    set rz [expr {35e-6 / ($w * 1e-6)}]
+    set lhead [expr {2 * ($n - 1) * $rz * $weff / $rsh_tt}]
+    return [list $n [g [expr {($leff - $lhead) / $n}]]]
+}
+set cm_h [expr {[lindex [rbars $res(R1)] 1] + 4.59 + [rowh {cM1a cM1b cM2a cM2b cM3a cM3b cM4a cM4b cM8}]}]
 set ota_h [expr {[rowh {M9 M10 M11}] + [rowh {M1 M2 M12 M13}] + [rowh {M3 M4 M17 M18 M22 M23}]}]
 set yrow [expr {max(0.0, $cm_h - $ota_h)}]
 set xc 0.0
+set col on
 # --- Tail array: M10 M9 M11 M9 ... symmetric; dummies at the ends.
 proc tail_seq {} {
     global dev tail_unit
@@ -421,6 +460,7 @@ set cy [nextrow $rowA]
 set ext [row $rowA $cy $gap]
 tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowA] / 2.0 - 1.25}]
 endrow A
+tie_close p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy + [maxwf $rowA] / 2.0 + 1.5}]
 set xmin_n [lindex $ext 0]; set xmax_n [lindex $ext 1]
 
 # --- The CMFB column, right of the OTA's: the resistors at its bottom, its NMOS row above them.
@@ -432,19 +472,19 @@ set rowD [list [spec cM3a l XcM3a] [spec cM1a l XcM1a] [spec cM1b l XcM1b] [spec
 # M3b/M4b: the b sides' sources, at the ends
 set rowD [linsert $rowD 0 [spec cM3b l XcM3b]]
 lappend rowD [spec cM4b r XcM4b]
-set cm_half [expr {max([rowwidth $rowD $gap] / 2.0, ([lindex $res(R1) 2] + 1) * ([lindex $res(R1) 0] + 0.48) + 2.0)}]
+set cm_half [expr {max([rowwidth $rowD $gap] / 2.0, ([lindex [rbars $res(R1)] 0] + 1) * ([lindex $res(R1) 0] + 0.48) + 2.0)}]
 set xc [g [expr {$ota_half + 4.0 + $cm_half}]]
 set rxc $xc
 set yrow 0.0
+set col cn
 # --- R1/R2 interdigitated (bottom of the NMOS half).
 lassign $res(R1) rw rl rb
-set nb [expr {$rb + 1}]
-set leff [expr {($rb + 1) * $rl + (2.0 * ($rw + 0.006) / 1.85 + 0.18) * $rb}]
-set lbar [g [expr {$leff / $nb}]]
+lassign [rbars $res(R1)] nb lbar
 set nbar [expr {2 * $nb}]
 set rcy [expr {1.5 + $lbar / 2.0 + 0.61}]
 box 0 0 0 0
-magic::gencell sg13g2::rppd XR w $rw l $lbar nx $nbar bar 0 guard 0 doports 0
+# one dummy bar at each end of the row (both heads on vss)
+magic::gencell sg13g2::rppd XR w $rw l $lbar nx [expr {$nbar + 2}] bar 0 guard 0 doports 0
 select cell XR
 set bb [box values]
 set dx [g [expr {$rxc - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
@@ -486,9 +526,13 @@ for {set k 0} {$k < $nb - 1} {incr k} {
 set rends [list [list [lindex $rpins(R1) 0] 0] [list [lindex $rpins(R1) 1] [expr {2 * ($nb - 1)}]] \
                 [list [lindex $rpins(R2) 0] 1] [list [lindex $rpins(R2) 1] [expr {2 * $nb - 1}]]]
 foreach e $rends { rect metal3 [expr {[barx [lindex $e 1]] - 0.15}] [expr {$yht - 0.25}] [expr {[barx [lindex $e 1]] + 0.15}] [expr {$yht + 0.25}] }
-set rx [expr {[barx [expr {$nbar - 1}]] + 1.0}]
-set lx [expr {[barx 0] - 1.0}]
+set rx [expr {[barx $nbar] + 1.3}]
+set lx [expr {[barx -1] - 1.3}]
 tie p $lx $rx [expr {$yhb - 2.4}]
+foreach i [list -1 $nbar] {
+    vwire metal1 [barx $i] [expr {$yhb - 2.4}] $yht 0.3
+    foreach yh [list $yht $yhb] { rect metal2 [expr {[barx $i] - 0.2}] [expr {$yh - 0.2}] [expr {[barx $i] + 0.2}] [expr {$yh + 0.2}] }
+}
 endrow R
 set yrow [expr {$yht + 2.2}]
 
@@ -496,6 +540,7 @@ set cy [nextrow $rowD]
 set ext [row $rowD $cy $gap]
 tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowD] / 2.0 - 1.25}]
 endrow D
+tie_close p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy + [maxwf $rowD] / 2.0 + 1.5}]
 set yrow [expr {$yrow + 0.3}]
 
 set ycm $yrow
@@ -514,6 +559,8 @@ set xc 0.0
 set rowP1 [list [spec M16 l XM16] [spec M15 l XM15] [spec M5 l XM5] [spec M6 r XM6] [spec M20 r XM20] [spec M21 r XM21]]
 set cy [nextrow $rowP1]
 set ext [row $rowP1 $cy $gap]
+set col op
+tie_close n [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowP1] / 2.0 - 1.25}]
 set yt [expr {$cy + [maxwf $rowP1] / 2.0 + 1.5}]
 tie n [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] $yt
 endrow P1
@@ -530,11 +577,15 @@ set yrow $ytop_ch
 set rowP3 [list [spec cM5 l XcM5] [spec cM7 r XcM7] [spec cM6 r XcM6]]
 set cy [nextrow $rowP3]
 set ext [row $rowP3 $cy $gap]
+set col cp
+tie_close n [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowP3] / 2.0 - 1.25}]
 tie n [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy + [maxwf $rowP3] / 2.0 + 1.5}]
 endrow P3
 set yrow [expr {$yrow + 0.3}]
 
 # ---------------------------------------------------------------------------------------------------------------
+rings
+
 # Wiring, row by row from the channel outwards (the nearer rows take their places first): in each row the gates,
 # then drains and sources, then the tie row; the resistor ends last.
 proc devnets {name} {
@@ -620,7 +671,7 @@ foreach net $ports {
 
 # One n-well over the whole PMOS half, ties included.
 set yrow [expr {max($yrow, $ytop_ota)}]
-rect nwell [expr {-$ota_half - 2.0}] [expr {$ywell0 + 0.2}] [expr {$rxc + $cm_half + 2.0}] [expr {$yrow + 1.5}]
+rect nwell [expr {-$ota_half - 2.0}] [expr {$ywell0 - 0.5}] [expr {$rxc + $cm_half + 2.0}] [expr {$yrow + 1.5}]
 
 if {$errors > 0} { puts stderr "core.tcl: $errors stubs not placed"; exit 1 }
 select top cell
