@@ -71,8 +71,10 @@ PYTHON_EXE ?= python3
 layout: build/layout/core.gds
 build/layout/core.gds: layout/core.tcl tools/gds_extblock.py
 	mkdir -p build/layout
+	rm -f build/layout/core_magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "core.tcl:" build/layout/magic.log
+	@grep -q "core.tcl: wrote" build/layout/magic.log || { grep -i "error" build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) tools/gds_extblock.py build/layout/core_magic.gds $@
 
 layout-png: build/layout/core.gds tools/layout_png.py

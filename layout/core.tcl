@@ -67,8 +67,15 @@ array set res {
 }
 set rsplit 2
 set rsh_tt 260.0
-# Fingers per unit of the tail array.
-set tail_unit 4
+# Fingers per unit of the tail array: the most (up to 4) that splits M9, M10 and M11 each into an even number of
+# units, so that every one of them falls symmetrically about the centre line.
+set tail_unit 0
+foreach u {4 3 2 1} {
+    if {[lindex $dev(M9) 3] % (2 * $u) == 0 && [lindex $dev(M10) 3] % (2 * $u) == 0 && [lindex $dev(M11) 3] % (2 * $u) == 0} {
+        set tail_unit $u; break
+    }
+}
+if {$tail_unit == 0} { puts stderr "core.tcl: M9, M10 and M11 need an even ng each for the common-centroid tail"; exit 1 }
 # Terminals: device -> {drain gate source}; bulk is vss for nmos, vdd for pmos. ota's inner nets keep their names,
 # cmfb's (do dr s1a s1b s2a s2b) too: the two children share no inner net name.
 array set pins {
@@ -114,11 +121,12 @@ set ntrunk 0
 
 # Place a kit-generated MOS with its centre at cx cy; returns its geometry. wf = width per finger.
 # Source and drain stripes carry Via1 and Metal2 over half their width (viasrc/viadrn 50), which keeps their Metal2
-# 0.21 um from the Metal2 gate bar. Narrow fingers (wf < 0.7 um) get no Metal2 gate bar and no bottom gate contact:
-# their gate leaves on Metal1 at one side, and their stripes are widened below the channel for the metal area rules.
+# 0.21 um from the Metal2 gate bar. Narrow or short fingers (wf < 0.7 um or l < 0.3 um) get no Metal2 gate bar and no
+# bottom gate contact: their gate leaves on Metal1 at one side, and their stripes are widened below the channel for
+# the metal area rules.
 proc mos {name type wf l nf cx cy} {
     box 0 0 0 0
-    if {$wf < 0.7} { set narrow 1 } else { set narrow 0 }
+    if {$wf < 0.7 || $l < 0.3} { set narrow 1 } else { set narrow 0 }
     if {$narrow} {
         magic::gencell sg13g2::sg13_lv_$type $name w [g $wf] l [g $l] nf $nf conn_gates 1 doports 0 \
             viasrc 50 viadrn 50 viagate 0 botc 0
@@ -146,7 +154,7 @@ proc mos {name type wf l nf cx cy} {
             rect metal2 [expr {$x - 0.125}] [expr {$cy - 0.5}] [expr {$x + 0.125}] [expr {$cy + 0.145}]
         }
     }
-    return [dict create name $name type $type wf $wf l $l nf $nf cx $cx cy $cy p $p \
+    return [dict create name $name type $type wf $wf l $l nf $nf cx $cx cy $cy p $p narrow $narrow \
         x0 [expr {$cx - $nf * $p / 2.0}] xn [expr {$cx + $nf * $p / 2.0}] \
         gy [expr {$cy + $wf / 2.0 + 0.22}] yS [expr {$cy - $wf / 2.0 - 0.62}] yD [expr {$cy + $wf / 2.0 + 0.8}]]
 }
@@ -166,9 +174,17 @@ proc wire_mos {d} {
     }
     hwire metal3 $yS [expr {$x0 - 1.0}] [expr {$xn + 0.1}] 0.3
     hwire metal3 $yD [expr {$x0 - 0.1}] [expr {$xn + 1.0}] 0.3
-    if {$wf >= 0.7} {
+    if {![dict get $d narrow]} {
+        # anywhere along the Metal2 gate bar where a 0.4 um Metal3 pad clears the drains' Metal3 (odd stripes)
         set xs {}
-        for {set i 0} {$i <= $nf} {incr i 2} { lappend xs [expr {$x0 + $i * $p}] }
+        set r [expr {$p - 0.51}]
+        for {set i 0} {$i <= $nf} {incr i 2} {
+            set xi [expr {$x0 + $i * $p}]
+            for {set k [expr {-int($r / 0.05)}]} {$k <= int($r / 0.05)} {incr k} {
+                set x [g [expr {$xi + $k * 0.05}]]
+                if {$x >= $x0 - 1e-6 && $x <= $xn + 1e-6} { lappend xs $x }
+            }
+        }
         set g [list x $xs $gy]
     } else {
         set g [list side [list $x0 $xn] $gy]
@@ -178,9 +194,8 @@ proc wire_mos {d} {
 # The gate's pad at an even stripe x (on the Metal2 gate bar), or its side exit (pad at xg).
 proc gate_pad {d x} {
     set p [dict get $d p]; set gy [dict get $d gy]; set x0 [dict get $d x0]; set xn [dict get $d xn]
-    set a [expr {min(0.3, $p - 0.31)}]
-    set xl [expr {abs($x - $x0) < 1e-6 ? $x - 0.3 : $x - $a}]
-    set xr [expr {abs($x - $xn) < 1e-6 ? $x + 0.3 : $x + $a}]
+    set xl [expr {$x - 0.2}]
+    set xr [expr {$x + 0.2}]
     rect metal2 [expr {$x - 0.15}] [expr {$gy - 0.1}] [expr {$x + 0.15}] [expr {$gy + 0.1}]
     via 2 $x $gy
     rect metal3 $xl [expr {$gy - 0.2}] $xr [expr {$gy + 0.2}]
@@ -223,35 +238,46 @@ proc trunk_add {net x} {
         dict set trunkx $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
     } else { dict set trunkx $net [list $x $x] }
 }
-proc stub_at {net xs y} {
-    global trunky m5rects
+# Choose a place and layer for a stub (bookkeeping only); draw_stub paints it.
+proc stub_at {net xs y {prefer 4}} {
+    global trunky m5rects m4rects
     set yt $trunky($net)
     set y1 [expr {min($y,$yt) - 0.15}]; set y2 [expr {max($y,$yt) + 0.15}]
-    foreach x $xs {
-        set x [g $x]
-        if {[m4_free [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2]} {
-            m4_take [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-            via 3 $x $y; via 3 $x $yt
-            trunk_add $net $x
-            return $x
-        }
-    }
-    foreach x $xs {
-        set x [g $x]
-        if {[m5_free [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2] && \
-            [m4_free [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]] && \
-            [m4_free [expr {$x - 0.15}] [expr {$yt - 0.25}] [expr {$x + 0.15}] [expr {$yt + 0.25}]]} {
-            lappend m5rects [list [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2]
-            rect metal5 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-            foreach yy [list $y $yt] {
-                m4_take [expr {$x - 0.15}] [expr {$yy - 0.25}] [expr {$x + 0.15}] [expr {$yy + 0.25}]
-                via 3 $x $yy; via 4 $x $yy
+    set order [expr {$prefer == 4 ? {4 5} : {5 4}}]
+    foreach layer $order {
+        foreach x $xs {
+            set x [g $x]
+            if {$layer == 4} {
+                if {[m4_free [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2]} {
+                    lappend m4rects [list [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2]
+                    return [list $x 4]
+                }
+            } elseif {[m5_free [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2] && \
+                [m4_free [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]] && \
+                [m4_free [expr {$x - 0.15}] [expr {$yt - 0.25}] [expr {$x + 0.15}] [expr {$yt + 0.25}]]} {
+                lappend m5rects [list [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2]
+                foreach yy [list $y $yt] { lappend m4rects [list [expr {$x - 0.15}] [expr {$yy - 0.25}] [expr {$x + 0.15}] [expr {$yy + 0.25}]] }
+                return [list $x 5]
             }
-            trunk_add $net $x
-            return $x
         }
     }
     return ""
+}
+proc draw_stub {net x y layer} {
+    global trunky
+    set yt $trunky($net)
+    set y1 [expr {min($y,$yt) - 0.15}]; set y2 [expr {max($y,$yt) + 0.15}]
+    if {$layer == 4} {
+        rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        via 3 $x $y; via 3 $x $yt
+    } else {
+        rect metal5 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        foreach yy [list $y $yt] {
+            rect metal4 [expr {$x - 0.15}] [expr {$yy - 0.25}] [expr {$x + 0.15}] [expr {$yy + 0.25}]
+            via 3 $x $yy; via 4 $x $yy
+        }
+    }
+    trunk_add $net $x
 }
 # the places along a range, from its middle outwards, 0.05 um apart
 proc places {xlo xhi} {
@@ -449,7 +475,7 @@ foreach n $half {
 }
 lappend rowB [list XDI1 nmos $wf1 $l 1 l] [spec M12 r XM12]
 set cy [nextrow $rowB]
-set ext [row $rowB $cy $gap]
+set ext [row $rowB $cy [expr {$gap + 0.8}]]
 tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowB] / 2.0 - 1.25}]
 endrow B
 set yrow [expr {$yrow + 0.3}]
@@ -595,19 +621,59 @@ proc devnets {name} {
     regsub {_u[0-9]+$} $n "" n
     return $pins($n)
 }
+# Each stub is first a request {places net y what action}; all are placed at the end, those with the fewest places
+# first, and each request's action then draws what the place chosen needs (a gate's pad, a tie's via stack).
+set reqs {}
+# Stubs from the rows next to the channel prefer Metal4, those from the rows beyond them Metal5, so that the long
+# stubs pass over the near rows' short ones.
+proc request {net xs y what action} {
+    global reqs curkey
+    set prefer [expr {$curkey in {A P1 D P3} ? 4 : 5}]
+    lappend reqs [list [llength $xs] $net $xs $y $what $action $prefer]
+}
 proc wire_pin {d pin net what} {
     lassign $pin kind xr y
     if {$kind eq "r"} {
-        stub $net [places [lindex $xr 0] [lindex $xr 1]] $y $what
+        request $net [places [lindex $xr 0] [lindex $xr 1]] $y $what {}
     } elseif {$kind eq "x"} {
-        # even stripes, from the middle outwards
-        set xs [lsort -command [list bymid [dict get $d cx]] $xr]
-        set x [stub $net $xs $y $what]
-        if {$x ne ""} { gate_pad $d $x }
+        # along the gate bar from the middle outwards, then the side exits
+        set sides [list [g [expr {[dict get $d xn] + 0.75}]] [g [expr {[dict get $d x0] - 0.75}]]]
+        set xs [concat [lsort -command [list bymid [dict get $d cx]] $xr] $sides]
+        request $net $xs $y $what [list gate_choose $d $sides]
     } else {
-        set xs [list [expr {[lindex $xr 1] + 0.75}] [expr {[lindex $xr 0] - 0.75}]]
-        set x [stub $net $xs $y $what]
-        if {$x ne ""} { gate_side $d $x }
+        set xs [list [g [expr {[lindex $xr 1] + 0.75}]] [g [expr {[lindex $xr 0] - 0.75}]]]
+        request $net $xs $y $what [list gate_side $d]
+    }
+}
+proc gate_choose {d sides x} { if {[lsearch -exact $sides $x] >= 0} { gate_side $d $x } else { gate_pad $d $x } }
+# Place every request, those with the fewest places first; while some find no place, place those first and start
+# again (up to 30 times).
+proc place_all {} {
+    global reqs errors m4rects m5rects
+    set m4base $m4rects
+    set order [lsort -integer -index 0 $reqs]
+    for {set pass 1} {$pass <= 30} {incr pass} {
+        set m4rects $m4base; set m5rects {}
+        set done {}; set failed {}; set ok {}
+        foreach r $order {
+            lassign $r n net xs y what action prefer
+            set c [stub_at $net $xs $y $prefer]
+            if {$c eq ""} { lappend failed $r } else { lappend ok $r; lappend done [list $r $c] }
+        }
+        if {[llength $failed] == 0} break
+        set order [concat $failed $ok]
+    }
+    foreach r $failed {
+        lassign $r n net xs y what
+        puts stderr "core.tcl: no free stub for $what ($net) at y [g $y]"; incr errors
+    }
+    puts "core.tcl: [llength $done] stubs placed in $pass passes"
+    foreach rc $done {
+        lassign $rc r c
+        lassign $r n net xs y what action prefer
+        lassign $c x layer
+        draw_stub $net $x $y $layer
+        if {$action ne ""} { {*}$action $x }
     }
 }
 proc bymid {c a b} { return [expr {abs($a - $c) < abs($b - $c) ? -1 : (abs($a - $c) > abs($b - $c) ? 1 : 0)}] }
@@ -616,22 +682,42 @@ proc tie_wire {t} {
     set net [expr {$kind eq "p" ? "vss" : "vdd"}]
     # a via stack near each end of the strip, each with its stub
     foreach xr [list [list [expr {$x1 + 0.4}] [expr {$x1 + 3.0}]] [list [expr {$x2 - 3.0}] [expr {$x2 - 0.4}]]] {
-        set x [stub $net [places {*}$xr] $y "tie"]
-        if {$x eq ""} continue
-        via 1 $x $y
-        vwire metal2 $x [expr {$y - 0.25}] [expr {$y + 0.25}] 0.3
-        via 2 $x $y
-        vwire metal3 $x [expr {$y - 0.25}] [expr {$y + 0.25}] 0.3
+        request $net [places {*}$xr] $y "tie" [list tie_stack $y]
     }
 }
+proc tie_stack {y x} {
+    via 1 $x $y
+    vwire metal2 $x [expr {$y - 0.25}] [expr {$y + 0.25}] 0.3
+    via 2 $x $y
+    vwire metal3 $x [expr {$y - 0.25}] [expr {$y + 0.25}] 0.3
+}
+# The tail row's sources (vss, dummies too) and drains (tail), and the input pair's sources (tail), are each one
+# Metal3 bar across their units, with one stub; this needs the units' fingers of one width (else a stub a unit).
+proc samewf {ds} { set w [dict get [lindex $ds 0] wf]; foreach d $ds { if {abs([dict get $d wf] - $w) > 1e-6} { return 0 } }; return 1 }
+proc join_bar {ds which net y xl xr} {
+    set x0 [tcl::mathfunc::min {*}[lmap d $ds {dict get $d x0}]]
+    set xn [tcl::mathfunc::max {*}[lmap d $ds {dict get $d xn}]]
+    hwire metal3 $y [expr {$x0 + $xl}] [expr {$xn + $xr}] 0.3
+    request $net [places $x0 $xn] $y "joined $which ($net)" {}
+}
 foreach key {A P1 B P2 C P3 R D} {
-    if {$key eq "R"} { foreach e $rends { set x [barx [lindex $e 1]]; stub [lindex $e 0] [list $x] $yht "resistor end" } }
+    set curkey $key
+    if {$key eq "R"} { foreach e $rends { request [lindex $e 0] [list [g [barx [lindex $e 1]]]] $yht "resistor end" {} } }
     lassign $rowrec($key) names rties
-    foreach d $devs {
-        if {[lsearch -exact $names [dict get $d name]] < 0} continue
+    set rowdevs {}
+    foreach d $devs { if {[lsearch -exact $names [dict get $d name]] >= 0} { lappend rowdevs $d } }
+    set units [lmap d $rowdevs { expr {[string match "XD*" [dict get $d name]] ? [continue] : $d} }]
+    set joinS {}; set joinD {}
+    if {$key eq "C"} { set units [lmap d $units { expr {[regexp {^XM(9|10|11)_u} [dict get $d name]] ? $d : [continue]} }] }
+    if {$key eq "B"} { set units [lmap d $units { expr {[regexp {^XM(1|2)_u} [dict get $d name]] ? $d : [continue]} }] }
+    if {$key eq "C" && [samewf $rowdevs]} { set joinS $rowdevs; set joinD $units }
+    if {$key eq "B" && [samewf $units]} { set joinS $units }
+    set joinSn [lmap d $joinS {dict get $d name}]; set joinDn [lmap d $joinD {dict get $d name}]
+    foreach d $rowdevs {
+        set name [dict get $d name]
         set p [wire_mos $d]
-        if {[string match "XD*" [dict get $d name]]} {
-            # a dummy: gate, drain and source joined to its source comb, which one stub takes to vss
+        if {[string match "XD*" $name]} {
+            # a dummy: gate, drain and source joined to its source comb, which takes them to vss
             set x0 [dict get $d x0]; set xn [dict get $d xn]; set yS [dict get $d yS]; set yD [dict get $d yD]
             set gy [dict get $d gy]
             gate_side $d [expr {$xn + 0.75}]
@@ -639,21 +725,35 @@ foreach key {A P1 B P2 C P3 R D} {
             hwire metal3 $yS $xn [expr {$xn + 0.9}] 0.3
             hwire metal3 $yD [expr {$x0 - 0.85}] $x0 0.3
             vwire metal3 [expr {$x0 - 0.7}] $yS $yD 0.3
-            wire_pin $d [list r [list [expr {$x0 - 0.85}] [expr {$xn + 0.75}]] $yS] vss "[dict get $d name] source"
+            if {[lsearch -exact $joinSn $name] < 0} {
+                wire_pin $d [list r [list [expr {$x0 - 0.85}] [expr {$xn + 0.75}]] $yS] vss "$name source"
+            }
             continue
         }
-        lassign [devnets [dict get $d name]] nd ng ns
-        wire_pin $d [dict get $p G] $ng "[dict get $d name] gate"
+        lassign [devnets $name] nd ng ns
+        wire_pin $d [dict get $p G] $ng "$name gate"
         lappend pending [list $d $p $nd $ns]
     }
     foreach q $pending {
         lassign $q d p nd ns
-        wire_pin $d [dict get $p D] $nd "[dict get $d name] drain"
-        wire_pin $d [dict get $p S] $ns "[dict get $d name] source"
+        set name [dict get $d name]
+        if {[lsearch -exact $joinDn $name] < 0} { wire_pin $d [dict get $p D] $nd "$name drain" }
+        if {[lsearch -exact $joinSn $name] < 0} { wire_pin $d [dict get $p S] $ns "$name source" }
     }
     set pending {}
+    if {[llength $joinD]} {
+        lassign [devnets [dict get [lindex $joinD 0] name]] nd ng ns
+        join_bar $joinD drains $nd [dict get [lindex $joinD 0] yD] -0.1 1.0
+    }
+    if {[llength $joinS]} {
+        lassign [devnets [dict get [lindex $joinS 0] name]] nd ng ns
+        if {$key eq "C"} { set ns vss }
+        join_bar $joinS sources $ns [dict get [lindex $joinS 0] yS] -1.0 0.1
+    }
     foreach t $rties { tie_wire $t }
 }
+place_all
+
 # Trunks, and the port labels on them.
 dict for {net xr} $trunkx {
     lassign $xr a b
