@@ -90,28 +90,35 @@ the run that made them (signoff sim BENCH at a corner, on the schematic, 2026-12
 
 ### layout
 Runs: `signoff run signoff/core.toml --only drc,lvs` while drawing, then `signoff run signoff/core.toml` whole
-(SIGNOFF PASS, 2026-12-25: DRC clean, LVS 37 devices and 14 ports, 597 fF of wiring, dc_gain 68.69 / 67.63 / 63.97 dB
-at tt / ss_cold / ff_hot on the extracted core alone, the split-tail fault caught by LVS).
+(SIGNOFF PASS, 2026-12-25, commit 4efe382: DRC clean, LVS 37 devices and 14 ports, 574 fF of wiring, 10124 um2,
+dc_gain 68.69 / 67.64 / 63.99 dB at tt / ss_cold / ff_hot on the extracted core alone, the split-tail fault caught by
+LVS).
 
 L1. **57 of the script's Metal4 stubs found no free track (first run of layout/core.tcl).** Cause: one channel of trunks
     for every net, with the CMFB rows and resistors under the OTA rows, so each outer row's stubs had to pass between
     the inner rows' stubs, and a narrow device (0.51 um finger pitch) had no room for three. Fix: the CMFB (resistors,
     NMOS row) in a column of its own beside the OTA's, both ending at the channel; source and drain combs that reach
-    into the gaps; a gate taken at any even stripe; stubs placed row by row from the channel outwards, Metal5 where
-    Metal4 is taken; dummies joined locally to one stub. The script stops (exit 1) if a stub still finds no place.
-L2. **430 Metal2 spacings of 0.15 um inside the kit generator's own transistors (M2.b), and Metal1/Metal2 areas under
+    into the gaps; a gate taken anywhere along its bar; the tail row's sources and drains and the input pair's sources
+    each on one bar; dummies joined locally; Metal5 for the stubs of the rows beyond the channel's neighbours.
+L2. **The same greedy placement failed again (1 to 9 stubs) as soon as sizes in the table changed (tried: tails at
+    l = 1.5 um, 20/6/6 fingers; cascodes at 12 fingers; wider input pair and PMOS loads).** Cause: the stubs were placed
+    row by row, so a device with few free places could find them taken by a row placed before it. Fix: every stub is a
+    request; the requests with the fewest places go first, and while any fails the failed ones go first and all are
+    placed again (2 passes on today's table, 6 on the resized one, both DRC clean). The script stops (exit 1) if a
+    stub still finds no place, and `make layout` fails on any script error.
+L3. **430 Metal2 spacings of 0.15 um inside the kit generator's own transistors (M2.b), and Metal1/Metal2 areas under
     the minimum on 0.38-0.4 um fingers (M1.d, M2.d).** Cause: with vias over 100% of source, drain and gate, the
     generator's Metal2 stripes end 0.15 um from its Metal2 gate bar. Fix: viasrc/viadrn 50 and Metal2 widened to
-    0.3 um over the stripes; fingers under 0.7 um get no Metal2 gate bar and no bottom gate contact (gate out on Metal1
-    at one side), and their stripes are lengthened downwards for area.
-L3. **EXTBlock 0.12 um apart between rppd bars (EXTB.b), and the rppd heads' Metal2 at 0.133 um2 (M2.d).** Cause:
+    0.3 um over the stripes; fingers under 0.7 um wide or 0.3 um long get no Metal2 gate bar and no bottom gate contact
+    (gate out on Metal1 at one side), and their stripes are lengthened downwards for area.
+L4. **EXTBlock 0.12 um apart between rppd bars (EXTB.b), and the rppd heads' Metal2 at 0.133 um2 (M2.d).** Cause:
     tools/gds_extblock.py grew each bar's poly alone; the generator's head pad is 0.36 x 0.37 um. Fix: gaps under
     0.4 um closed across bars; heads widened to 0.4 x 0.4 um in the script.
-L4. **Via2 endcaps (M3.c1, V2.c1), an n-well 0.05 um beyond its tie (NW.e), a tie's Metal3 0.05 um from a drain comb
-    (M3.b).** Cause: wires that stopped at a via's edge; the well and the PMOS tie rows placed by the same margins as
-    the NMOS ones. Fix: 0.05 um endcaps, the well 1.5 um beyond the last tie, PMOS tie rows 1.5 um off the devices.
-
-Not in the layout yet, and worth a look at the review: the resistors have no dummy bars at the ends of their
-interdigitated row; each of R1/R2 is 16 straight bars of leff/16 = 36.68 um (b = 0 each) in series, so the extraction
-carries 30 more head resistances than the schematic's one bent device (about 0.7% of 300 kOhm, estimated from the
-kit's rz, not simulated).
+L5. **Via2 endcaps (M3.c1, V2.c1), an n-well 0.05 um beyond its tie (NW.e), a tie's Metal3 0.05 um from a drain comb
+    (M3.b), a ring's tie 0.15 um from the resistors' SalBlock (Sal.d).** Cause: wires that stopped at a via's edge; the
+    well, the PMOS tie rows and the resistor ring placed by the NMOS rows' margins. Fix: 0.05 um endcaps, the well
+    1.5 um beyond the last tie, PMOS tie rows 1.5 um off the devices, the resistor ring 1.3 um off the dummy bars.
+L6. **The first drawn resistors left half the core empty (12362 um2).** Cause: each resistor as 16 bars of 36.7 um made
+    the CMFB column 20 um taller than the OTA's. Fix: 32 bars of 18.08 um each, 10124 um2. The extra heads (62 per
+    resistor, rz = 70 Ohm each) are paid for by a shorter bar: the series of 32 bars is 298.28 kOhm against the
+    schematic rppd's 298.18 kOhm (+0.03%; ngspice .op of both, typical resistor corner, 2026-12-25).
