@@ -3,22 +3,26 @@
 # `make layout` runs it and writes build/layout/core.gds (then tools/gds_extblock.py adds EXTBlock over the rppd).
 #
 # Every device is drawn by the kit's generators (sg13g2::sg13_lv_nmos/pmos, sg13g2::rppd) and wired by this script
-# with explicit paint: no router. The arrangement (architecture.md, Layout):
+# with explicit paint: no router. The arrangement (architecture.md, Layout), in two columns (OTA left, CMFB right):
 #   - one common-centroid NMOS array: the input pair M1/M2 (ABBA, one finger per unit) in the row above the tails
 #     M9 (main), M10 and M11 (split tail, ctl_i), the tail units symmetric about the centre line, dummies at the ends;
 #   - the NMOS cascodes M3/M4, PMOS cascodes M5/M6 and loads M7/M8 mirrored about the centre line (M3, M5, M7 left);
 #   - each gain-boost amplifier beside its cascode (gcp's left of M3, gcn's right of M4, its PMOS straight above);
-#   - the CMFB pairs (M1a/M2a, M1b/M2b), their sources (M3a..M4b) and the PMOS diodes (M5/M6) mirrored;
-#   - the degeneration resistors R1/R2 interdigitated (ABAB bars, b+1 bars each, joined in series);
-#   - a substrate tie row under each NMOS row and an n-well tie row over each PMOS row, tied to vss / vdd;
+#   - the CMFB pairs (M1a/M2a, M1b/M2b), their sources (M3a..M4b) and the PMOS diodes (M5/M6) mirrored about the
+#     CMFB column's centre line, M8 and M7 on it;
+#   - the degeneration resistors R1/R2 interdigitated (ABAB bars joined in series, a dummy bar at each end);
+#   - a ring of substrate (vss) or n-well (vdd) ties around each row of devices and around the resistors;
 #   - every net has one Metal3 trunk in the channel between the NMOS and PMOS halves; each device terminal reaches
-#     it by a Metal4 stub (Metal3 combs join a device's sources and drains; gates leave on Metal1 at one side).
+#     it by a Metal4 (near rows) or Metal5 (far rows) stub. Metal3 combs join a device's sources and drains; a gate
+#     leaves by a via on its Metal2 gate bar, or on Metal1 at one side for narrow or short fingers.
 # Ports are labelled on their Metal3 trunks in the top cell; ctl_o and ctl_i are two nets (DR9).
+# The script stops (exit 1) rather than write a GDS if a stub finds no place.
 #
 # THE DEVICE TABLE. w is the total width (um), l the length, ng the fingers, as in the schematic (netlist names of
 # xschem/ota.sch and xschem/cmfb.sch). The lead updates this table to the final sizes; the placement follows from it.
-# The split devices (M1, M2, M9, M10, M11) are drawn as units in the array: `unit` fingers per unit (ng must be a
-# multiple of 2*unit for M9/M10/M11 so that their units fall symmetrically; M1/M2 split into ng units of one finger).
+# The split devices (M1, M2, M9, M10, M11) are drawn as units in the array: M1/M2 as ng units of one finger; M9, M10
+# and M11 in units of tail_unit fingers (chosen below; each ng must be even). A device added to or removed from the
+# schematic needs its row here, a line in `pins` and a place in its row below.
 # R1/R2: rppd of width w, segment length l and b bends (the model's leff = (b+1) l + (2 w/1.85 + 0.18 um) b);
 # each is drawn as rsplit (b+1) straight bars joined in series. The series has the schematic's resistance at typical:
 # the bars share leff less the length that the extra heads add (2 (n-1) heads of rz = 35e-6/w Ohm each, at the
