@@ -22,7 +22,7 @@ LOGIC := build/rtl/phase_logic.spice
 .PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png clean
 .DELETE_ON_ERROR:
 
-all: netlists logic macro
+all: netlists logic layout macro
 
 netlists: $(NETLISTS)
 
@@ -37,30 +37,30 @@ $(LOGIC): rtl/phase_logic.sv tools/synth_logic.sh tools/gates2spice.py
 	tools/synth_logic.sh
 
 # The whole macro at typical: its figures, as signoff sim prints them.
-macro: netlists logic
+macro: netlists logic layout
 	@for bench in function gain idd; do signoff sim $(CONFIG) $$bench --corner tt --samples 0; done
 
-test: netlists logic pytest ratio-check signoff pending
+test: netlists logic layout pytest ratio-check signoff pending
 
 pytest: netlists logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists logic
+signoff: netlists logic layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
 	@echo "== signoff/pending (unmet and not yet built)"; cat signoff/pending
 
-ratio: netlists logic
+ratio: netlists logic layout
 	$(PYTHON) trim/make_ratio.py
 
-ratio-check: netlists logic
+ratio-check: netlists logic layout
 	$(PYTHON) trim/make_ratio.py --check
 
 gmid:
 	$(PYTHON) tools/gmid.py
 
-corners: netlists logic
+corners: netlists logic layout
 	@for bench in $$($(PYTHON) -c "import tomllib;print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)','rb'))['bench']))"); do \
 	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || true; done; \
 	done 2>&1 | tee build/corners.log
