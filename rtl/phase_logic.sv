@@ -1,24 +1,43 @@
 // phase_logic: switch drivers of railtrim-sampler's sampler, a non-overlap generator closed through feedback.
 //
-// Equations (architecture.md, Timing):
-//   s_bp         = trk & trk_e & !s_fl_fb
-//   s_in = s_rst = (trk | trk_e | s_bp_fb) & !s_fl_fb
-//   s_fl         = hld & !(trk | trk_e) & !s_in_fb
-// s_X drives the NMOS gate of TG X, s_X_b its PMOS gate. The top level ties each s_X_fb to the driven s_X net,
-// after the drivers, so the track waits for the hold switch to open and the hold waits for the track switches
-// to open, whatever the skew or overlap of trk, trk_e and hld; s_bp (the sampling instant) always opens first.
+// Equations (architecture.md, Timing; DR11, DR15). s_X drives the NMOS gate of TG X, s_X_b its PMOS gate. A switch
+// is "busy" while either of its gates is on (s_X high or s_X_b low), "idle" when both are off:
+//   s_bp         = trk & trk_e & fl_idle
+//   s_in = s_rst = (trk | trk_e | bp_busy) & fl_idle
+//   s_fl         = hld & !(trk | trk_e) & in_idle
+// with in_idle = !s_in_fb_d & s_in_b_fb_d, fl_idle = !s_fl_fb_d & s_fl_b_fb_d, bp_busy = s_bp_fb | !s_bp_b_fb.
+// The top level ties each s_X_fb / s_X_b_fb input to the driven gate net, after the drivers and the gate wires, so a
+// phase waits for BOTH gates of the switch it follows: the hold waits for s_in (and s_rst) to open, the track for
+// s_fl to open, and s_in for s_bp (the sampling instant) to open, whatever the skew or overlap of trk, trk_e and hld.
 //
-// Gate structure: a first level of inverters and one NOR3 on the inputs (kept), then each of the eight outputs
-// from ONE inverting gate fed by the inputs and that first level. A complement is never made by inverting its
-// true output, so s_X and s_X_b switch together. The `keep` wires hold this structure through synthesis.
+// Non-overlap margin (DR15): each of the four feedback inputs of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb,
+// s_fl_fb, s_fl_b_fb) passes through NDLY kit delay cells (sg13g2_dlygate4sd3_1, the kit's slowest delay gate: about
+// 0.24-0.44 ns each at the fast Liberty corner, 1.32 V and -40 C, over its slew and load range) before the logic
+// reads it, so the next switch starts to turn on at least about 1 ns after the last gate of the previous one has
+// turned off, in the logic's fastest case (ff, 0 C). function measures the gap at the TG gates (gap_ns).
+// The s_bp feedback has no delay cells: it orders s_in after s_bp (bottom-plate sampling), a handover that the
+// standard clock already spaces by 10 ns; it needs order, not a non-overlap margin.
+//
+// Every gate is a kit cell instantiated here by name with (* keep *): the delay cells because a plain buffer chain
+// would be optimised away, the rest because the structure is the design. abc, given the equations, mapped s_fl onto
+// an and3 (two levels) against s_fl_b's nand3 and s_in_b onto an a21o, so true and complement no longer came from
+// one gate level each. Yosys reads the cells as black boxes from the kit's Liberty; the gate netlist, the logic bench
+// and the flow all hold the same cells and delays.
+//
+// Gate structure: a first level of inverters and busy/idle/act gates on the inputs, then each of the eight outputs
+// from ONE inverting gate fed by the inputs and that first level (a NOR for the NMOS gate, the dual NAND for the PMOS
+// gate). A complement is never made by inverting its true output, so s_X and s_X_b switch together.
 // Combinational: no state.
 module phase_logic (
-  input  logic trk,      // track
-  input  logic trk_e,    // early-opening copy of track (falls 10 ns before trk)
-  input  logic hld,      // hold
-  input  logic s_bp_fb,  // s_bp as driven (tied at the top level)
-  input  logic s_in_fb,  // s_in as driven
-  input  logic s_fl_fb,  // s_fl as driven
+  input  logic trk,        // track
+  input  logic trk_e,      // early-opening copy of track (falls 10 ns before trk)
+  input  logic hld,        // hold
+  input  logic s_bp_fb,    // s_bp as driven (tied at the top level)
+  input  logic s_bp_b_fb,  // s_bp_b as driven
+  input  logic s_in_fb,    // s_in as driven
+  input  logic s_in_b_fb,  // s_in_b as driven
+  input  logic s_fl_fb,    // s_fl as driven
+  input  logic s_fl_b_fb,  // s_fl_b as driven
   output logic s_bp,
   output logic s_bp_b,
   output logic s_in,
@@ -29,26 +48,47 @@ module phase_logic (
   output logic s_rst_b
 );
 
-  // first level
-  (* keep *) logic trk_n, trk_e_n, hld_n, in_n, fl_n, act_n;
-  assign trk_n   = ~trk;
-  assign trk_e_n = ~trk_e;
-  assign hld_n   = ~hld;
-  assign in_n    = ~s_in_fb;
-  assign fl_n    = ~s_fl_fb;
-  assign act_n   = ~(trk | trk_e | s_bp_fb);   // no track request and s_bp open
+  localparam int NDLY = 4;  // delay cells per feedback input of the s_in <-> s_fl handover
 
-  // s_bp = trk & trk_e & !s_fl_fb
-  assign s_bp    = ~(trk_n | trk_e_n | s_fl_fb);
-  assign s_bp_b  = ~(trk & trk_e & fl_n);
+  // ---- delay chains on the handover's feedback (kit cells, kept)
+  logic [NDLY:0] in_c, in_b_c, fl_c, fl_b_c;
+  assign in_c[0]   = s_in_fb;
+  assign in_b_c[0] = s_in_b_fb;
+  assign fl_c[0]   = s_fl_fb;
+  assign fl_b_c[0] = s_fl_b_fb;
+  for (genvar k = 0; k < NDLY; k++) begin : g_dly
+    (* keep *) sg13g2_dlygate4sd3_1 u_in   (.X(in_c[k+1]),   .A(in_c[k]));
+    (* keep *) sg13g2_dlygate4sd3_1 u_in_b (.X(in_b_c[k+1]), .A(in_b_c[k]));
+    (* keep *) sg13g2_dlygate4sd3_1 u_fl   (.X(fl_c[k+1]),   .A(fl_c[k]));
+    (* keep *) sg13g2_dlygate4sd3_1 u_fl_b (.X(fl_b_c[k+1]), .A(fl_b_c[k]));
+  end
 
-  // s_in = (trk | trk_e | s_bp_fb) & !s_fl_fb
-  assign s_in    = ~(act_n | s_fl_fb);
-  assign s_in_b  = ~(~act_n & fl_n);
+  // ---- first level (kit cells): inverters, and each handover switch's busy / idle from its two delayed gates
+  logic trk_n, trk_e_n, hld_n, bp_n, bp_b_n, in_busy, in_idle, fl_busy, fl_idle, act, act_n;
+  (* keep *) sg13g2_inv_1    u_trk_n   (.Y(trk_n),   .A(trk));
+  (* keep *) sg13g2_inv_1    u_trk_e_n (.Y(trk_e_n), .A(trk_e));
+  (* keep *) sg13g2_inv_1    u_hld_n   (.Y(hld_n),   .A(hld));
+  (* keep *) sg13g2_inv_1    u_bp_n    (.Y(bp_n),    .A(s_bp_fb));
+  (* keep *) sg13g2_inv_1    u_bp_b_n  (.Y(bp_b_n),  .A(s_bp_b_fb));
+  // in_busy = s_in_d | !s_in_b_d (either gate on); in_idle = !s_in_d & s_in_b_d (both off); fl_* likewise
+  (* keep *) sg13g2_nand2b_1 u_in_busy (.Y(in_busy), .A_N(in_c[NDLY]), .B(in_b_c[NDLY]));
+  (* keep *) sg13g2_nor2b_1  u_in_idle (.Y(in_idle), .A(in_c[NDLY]),   .B_N(in_b_c[NDLY]));
+  (* keep *) sg13g2_nand2b_1 u_fl_busy (.Y(fl_busy), .A_N(fl_c[NDLY]), .B(fl_b_c[NDLY]));
+  (* keep *) sg13g2_nor2b_1  u_fl_idle (.Y(fl_idle), .A(fl_c[NDLY]),   .B_N(fl_b_c[NDLY]));
+  // act = trk | trk_e | bp_busy (a track request, or s_bp not yet open: either gate); act_n its complement
+  (* keep *) sg13g2_nor4_1   u_act_n   (.Y(act_n), .A(trk),   .B(trk_e),   .C(s_bp_fb), .D(bp_b_n));
+  (* keep *) sg13g2_nand4_1  u_act     (.Y(act),   .A(trk_n), .B(trk_e_n), .C(bp_n),    .D(s_bp_b_fb));
 
-  // s_fl = hld & !(trk | trk_e) & !s_in_fb
-  assign s_fl    = ~(hld_n | trk | trk_e | s_in_fb);
-  assign s_fl_b  = ~(hld & trk_n & trk_e_n & in_n);
+  // ---- outputs, one inverting gate each
+  // s_bp = trk & trk_e & fl_idle
+  (* keep *) sg13g2_nor3_1   u_s_bp    (.Y(s_bp),   .A(trk_n), .B(trk_e_n), .C(fl_busy));
+  (* keep *) sg13g2_nand3_1  u_s_bp_b  (.Y(s_bp_b), .A(trk),   .B(trk_e),   .C(fl_idle));
+  // s_in = act & fl_idle
+  (* keep *) sg13g2_nor2_1   u_s_in    (.Y(s_in),   .A(act_n), .B(fl_busy));
+  (* keep *) sg13g2_nand2_1  u_s_in_b  (.Y(s_in_b), .A(act),   .B(fl_idle));
+  // s_fl = hld & !trk & !trk_e & in_idle
+  (* keep *) sg13g2_nor4_1   u_s_fl    (.Y(s_fl),   .A(hld_n), .B(trk),     .C(trk_e),   .D(in_busy));
+  (* keep *) sg13g2_nand4_1  u_s_fl_b  (.Y(s_fl_b), .A(hld),   .B(trk_n),   .C(trk_e_n), .D(in_idle));
 
   // s_rst = s_in: the same net (the converter joins the alias)
   assign s_rst   = s_in;

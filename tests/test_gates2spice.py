@@ -19,7 +19,7 @@ SPICE_LIB = PDK / "spice" / "sg13g2_stdcell.spice"
 LIBERTY = PDK / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CONVERTER = ROOT / "tools" / "gates2spice.py"
 TG_NETS = ["s_bp", "s_bp_b", "s_in", "s_in_b", "s_fl", "s_fl_b", "s_rst", "s_rst_b"]
-PORTS = "trk trk_e hld s_bp_fb s_in_fb s_fl_fb s_bp s_bp_b s_in s_in_b s_fl s_fl_b s_rst s_rst_b vdd vss".split()
+PORTS = "trk trk_e hld s_bp_fb s_bp_b_fb s_in_fb s_in_b_fb s_fl_fb s_fl_b_fb s_bp s_bp_b s_in s_in_b s_fl s_fl_b s_rst s_rst_b vdd vss".split()
 
 spec = importlib.util.spec_from_file_location("gates2spice", CONVERTER)
 g2s = importlib.util.module_from_spec(spec)
@@ -201,12 +201,13 @@ def liberty_eval(fn, values):
 
 
 def test_logic_equations_and_structure(phase_logic, kit):
-    """The converted netlist computes architecture.md's equations for all 64 input states, and no complement
-    is made from its own true output (nor the reverse)."""
+    """The converted netlist computes architecture.md's equations for all 512 input states (each phase waits for
+    both gates of the switch it follows, DR15), and no complement is made from its own true output (nor the
+    reverse)."""
     _, cells, _ = kit
     find, drivers, pins_of = nets_and_drivers(phase_logic, kit)
-    inputs = PORTS[:6]
-    for bits in itertools.product([0, 1], repeat=6):
+    inputs = PORTS[:9]
+    for bits in itertools.product([0, 1], repeat=9):
         v = dict(zip(inputs, bits))
         val = {find(n): bool(x) for n, x in v.items()}
         val[find("vdd")], val[find("vss")] = True, False
@@ -225,10 +226,13 @@ def test_logic_equations_and_structure(phase_logic, kit):
                             changed = True
             if not changed:
                 break
-        trk, trk_e, hld, bp_fb, in_fb, fl_fb = (bool(v[k]) for k in inputs)
-        want = {"s_bp": trk and trk_e and not fl_fb,
-                "s_in": (trk or trk_e or bp_fb) and not fl_fb,
-                "s_fl": hld and not (trk or trk_e) and not in_fb}
+        trk, trk_e, hld, bp_fb, bp_b_fb, in_fb, in_b_fb, fl_fb, fl_b_fb = (bool(v[k]) for k in inputs)
+        bp_busy = bp_fb or not bp_b_fb
+        in_idle = not in_fb and in_b_fb
+        fl_idle = not fl_fb and fl_b_fb
+        want = {"s_bp": trk and trk_e and fl_idle,
+                "s_in": (trk or trk_e or bp_busy) and fl_idle,
+                "s_fl": hld and not (trk or trk_e) and in_idle}
         want["s_rst"] = want["s_in"]
         for k in list(want):
             want[k + "_b"] = not want[k]
@@ -241,3 +245,27 @@ def test_logic_equations_and_structure(phase_logic, kit):
             cell, pins = pins_of[drv.split(".")[0]]
             read = {find(n) for p, n in pins.items() if cells[cell].get(p, (None,))[0] == "input"}
             assert find(b) not in read, f"{a} is made from {b} by {drv}"
+
+
+def test_handover_feedback_through_delay_cells(phase_logic, kit):
+    """DR15: each feedback input of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb, s_fl_fb, s_fl_b_fb) reaches the
+    logic only through a chain of at least 4 kit delay cells (sg13g2_dlygate4sd*), and no other cell reads it."""
+    find, drivers, pins_of = nets_and_drivers(phase_logic, kit)
+    _, cells, _ = kit
+    readers = {}
+    for name, (cell, pins) in pins_of.items():
+        for p, n in pins.items():
+            if cells[cell].get(p, (None,))[0] == "input":
+                readers.setdefault(find(n), []).append((name, cell, pins))
+    for start in ("s_in_fb", "s_in_b_fb", "s_fl_fb", "s_fl_b_fb"):
+        net, depth = find(start), 0
+        while True:
+            rd = readers.get(net, [])
+            assert rd, f"{start}: nothing reads it after {depth} delay cells"
+            dly = [r for r in rd if r[1].startswith("sg13g2_dlygate4sd")]
+            if not dly:
+                break
+            assert len(rd) == 1, f"{start}: after {depth} delay cells, read by {[r[0] for r in rd]} (a tap)"
+            depth += 1
+            net = find(dly[0][2]["X"])
+        assert depth >= 4, f"{start}: {depth} delay cells before {[r[0] for r in rd]}"

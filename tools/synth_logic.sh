@@ -33,7 +33,7 @@ yosys -q -l "$out/phase_logic.yosys.log" -p "
     stat -liberty $lib
     write_verilog -noattr -noexpr $out/phase_logic.v
 " || { echo "synth_logic: yosys failed (log: $out/phase_logic.yosys.log)" >&2; exit 1; }
-ports="trk trk_e hld s_bp_fb s_in_fb s_fl_fb s_bp s_bp_b s_in s_in_b s_fl s_fl_b s_rst s_rst_b vdd vss"
+ports="trk trk_e hld s_bp_fb s_bp_b_fb s_in_fb s_in_b_fb s_fl_fb s_fl_b_fb s_bp s_bp_b s_in s_in_b s_fl s_fl_b s_rst s_rst_b vdd vss"
 python3 "$root/tools/gates2spice.py" --verilog "$out/phase_logic.v" --top phase_logic \
     --spice-lib "$spice" --liberty "$lib" --ports "$ports" \
     --must-drive "s_bp s_bp_b s_in s_in_b s_fl s_fl_b s_rst s_rst_b" \
