@@ -4,7 +4,8 @@
 * above any leakage that could move x; DR7: x sits at vicm as in a real hold, and the bench prints it); noiseless,
 * so that .noise does not count a resistor that the macro does not have. In a real hold the charge on Cs fixes x; here only the differential DC loop is closed instead, through a 1 GOhm/1 F low-pass of the
 * differential output that moves the resistors' far ends (negative feedback: outp - outn = -A (xp - xn)), so the
-* operating point is the balanced one and nothing of it reaches the benches' frequencies (>= 1 kHz).
+* operating point is the balanced one (or the one at outp - outn = hs_vod) and nothing of it reaches the benches'
+* frequencies (>= 100 Hz: its pole is at 0.16 nHz).
 * The core's outputs (outp_c, outn_c) reach the loads and the sampler through 0 V sources Vip/Vin, where dm_loop
 * injects; the differential loop is closed through the flip-around caps. The CM loop is closed (ctl_o = ctl_i).
 Vdd vdd 0 {vdd}
@@ -25,7 +26,9 @@ Rinn vicm inn 1k
 Xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
 Xcore vdd vss xp xn outp_c outn_c vocm vbn vbcn vbcp vbp vbcm ctl ctl core
 Xsamp vdd vss inp inn xp xn outp outn vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
-Bfb fbin 0 V = v(outp) - v(outn)
+* hs_vod: the differential output the DC loop holds (0 here; boost_loop and dm_loop also run at full scale, +-0.3 V).
+.param hs_vod = 0
+Bfb fbin 0 V = v(outp) - v(outn) - ({hs_vod})
 Rfb fbin fb 1G noisy=0
 Cfb fb 0 1
 Exrp xrefp vicm fb 0 0.5
