@@ -1,7 +1,22 @@
 * function: the whole railtrim macro with its phase logic, 8 full-scale levels at 1 MS/s
 * Row function: worst |held output - sampled input| (differential, mV), read 450 ns into each hold.
-* Runs: (1) the standard clock; (2) hld rising 5 ns before trk_e falls (DR11): the order must hold (s_bp falls before
-* s_in: bp_lead_*_ns > 0), the error must not move. The start from 0 V supply is benches/macro_start.sp.
+* Runs: (1) the standard clock; (2) overlapping phases: hld rising 5 ns before trk_e falls (DR11) and falling 5 ns
+* after trk and trk_e rise (hld high 485-1005 ns of each period), so that both handovers wait on the logic's feedback:
+* the order must hold (s_bp falls before s_in: bp_lead_*_ns > 0), the error must not move.
+* The start from 0 V supply is benches/macro_start.sp.
+* The macro's environment is a chip's (benches/include/macro_env.spice: vocm and vicm through a reference buffer's
+* 1 kOhm and 10 pF, the clock phases through kit buffers; DR18).
+* Row phase_gap (DR15): the least non-overlap gap at the TG gates, gap_ns, printed by benches/function_gap.py from
+* the gate waveforms of both runs (gates.txt, gates_overlap.txt, in the run's folder). Definition: a switch is ON
+* while either of its gates is past 10% of the supply from its off rail (NMOS gate s_X above 0.1 vdd, PMOS gate s_X_b
+* below 0.9 vdd). At 0.13 V of gate drive the kit's sg13_lv devices conduct 0.3% (NMOS, L = 0.4 um) and 0.07% (PMOS,
+* L = 0.3 um) of their on current at ff, 85 C, and under 0.02% at ff, 0 C (a DC sweep at V_DS = 50 mV, 2026-12-25;
+* constant-current V_th 0.18 and 0.31 V at ff, 85 C), so a switch counted OFF is open. The threshold at 20% of the
+* supply would not be: the NMOS then carries 4% of its on current at ff, 85 C.
+* gap = the time from one switch's last gate leaving its ON range to the next switch's first gate entering it, over
+* every handover of switches that must not be on together: s_in (= s_rst) and s_bp against s_fl, both ways
+* (track -> hold and hold -> track), every period of both runs; an overlap prints
+* a negative gap. The gates are read at the sampler's pins, after the gate wires (spice/railtrim.spice).
 .include spice/railtrim.spice
 .include benches/include/macro_env.spice
 * The input: 8 levels over the 0.6 Vpp differential full scale, in an order that alternates sign, so that a sample
@@ -19,6 +34,7 @@ Cln outn 0 1p
 * The differential output, for the measures.
 Bod outd 0 V = v(outp) - v(outn)
 .save v(vdd) v(outp) v(outn) v(outd) v(vd) v(xdut.xmacro.s_bp) v(xdut.xmacro.s_in) v(xdut.xmacro.s_fl)
++ v(xdut.xmacro.s_bp_b) v(xdut.xmacro.s_in_b) v(xdut.xmacro.s_fl_b)
 .control
 set num_threads=1
 tran 0.5n 8u
@@ -56,7 +72,11 @@ let err_nominal_mv = 1000*vecmax(abs(held - levels))
 let bp_lead_nominal_ns = (tin - tbp)*1e9
 let fl_after_in_nominal_ns = (tfl - tin)*1e9
 print err_nominal_mv bp_lead_nominal_ns fl_after_in_nominal_ns
+set wr_singlescale
+set wr_vecnames
+wrdata gates.txt v(vdd) v(xdut.xmacro.s_bp) v(xdut.xmacro.s_bp_b) v(xdut.xmacro.s_in) v(xdut.xmacro.s_in_b) v(xdut.xmacro.s_fl) v(xdut.xmacro.s_fl_b)
 alterparam hld_shift = -25n
+alterparam hld_width = 519n
 reset
 tran 0.5n 8u
 meas tran ho0 FIND v(outd) AT=960n
@@ -89,6 +109,9 @@ if err_overlap_mv > tran1.err_nominal_mv
   let max_err_mv = err_overlap_mv
 end
 print err_overlap_mv bp_lead_overlap_ns fl_after_in_overlap_ns
+set wr_singlescale
+set wr_vecnames
+wrdata gates_overlap.txt v(vdd) v(xdut.xmacro.s_bp) v(xdut.xmacro.s_bp_b) v(xdut.xmacro.s_in) v(xdut.xmacro.s_in_b) v(xdut.xmacro.s_fl) v(xdut.xmacro.s_fl_b)
 print max_err_mv
 .endc
 .end

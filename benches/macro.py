@@ -53,23 +53,29 @@ def code_bits(code):
 
 
 def macro(clock, vd, code, extra=""):
-    """The macro with its bench: supplies, references, the given clock sources, a differential input vd through
-    1 kOhm per side, and 1 pF loads."""
+    """The macro with its bench: supplies, references through a reference buffer's output (ref_pin), the given clock
+    sources through kit clock buffers (clk_pins; both in benches/include/chip_pins.spice, as macro_env.spice has
+    them, DR18), a differential input vd through 1 kOhm per side, and 1 pF loads."""
     return f"""
 .include {env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/railtrim.spice
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Vocm vocm 0 {{vocm}}
-Vicm vicm 0 {{vicm}}
+.include {ROOT}/benches/include/chip_pins.spice
+Vocm vocm_src 0 {{vocm}}
+Vicm vicm_src 0 {{vicm}}
+Xrefocm vocm_src vocm ref_pin
+Xreficm vicm_src vicm ref_pin
 {code_bits(code)}
 {clock}
+Vddclk vdd_clk 0 {{vdd}}
+Xclk vdd_clk vss trk trk_e hld trk_pin trk_e_pin hld_pin clk_pins
 Vd vd 0 {vd}
 Binp inp_s 0 V = {{vincm}} + 0.5*v(vd)
 Binn inn_s 0 V = {{vincm}} - 0.5*v(vd)
 Rinp inp_s inp 1k
 Rinn inn_s inn 1k
-Xdut vdd vss inp inn outp outn trk trk_e hld vocm vicm t0 t1 t2 t3 railtrim
+Xdut vdd vss inp inn outp outn trk_pin trk_e_pin hld_pin vocm vicm t0 t1 t2 t3 railtrim
 Clp outp 0 1p
 Cln outn 0 1p
 Bod outd 0 V = v(outp) - v(outn)

@@ -48,7 +48,7 @@ module phase_logic (
   output logic s_rst_b
 );
 
-  localparam int NDLY = 4;  // delay cells per feedback input of the s_in <-> s_fl handover
+  localparam int NDLY = 5;  // delay cells per feedback input of the s_in <-> s_fl handover (4 gave 1.03 ns at ff, 0 C)
 
   // ---- delay chains on the handover's feedback (kit cells, kept)
   logic [NDLY:0] in_c, in_b_c, fl_c, fl_b_c;

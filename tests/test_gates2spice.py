@@ -249,7 +249,7 @@ def test_logic_equations_and_structure(phase_logic, kit):
 
 def test_handover_feedback_through_delay_cells(phase_logic, kit):
     """DR15: each feedback input of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb, s_fl_fb, s_fl_b_fb) reaches the
-    logic only through a chain of at least 4 kit delay cells (sg13g2_dlygate4sd*), and no other cell reads it."""
+    logic only through a chain of at least 5 kit delay cells (sg13g2_dlygate4sd*), and no other cell reads it."""
     find, drivers, pins_of = nets_and_drivers(phase_logic, kit)
     _, cells, _ = kit
     readers = {}
@@ -268,4 +268,4 @@ def test_handover_feedback_through_delay_cells(phase_logic, kit):
             assert len(rd) == 1, f"{start}: after {depth} delay cells, read by {[r[0] for r in rd]} (a tap)"
             depth += 1
             net = find(dly[0][2]["X"])
-        assert depth >= 4, f"{start}: {depth} delay cells before {[r[0] for r in rd]}"
+        assert depth >= 5, f"{start}: {depth} delay cells before {[r[0] for r in rd]}"
