@@ -11,10 +11,11 @@
 // s_fl to open, and s_in for s_bp (the sampling instant) to open, whatever the skew or overlap of trk, trk_e and hld.
 //
 // Non-overlap margin (DR15): each of the four feedback inputs of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb,
-// s_fl_fb, s_fl_b_fb) passes through NDLY kit delay cells (sg13g2_dlygate4sd3_1, the kit's slowest delay gate: about
-// 0.24-0.44 ns each at the fast Liberty corner, 1.32 V and -40 C, over its slew and load range) before the logic
-// reads it, so the next switch starts to turn on at least about 1 ns after the last gate of the previous one has
-// turned off, in the logic's fastest case (ff, 0 C). function measures the gap at the TG gates (gap_ns).
+// s_fl_fb, s_fl_b_fb) passes through NDLY kit delay cells (sg13g2_dlygate4sd3_1, the kit's slowest delay gate: 0.24 ns
+// at light load in the fast Liberty, 1.32 V and -40 C; 0.26 ns per cell measured at ff, 0 C) before the logic reads
+// it, so the next switch starts to turn on at least 1 ns after the last gate of the previous one has turned off, in
+// the logic's fastest case (ff, 0 C, 1.32 V): 1.29 ns there with NDLY = 5 (function's gap_ns, measured at the TG
+// gates, both gates at 10% of the supply; signoff sim function, 2026-12-25).
 // The s_bp feedback has no delay cells: it orders s_in after s_bp (bottom-plate sampling), a handover that the
 // standard clock already spaces by 10 ns; it needs order, not a non-overlap margin.
 //

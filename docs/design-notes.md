@@ -85,3 +85,42 @@ the run that made them (signoff sim BENCH at a corner, on the schematic, 2026-12
     the procedure picked a code one step off. Fix: `make ratio`; `make test` now runs `make ratio-check`, which fails
     when the committed ratio is more than 0.1% from a fresh one. With it: 0.23% (tt), 0.51% (ss_cold), 2.32% (ff_hot),
     and 0.23-0.85% over 8 seeds (signoff sim trim, 2026-12-25).
+
+## Issue 6: corners, review repairs and the drawn core
+
+### Phase order, local loops and the benches' neighbours (DR15-DR19)
+24. **s_fl's NMOS gate began to turn on about 60 ps after s_in's PMOS gate turned off (DR15, function's overlap case,
+    tt).** Cause: only the true gate of each switch was fed back, and nothing set a margin. Fix: each phase waits for
+    both gates of the switch it follows (new inputs s_bp_b_fb, s_in_b_fb, s_fl_b_fb, tied to the gate nets after the
+    drivers and the gate wires; busy/idle gates nand2b/nor2b on each pair), and each of the four feedback inputs of
+    the s_in <-> s_fl handover passes through a chain of sg13g2_dlygate4sd3_1 cells. function now prints the least
+    gap at the TG gates (benches/function_gap.py: a switch counts as on while either gate is past 10% of the supply
+    from its off rail; every handover, both directions, both runs), and its overlap case also lets hld fall 5 ns after
+    trk rises, so that the hold-to-track handover waits on the logic too (project rows phase_gap, phase_gap_ff_cold).
+25. **With the equations written as expressions, abc broke "true and complement from one gate level each":** it mapped
+    s_fl onto an and3 (nand + inverter) against s_fl_b's nand3, and s_in_b onto an a21o (synth_logic, first try of
+    this issue). Fix: rtl/phase_logic.sv instantiates every kit cell by name with (* keep *) (the delay cells, which a
+    synthesiser would remove as buffers, likewise); Yosys reads them as black boxes from the Liberty, and the gate
+    netlist, the later logic bench and the flow hold the same cells. Each output is one NOR (NMOS gate) or its dual
+    NAND (PMOS gate) of first-level signals.
+26. **Four delay cells per chain gave a gap of 1.03 ns at ff, 0 C, 1.32 V** (signoff sim function --corner ff_hot,
+    phase_gap_ff_cold's run, 2026-12-25; 1.20 ns at ff_hot). Cause: a dlygate4sd3 is 0.26 ns there (the step from four
+    cells to five moved the gap by 0.257 ns), and the handover's own gate edges eat into the chain's delay. Fix: five
+    cells per chain: gap 1.29 ns at ff, 0 C, 1.50 ns at ff_hot, 1.78 ns at tt (signoff sim function, 2026-12-25);
+    held error unchanged (0.1266, 1.01, 0.1311 mV).
+27. **A gap threshold at 20% of the supply would count a conducting switch as open.** Cause: the kit's sg13_lv NMOS at
+    L = 0.4 um has a constant-current V_th (100 nA W/L) of 0.18 V at ff, 85 C and carries 4% of its on current at
+    0.26 V of gate drive (a DC sweep at V_DS = 50 mV, ff, 85 C). Fix: 10% of the supply: 0.3% (NMOS) and 0.07% (PMOS,
+    L = 0.3 um) of the on current at ff, 85 C, under 0.02% at ff, 0 C.
+28. **The gain-boost loops could not be opened by a bench: they lie inside `ota` (DR16).** Fix: boost_loop is a command
+    bench (benches/boost_loop.py) that copies the netlisted `ota` into `ota_bcut` with the cascode whose gate is on gcp
+    (gcn) moved to gcp_g (gcn_g), finding it by its nets, so it follows every re-sizing of the core; it runs on the
+    schematic only (a flat extracted core has no `ota`), in the hold configuration, outputs at 0 and +-full scale.
+    Worst margin 81.5 deg (tt), 82.1 deg (ss_cold), with boost loop unity-gain frequencies of 14-18 MHz and 25-26 dB of
+    loop gain at 100 Hz (signoff sim boost_loop, 2026-12-25).
+29. **At ff_hot, full scale, the boost loop on the low output has no loop gain (-34 dB at 100 Hz), so boost_loop prints
+    -180** (signoff sim boost_loop, ff_hot). Cause: that output sits at about 0.37 V (the held CM is 0.512-0.516 V at
+    ff_hot in the hold configuration, dm_loop) and its NMOS cascode leaves saturation: DR14's headroom window, and the
+    held CM error at ff_hot (cm_track). Open: it closes with the core's re-sizing (signoff/pending railtrim:spec:boost_pm).
+    dm_loop now runs the same three output cases (0, +-full scale), each printing the output difference it ran at:
+    87.5/87.6/87.6 deg (tt), 87.4/87.6/87.6 deg (ss_cold), 87.2/96.1/96.1 deg (ff_hot) (signoff sim dm_loop, 2026-12-25).
