@@ -124,3 +124,24 @@ the run that made them (signoff sim BENCH at a corner, on the schematic, 2026-12
     held CM error at ff_hot (cm_track). Open: it closes with the core's re-sizing (signoff/pending railtrim:spec:boost_pm).
     dm_loop now runs the same three output cases (0, +-full scale), each printing the output difference it ran at:
     87.5/87.6/87.6 deg (tt), 87.4/87.6/87.6 deg (ss_cold), 87.2/96.1/96.1 deg (ff_hot) (signoff sim dm_loop, 2026-12-25).
+30. **The new phase logic draws 0.92 uA more at 1 MS/s: idd 20.94 -> 21.86 uA at tt** (signoff sim idd, tt, before at
+    commit ede6b8f and after; a scratch copy with the logic on its own 0 V ammeter gave 1.14 uA for the whole logic,
+    and with the ideal bench environment idd is 21.86 uA too, so the clock buffers and reference pins add nothing).
+    Cause: the twenty delay cells switch twice a period, each about 19 fF of charge equivalent with their slow
+    internal stage's crossover current; static track current moved by only 0.05% (settle's trim search against
+    trim/mirror_ratio.json, so the committed ratio stays valid). Not a failure of a row (limit 30 uA), but 4% of the
+    macro's current: one chain per handover on the idle signal, with the busy complement taken by an inverter at its
+    end, would halve it at the cost of one inverter of skew between s_X and s_X_b at turn-on; kept as built, since the
+    plan asks for true and complement from one gate level each.
+31. **The references and clocks of every whole-macro bench were ideal (DR18).** Fix: benches/include/chip_pins.spice:
+    vocm and vicm through a reference buffer's 1 kOhm output and 10 pF of decoupling at the pin (ref_pin), the three
+    phases through sg13g2_buf_2 clock buffers on their own supply (clk_pins); macro_env.spice (function, cm_track,
+    gain, idd, sfdr) and benches/macro.py (settle, trim, ratio) both use it. What moved, chip environment against a
+    scratch copy of the same commit with ideal references and clocks (signoff sim, schematic, 2026-12-25):
+    function max_err_mv 0.1302 -> 0.1311 mV (tt), 1.0059 -> 1.0100 mV (ff_hot); its gap_ns 1.754 -> 1.780 ns (tt),
+    1.495 -> 1.505 ns (ff_hot); settle err_mv 0 -> 0.0001 mV (tt; ngspice prints the held values to 0.1 uV);
+    cm_track err_mv 9.236 -> 9.283 mV (tt; cm_track steps vocm through its own ideal source vref, so there only vicm
+    and the clocks are a chip's: its owner can feed vref through ref_pin). Every move is under 0.05 mV: the kickback
+    onto vicm is common mode on x and recovers with tau = 10 ns, and the buffers' edges are sharper than the 1 ns
+    source edges. The same rows with the new logic, chip environment: function 0.1751 mV (ss_cold), gap_ns 2.48 ns
+    (ss_cold), 1.29 ns (ff, 0 C, 1.32 V); settle 0 mV (ss_cold), 0.0203 mV (ff_hot, as before this issue).
