@@ -9,9 +9,14 @@ test and nothing is copied by hand:
   core_bcut  the `core` subcircuit with ota_bcut in place of ota, and those four nets as ports
 Then it runs benches/boost_loop.sp (Middlebrook's double injection between gcp and gcp_g, and gcn and gcn_g) in the
 hold configuration of benches/include/hold_static.spice, its core replaced by core_bcut, at hs_vod = 0, +0.3, -0.3 V.
+On the extracted core (flat: signoff's extraction keeps the schematic's net names, x1/gcp becomes x1_gcp, and
+gives one device per finger) the same cut is made in `core` itself: every finger whose gate is on x1_gcp (the
+cascode M3's) gets its gate on gcp_g, likewise x1_gcn -> gcn_g; the wiring capacitance extracted on x1_gcp stays on
+the amplifier's side of the cut (the gate's own capacitance moves with the gate).
 Devices are found by their nets (signoff renumbers devices, not nets). It refuses, printing no figure and exiting
-non-zero, if the netlist has no `ota` or `core` subcircuit (a flat extracted core), if not exactly one device has its
-gate on gcp (or gcn), or if a simulation fails.
+non-zero, if the netlist has no `core` subcircuit, if the schematic's ota has not exactly one device with its gate on
+gcp (or gcn), if the extraction has none on x1_gcp (or x1_gcn) or has one that is not an NMOS, or if a simulation
+fails.
 Figures: od_<case>_v, pm_<case>_p, pm_<case>_n, boost_pm_deg (the worst), ugf_mhz (the lowest), lf_gain_db (the lowest).
 """
 import re
@@ -46,8 +51,7 @@ def subckt(lines, name):
                 if lines[j].split()[:1] and lines[j].split()[0].lower() == ".ends":
                     return tok, lines[k + 1:j]
             raise macro.SimulationFailed(f"subcircuit {name} has no .ends")
-    raise macro.SimulationFailed(f"the netlist has no subcircuit {name}: the boost loops can be cut only in the "
-                                 "schematic's ota (a flat extracted core has none)")
+    raise macro.SimulationFailed(f"the netlist has no subcircuit {name}")
 
 
 def nodes_and_model(tok):
@@ -56,8 +60,45 @@ def nodes_and_model(tok):
     return plain[:-1], plain[-1]
 
 
+def has_subckt(lines, name):
+    return any(len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == name for t in (l.split() for l in lines))
+
+
+def cut_flat(lines):
+    """The cut in a flat extracted core: every device gated by x1_gcp (x1_gcn) moves its gate to gcp_g (gcn_g)."""
+    core_head, core_body = subckt(lines, "core")
+    notes = []
+    for gate_net, new_net in LOOPS:
+        hits = 0
+        for k, line in enumerate(core_body):
+            tok = line.split()
+            if not tok or tok[0][0] not in "xXmM":
+                continue
+            nodes, model = nodes_and_model(tok)
+            if len(nodes) == 4 and nodes[1] == f"x1_{gate_net}":
+                if "nmos" not in model.lower():
+                    raise macro.SimulationFailed(f"core (extracted): {tok[0]} ({model}) has its gate on x1_{gate_net}; "
+                                                 "only the cascode's NMOS fingers should")
+                tok[2] = new_net
+                core_body[k] = " ".join(tok)
+                hits += 1
+        if hits == 0:
+            raise macro.SimulationFailed(f"core (extracted): no device has its gate on x1_{gate_net} (the cascode's "
+                                         "gate, driven by its boost amplifier)")
+        notes.append(f"* {hits} fingers of the cascode: gate moved from x1_{gate_net} to {new_net}")
+    extra = []
+    for gate_net, new_net in LOOPS:
+        extra += [f"x1_{gate_net}", new_net]
+    return "\n".join(["* core_bcut: written by benches/boost_loop.py from the extracted core; the gates of the",
+                      "* cascodes are cut from their boost amplifiers' outputs (x1_gcp -> gcp_g, x1_gcn -> gcn_g).",
+                      " ".join([".subckt", "core_bcut"] + core_head[2:] + extra)] + notes + core_body
+                     + [".ends core_bcut"]) + "\n"
+
+
 def cut_netlist(text):
     lines = logical_lines(text)
+    if not has_subckt(lines, "ota"):
+        return cut_flat(lines)
     ota_head, ota_body = subckt(lines, "ota")
     core_head, core_body = subckt(lines, "core")
     body = []

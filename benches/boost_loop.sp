@@ -3,13 +3,13 @@
 * it reads the cascode's source (dp / dn) and drives the cascode's gate (gcp / gcn), a local feedback loop:
 * gcp up -> dp up (M3 follows as a source follower) -> M15 conducts less -> gcp down.
 *
-* Where the loop is cut. The loop lies wholly inside the `ota` subcircuit, so a bench cannot open it on the core as
-* listed (nor on an extracted core). benches/boost_loop.py therefore builds the bench's own copy, `ota_bcut`, from the
-* `ota` subcircuit of the netlist that signoff gives (so every size and every change to the core is followed): the
-* one device whose gate is on gcp (the cascode M3) gets its gate on a new net gcp_g, likewise gcn -> gcn_g, and the
-* copy's ports add the amplifier's output (gcp, gcn) and the cascode gates (gcp_g, gcn_g). `core_bcut` is the core
-* with that copy in place of ota. The break is the bench's only change; it runs on the schematic (the `ota`
-* subcircuit must exist: on a flat extracted core the script refuses, and the row fails).
+* Where the loop is cut. The loop lies wholly inside the core, so a deck cannot open it on the core as listed.
+* benches/boost_loop.py therefore builds the bench's own copy, `core_bcut`, from the netlist that signoff gives (so
+* every size and every change to the core is followed). On the schematic it copies the `ota` subcircuit into `ota_bcut`,
+* where the one device whose gate is on gcp (the cascode M3) gets its gate on a new net gcp_g (likewise gcn -> gcn_g);
+* on the extracted core (flat, one device per finger, nets named x1_gcp) every finger gated by x1_gcp moves to gcp_g,
+* and the wiring capacitance of x1_gcp stays on the amplifier's side. The copy's ports add the amplifier's output
+* (gcp, gcn) and the cascode gates (gcp_g, gcn_g). The break is the bench's only change.
 *
 * Load: the hold configuration of benches/include/hold_static.spice (core + bias + the real sampler, s_fl closed,
 * 1 pF per output, x's DC path through 1 GOhm, the CM loop closed), its core replaced by core_bcut. The outputs sit at
