@@ -139,23 +139,8 @@ def cut_netlist(text):
     return "\n".join(out) + "\n"
 
 
-def expand_includes(path, depth=0):
-    """A bench include's text with its own project-relative .includes inlined (the deck runs in $SIGNOFF_DIR)."""
-    if depth > 4:
-        raise macro.SimulationFailed(f"includes nested too deep at {path}")
-    out = []
-    for line in path.read_text().splitlines():
-        m = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
-        if m and not m.group(1).startswith("/"):
-            out.append(f"* {line.strip()}")
-            out.append(expand_includes(ROOT / m.group(1), depth + 1))
-        else:
-            out.append(line)
-    return "\n".join(out)
-
-
 def hold_config(vod):
-    text = expand_includes(ROOT / "benches" / "include" / "hold_static.spice")
+    text = macro.expand_includes(ROOT / "benches" / "include" / "hold_static.spice")
     text, n = re.subn(r"(?m)^\.param hs_vod = 0$", f".param hs_vod = {vod}", text)
     if n != 1:
         raise macro.SimulationFailed("hold_static.spice has no single '.param hs_vod = 0' line")

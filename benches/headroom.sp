@@ -5,8 +5,10 @@
 * input CM to the output CM; beta = 0.9), no differential. The CM loop is closed (ctl_o joined to ctl_i), so the split
 * tail carries what the CMFB gives at that output CM.
 * V_DS,sat is the PSP model's own output vdss; the model's operating-point output vsat = V_DS - vdss (|V_DS| - |vdss|
-* for PMOS) is read for every MOS device of the core by name (@n.xdut.x1.xm1.nsg13_lv_nmos[vsat]); device probes need
-* the schematic (signoff sim ... --schematic once the core is drawn).
+* for PMOS) is read for every MOS device of the core by name (@n.xdut.<device>.nsg13_lv_nmos[vsat]).
+* This deck is a template: benches/headroom.py (the command bench) writes the device list into `set devs` from the
+* core netlist that signoff gives, on the schematic (x1.xm9, ...) or on the extracted core (every finger, X0 ...,
+* each named with the schematic device it belongs to; dummies left out), and runs it.
 * Figure: min_margin_mv = the least V_DS - V_DS,sat over the devices and cases (>= 0 required); the worst device and
 * case are echoed.
 .param beta=0.9 vfs=0.15 pol=1 cm=0.6
@@ -23,11 +25,7 @@ vop outp 0 {cm - pol*vfs}
 von outn 0 {cm + pol*vfs}
 .control
 save outp outn xp
-set devs = ( x1.xm1.nsg13_lv_nmos x1.xm2.nsg13_lv_nmos x1.xm3.nsg13_lv_nmos x1.xm4.nsg13_lv_nmos x1.xm5.nsg13_lv_pmos x1.xm6.nsg13_lv_pmos x1.xm7.nsg13_lv_pmos x1.xm8.nsg13_lv_pmos x1.xm9.nsg13_lv_nmos x1.xm10.nsg13_lv_nmos x1.xm11.nsg13_lv_nmos )
-set devs = ( $devs x1.xm12.nsg13_lv_nmos x1.xm13.nsg13_lv_nmos x1.xm14.nsg13_lv_pmos x1.xm15.nsg13_lv_pmos x1.xm16.nsg13_lv_pmos x1.xm17.nsg13_lv_nmos x1.xm18.nsg13_lv_nmos )
-set devs = ( $devs x1.xm19.nsg13_lv_pmos x1.xm20.nsg13_lv_pmos x1.xm21.nsg13_lv_pmos x1.xm22.nsg13_lv_nmos x1.xm23.nsg13_lv_nmos )
-set devs = ( $devs x2.xm1a.nsg13_lv_nmos x2.xm1b.nsg13_lv_nmos x2.xm2a.nsg13_lv_nmos x2.xm2b.nsg13_lv_nmos x2.xm3a.nsg13_lv_nmos x2.xm3b.nsg13_lv_nmos x2.xm4a.nsg13_lv_nmos x2.xm4b.nsg13_lv_nmos )
-set devs = ( $devs x2.xm5.nsg13_lv_pmos x2.xm6.nsg13_lv_pmos x2.xm7.nsg13_lv_pmos x2.xm8.nsg13_lv_nmos )
+* @DEVICES@ (benches/headroom.py writes: set devs = ( ... ), and ndev_expected)
 let mn = 1
 let ncase = 0
 foreach c 0.58 0.6 0.62
@@ -48,12 +46,12 @@ foreach c 0.58 0.6 0.62
     end
   end
 end
-if ndev = 35
+if ndev = ndev_expected
   let min_margin_mv = mn*1000
   print min_margin_mv
   echo worst: $worst
 else
-  echo "Error: headroom read $&ndev devices, not the core's 35"
+  echo "Error: headroom read $&ndev devices, not the core's $&ndev_expected"
 end
 .endc
 .end

@@ -139,3 +139,19 @@ print idd_ua ibias_ua
 """)
         found[code] = tuple(require(run(f"static_code{code}", deck), "idd_ua", "ibias_ua"))
     return found
+
+
+def expand_includes(path, depth=0):
+    """A bench file's text with its own project-relative .includes inlined (a command bench's decks run in
+    $SIGNOFF_DIR, where the project's relative paths do not reach)."""
+    if depth > 4:
+        raise SimulationFailed(f"includes nested too deep at {path}")
+    out = []
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
+        if m and not m.group(1).startswith("/"):
+            out.append(f"* {line.strip()}")
+            out.append(expand_includes(ROOT / m.group(1), depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
