@@ -1,140 +1,206 @@
-* cm_loop: common-mode loop gain and phase margin of the core, loop closed at its control node (row cm_pm; DR1, DR9)
+* cm_loop: common-mode loop gain and phase margin of the core, loop closed at its control node (row cm_pm; project row
+* cm_hold_gain; DR1, DR9, DR13, DR17, DR20, DR22)
 * Middlebrook's double injection between ctl_o (x, the CMFB's output) and ctl_i (y, the split tail's gate):
 *   voltage injection  vz (y = x + vz):           Tv = -v(x)/v(y)
 *   current injection  iz into x, vz = 0:         i_y = current from the junction into y, Ti = (1 - i_y)/i_y
 *   T = (Tv Ti - 1)/(Tv + Ti + 2), the loop gain with the negative-feedback sign convention (T > 0 at DC for a
 *   stable CM loop: output CM up -> ctl_o up -> split tail current up -> output CM down).
-* Each injection runs on its own copy of the circuit (core + bias + loads) in one .op and one .ac, so both see the
-* same operating point. Four cases, each in both copies:
-*   t0, tf: track-like load: x held at vicm (+ the DC loop's differential part) by a low impedance, as s_bp does;
-*           1 pF + 0.1 pF estimated sampler load per side; outputs at 0 (t0) and at full scale, +-0.15 V per side (tf).
-*   h0, hf: hold-like load: Cs = 1 pF from each output to its x (flip-around), C_par = 0.11 pF from x to ground
-*           (beta = 0.9), 1 pF per output; x's DC path a 1 GOhm resistor; outputs at 0 (h0) and full scale (hf).
-* The outputs' DC level is set by a differential DC loop: xp - xn = LP(outp - outn - vod), 1 GOhm / 1 F, negative
-* feedback since outp - outn = -A (xp - xn); open at every AC frequency.
-* Figures: pm_deg = worst phase margin of the four cases; ugf_mhz = highest unity-gain frequency; lf_gain_db = lowest
-* |T| at 10 Hz; lf_drop_db = worst drop of |T| at 10 Hz from zero to full-scale output (same load).
-* The row fails unless T at 10 Hz is real-positive and above 1 in every case: a loop without the negative-feedback
-* sign (or gain) has no phase margin, and the bench prints pm_deg = -180 for it, with the case that lacks it.
-* Phase: cph(T) (continuous) from 10 Hz, where T is real-positive, so the margin is 180 + cph(T) at the first 0 dB
-* crossing and cannot be taken from a wrapped phase.
-.param vfs=0.3
+* Each injection runs on its own copy of the circuit in one .op and one .ac, so both see the same operating point;
+* the three cases run one after another, one .op each (with all of them in one netlist the .op failed to converge
+* at ss_cold and fell back to a transient one, whose 1 F and 1 GOhm had not settled). A case whose .op did not settle
+* the DC loop (|fb - (od - vod)| > 1 mV) or left x's CM more than 20 mV from vicm fails the row.
+* Every copy is the real neighbourhood of the core (DR17): the bias cell, the core, the real sampler cell with its
+* switch gates held static at vdd/0, 1 pF per output. Nothing drives x but the sampler and the loop's own DC path.
+*   t0  track: s_in, s_bp, s_rst closed, s_fl open. s_bp holds x at vicm, s_rst shorts outp to outn, so the
+*       track case exists at zero differential only; the inputs sit at the input CM (vincm) through 1 kOhm.
+*   h0, hf  hold: s_fl closed, s_in, s_bp, s_rst open: the flip-around caps close the differential loop and x
+*       floats on Cs. x's DC path is the loop's own (as benches/include/hold_static.spice): 1 GOhm from each x to
+*       vicm -/+ fb/2, fb a 1 GOhm / 1 F low-pass of (outp - outn - vod); it sets the output difference (0 for h0,
+*       vfs for hf) and leaves x floating above its pole (about 145 Hz with Cs + C_par).
+* Each case prints the output difference it really ran at (od_t0, od_h0, od_hf).
+* Figures:
+*   pm_deg          least phase margin of the three cases (row cm_pm). Track: at the first 0 dB crossing. Hold: at
+*                   the first 0 dB crossing above 10 kHz, i.e. above the pole of x's 1 GOhm DC path, where x
+*                   follows the output as in the real hold (DR13).
+*   hold_gain_db    least |T| of the hold cases at 10 kHz (project row cm_hold_gain >= 20 dB).
+*   ugf_mhz         highest unity-gain frequency f_u,CM.
+*   p2_ratio        least (f_135 / f_u,CM) over the cases, f_135 the frequency (above 10 Hz in track, above 10 kHz in
+*                   hold) where the loop's phase has fallen 135 deg, 45 deg beyond its dominant pole: the loop's least
+*                   internal pole when the others lie well above it, and below that pole otherwise (a bound on the
+*                   safe side). p2_mhz_<case> prints it per case. DR22 asks >= 2.2 (aim 4).
+*   g_cm0_us, g_cmf_us   G_cm = dI_split/dV_ocm (DR20) at zero and full-scale output: two more copies with the
+*                   outputs forced to vocm -/+ vod/2 by sources that carry an AC common-mode step, ctl_o joined to
+*                   ctl_i, x held at vicm; the change of the current that the forcing sources deliver is the split
+*                   tail's (the loads and the main tail do not move), read at 10 Hz.
+*   lf_drop_db      drop of |T| at 10 kHz from zero to full-scale output in hold (the CMFB pairs' linearity, DR2).
+* The row fails unless T at 10 Hz is real-positive and above 1 in every case, and the hold cases' T at 10 kHz too:
+* a loop without the negative-feedback sign (or gain) has no phase margin, and the bench prints pm_deg = -180 for
+* it, with the case that lacks it. Phase: cph(T) (continuous) from 10 Hz, where T is real-positive, so the margin is
+* 180 + cph(T) at the crossing and cannot be taken from a wrapped phase.
+.param vfs=0.3 trk=1 vod=0
 vdd vdd 0 {vdd}
 vss vss 0 0
 vvicm vicm 0 {vicm}
 vvocm vocm 0 {vocm}
+vvin vinc 0 {vincm}
+* static switch levels of the case: track (trk = 1) closes s_in, s_bp, s_rst; hold (trk = 0) closes s_fl
+vsin s_in 0 {vdd*trk}
+vsinb s_in_b 0 {vdd*(1-trk)}
+vsbp s_bp 0 {vdd*trk}
+vsbpb s_bp_b 0 {vdd*(1-trk)}
+vsrst s_rst 0 {vdd*trk}
+vsrstb s_rst_b 0 {vdd*(1-trk)}
+vsfl s_fl 0 {vdd*(1-trk)}
+vsflb s_fl_b 0 {vdd*trk}
 .include benches/include/trim_nominal.spice
 
-* one track-like case: core + its own bias; the loop is open between x (ctl_o) and y (ctl_i), closed outside
-.subckt cmtrack vdd vss vicm vocm t0 t1 t2 t3 x y vod=0
+* one copy of the case: the loop is open between x (ctl_o) and y (ctl_i), closed outside. In hold x's DC path is
+* the loop's own (1 GOhm from each x to vicm -/+ fb/2); in track s_bp holds x at vicm and this path is negligible.
+.subckt cmcase vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 x y
 xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
 xdut vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm x y core
-bfb fbi 0 v='v(outp)-v(outn)-vod'
-rfb fbi fb 1g
-cfb fb 0 1
-bxp xp 0 v='v(vicm)+v(fb)/2'
-bxn xn 0 v='v(vicm)-v(fb)/2'
-cl1 outp 0 1.1p
-cl2 outn 0 1.1p
-.ends
-
-* one hold-like case: Cs from each output to its x, x's DC through 1 GOhm
-.subckt cmhold vdd vss vicm vocm t0 t1 t2 t3 x y vod=0
-xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
-xdut vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm x y core
-bfb fbi 0 v='v(outp)-v(outn)-vod'
-rfb fbi fb 1g
-cfb fb 0 1
-bxp xpdc 0 v='v(vicm)+v(fb)/2'
-bxn xndc 0 v='v(vicm)-v(fb)/2'
-rxp xpdc xp 1g
-rxn xndc xn 1g
-csp outp xp 1p
-csn outn xn 1p
-cpp xp 0 0.11p
-cpn xn 0 0.11p
+xsamp vdd vss inp inn xp xn outp outn vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
+rinp vinc inp 1k
+rinn vinc inn 1k
 cl1 outp 0 1p
 cl2 outn 0 1p
+bfb fbi 0 v='v(outp)-v(outn)-vod'
+rfb fbi fb 1g
+cfb fb 0 1
+exrp xrefp vicm fb 0 0.5
+exrn xrefn vicm fb 0 -0.5
+rxp xp xrefp 1g
+rxn xn xrefn 1g
 .ends
 
-xt0v vdd vss vicm vocm t0 t1 t2 t3 t0vx t0vy cmtrack vod=0
-vzt0v t0vy t0vx dc 0 ac 1
-izt0v 0 t0vx dc 0 ac 0
-xt0i vdd vss vicm vocm t0 t1 t2 t3 t0ix t0iy cmtrack vod=0
-vzt0i t0iy t0ix dc 0 ac 0
-izt0i 0 t0ix dc 0 ac 1
-xtfv vdd vss vicm vocm t0 t1 t2 t3 tfvx tfvy cmtrack vod={vfs}
-vztfv tfvy tfvx dc 0 ac 1
-iztfv 0 tfvx dc 0 ac 0
-xtfi vdd vss vicm vocm t0 t1 t2 t3 tfix tfiy cmtrack vod={vfs}
-vztfi tfiy tfix dc 0 ac 0
-iztfi 0 tfix dc 0 ac 1
-xh0v vdd vss vicm vocm t0 t1 t2 t3 h0vx h0vy cmhold vod=0
-vzh0v h0vy h0vx dc 0 ac 1
-izh0v 0 h0vx dc 0 ac 0
-xh0i vdd vss vicm vocm t0 t1 t2 t3 h0ix h0iy cmhold vod=0
-vzh0i h0iy h0ix dc 0 ac 0
-izh0i 0 h0ix dc 0 ac 1
-xhfv vdd vss vicm vocm t0 t1 t2 t3 hfvx hfvy cmhold vod={vfs}
-vzhfv hfvy hfvx dc 0 ac 1
-izhfv 0 hfvx dc 0 ac 0
-xhfi vdd vss vicm vocm t0 t1 t2 t3 hfix hfiy cmhold vod={vfs}
-vzhfi hfiy hfix dc 0 ac 0
-izhfi 0 hfix dc 0 ac 1
+* G_cm copy: outputs forced by the sources below (their CM carries the AC step), CM loop joined, x at vicm
+.subckt cmgm vdd vss vicm vocm t0 t1 t2 t3 outp outn
+xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
+xdut vdd vss vicm vicm outp outn vocm vbn vbcn vbcp vbp vbcm ctl ctl core
+.ends
+
+xcv vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 cvx cvy cmcase
+vzv cvy cvx dc 0 ac 1
+izv 0 cvx dc 0 ac 0
+xci vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 cix ciy cmcase
+vzi ciy cix dc 0 ac 0
+izi 0 cix dc 0 ac 1
+xg vdd vss vicm vocm t0 t1 t2 t3 gp gn cmgm
+vgp gp vocm dc {vod/2} ac 1
+vgn gn vocm dc {-vod/2} ac 1
+* start each operating point near the balanced state
+.nodeset v(xcv.outp)={vocm+vod/2} v(xcv.outn)={vocm-vod/2} v(xci.outp)={vocm+vod/2} v(xci.outn)={vocm-vod/2}
+.nodeset v(xcv.xp)={vicm} v(xcv.xn)={vicm} v(xci.xp)={vicm} v(xci.xn)={vicm} v(xcv.fb)=0 v(xci.fb)=0
 
 .control
-save t0vx t0vy tfvx tfvy h0vx h0vy hfvx hfvy vzt0i#branch vztfi#branch vzh0i#branch vzhfi#branch
-save xtfv.outp xtfv.outn xhfv.outp xhfv.outn
-op
-let od_tf = v(xtfv.outp) - v(xtfv.outn)
-let od_hf = v(xhfv.outp) - v(xhfv.outn)
-print od_tf od_hf
-ac dec 40 10 1g
-let bad = 0
-foreach c t0 tf h0 hf
-  let tv = -v({$c}vx)/v({$c}vy)
-  let iy = -i(vz{$c}i)
+set num_threads=1
+set bad = 0
+foreach k 0 1 2
+  if $k = 0
+    set c = t0
+    alterparam trk = 1
+    alterparam vod = 0
+    set lo = 10
+  end
+  if $k = 1
+    set c = h0
+    alterparam trk = 0
+    alterparam vod = 0
+    set lo = 10k
+  end
+  if $k = 2
+    set c = hf
+    alterparam trk = 0
+    alterparam vod = {vfs}
+    set lo = 10k
+  end
+  reset
+  save cvx cvy vzi#branch vgp#branch vgn#branch xcv.outp xcv.outn xcv.fb xcv.xp xcv.xn xci.outp vicm
+  op
+  let od = v(xcv.outp) - v(xcv.outn)
+  let dcerr = abs(v(xcv.fb) - (od - @vgp[dc] + @vgn[dc]))
+  let xcm = (v(xcv.xp) + v(xcv.xn))/2
+  set od_$c = "$&od"
+  echo "cm_loop: case $c runs at output difference od_$c = $&od V, x CM $&xcm V"
+  if dcerr > 1e-3
+    echo "cm_loop: case $c: the .op did not settle the DC loop (fb off by $&dcerr V)"
+    set bad = 1
+  end
+  if abs(xcm - v(vicm)) > 0.02
+    echo "cm_loop: case $c: x CM is $&xcm V, not vicm: the .op did not settle"
+    set bad = 1
+  end
+  if abs(v(xci.outp) - v(xcv.outp)) > 1e-4
+    echo "cm_loop: case $c: the two injection copies sat at different operating points"
+    set bad = 1
+  end
+  ac dec 40 10 1g
+  let gcm_us = -1e6*real(i(vgp)[0] + i(vgn)[0])
+  set gcm_$c = "$&gcm_us"
+  let tv = -v(cvx)/v(cvy)
+  let iy = -i(vzi)
   let ti = (1 - iy)/iy
-  let t_{$c} = (tv*ti - 1)/(tv + ti + 2)
-  let tdb_{$c} = db(t_{$c})
-  let tph_{$c} = 180/pi*cph(t_{$c})
-  let lfre = real(t_{$c}[0])
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let ret = real(t)
+  let lfre = ret[0]
   if lfre <= 1
     echo "cm_loop: case $c: Re T at 10 Hz is $&lfre, not above 1: the loop lacks the negative-feedback sign or gain"
-    let bad = 1
+    set bad = 1
+  end
+  meas ac re10k find ret at=10k
+  meas ac gdb10k find tdb at=10k
+  set gdb10k_$c = "$&gdb10k"
+  if $k > 0
+    if re10k <= 1
+      echo "cm_loop: case $c: Re T at 10 kHz is $&re10k, not above 1 (x floating on Cs)"
+      set bad = 1
+    end
+  end
+  if $bad = 0
+    meas ac ugf when tdb=0 fall=1 from=$lo
+    meas ac ph find tph at=ugf
+    meas ac p2 when tph=-135 fall=1 from=$lo
+    let pm = 180 + ph
+    let p2r = p2/ugf
+    set pm_$c = "$&pm"
+    set ugf_$c = "$&ugf"
+    set p2r_$c = "$&p2r"
+    let p2_mhz = p2/1e6
+    echo "cm_loop: case $c: pm $&pm deg at $&ugf Hz, f_135 $&p2_mhz MHz, |T| at 10 kHz $&gdb10k dB"
   end
 end
-if bad = 0
-  meas ac ugf_t0 when tdb_t0=0 fall=1
-  meas ac ugf_tf when tdb_tf=0 fall=1
-  meas ac ugf_h0 when tdb_h0=0 fall=1
-  meas ac ugf_hf when tdb_hf=0 fall=1
-  meas ac ph_t0 find tph_t0 when tdb_t0=0 fall=1
-  meas ac ph_tf find tph_tf when tdb_tf=0 fall=1
-  meas ac ph_h0 find tph_h0 when tdb_h0=0 fall=1
-  meas ac ph_hf find tph_hf when tdb_hf=0 fall=1
-  let pm_t0 = 180 + ph_t0
-  let pm_tf = 180 + ph_tf
-  let pm_h0 = 180 + ph_h0
-  let pm_hf = 180 + ph_hf
-  print pm_t0 pm_tf pm_h0 pm_hf
-  let lfdb_t0 = tdb_t0[0]
-  let lfdb_tf = tdb_tf[0]
-  let lfdb_h0 = tdb_h0[0]
-  let lfdb_hf = tdb_hf[0]
-  print lfdb_t0 lfdb_tf lfdb_h0 lfdb_hf
-  compose pms values pm_t0 pm_tf pm_h0 pm_hf
-  compose ugfs values ugf_t0 ugf_tf ugf_h0 ugf_hf
-  compose lfs values lfdb_t0 lfdb_tf lfdb_h0 lfdb_hf
-  compose drops values lfdb_t0-lfdb_tf lfdb_h0-lfdb_hf
+let od_t0 = $od_t0
+let od_h0 = $od_h0
+let od_hf = $od_hf
+print od_t0 od_h0 od_hf
+* G_cm at zero output (the t0 pass) and at full scale (the hf pass)
+let g_cm0_us = $gcm_t0
+let g_cmf_us = $gcm_hf
+print g_cm0_us g_cmf_us
+if $bad = 0
+  let pm_t0 = $pm_t0
+  let pm_h0 = $pm_h0
+  let pm_hf = $pm_hf
+  let gdb10k_h0 = $gdb10k_h0
+  let gdb10k_hf = $gdb10k_hf
+  let lfdb_t0 = 0
+  compose pms values $pm_t0 $pm_h0 $pm_hf
+  compose ugfs values $ugf_t0 $ugf_h0 $ugf_hf
+  compose p2rs values $p2r_t0 $p2r_h0 $p2r_hf
+  compose hgs values $gdb10k_h0 $gdb10k_hf
   let pm_deg = vecmin(pms)
   let ugf_mhz = vecmax(ugfs)/1e6
-  let lf_gain_db = vecmin(lfs)
-  let lf_drop_db = vecmax(drops)
-  print pm_deg ugf_mhz lf_gain_db lf_drop_db
+  let p2_ratio = vecmin(p2rs)
+  let hold_gain_db = vecmin(hgs)
+  let lf_drop_db = gdb10k_h0 - gdb10k_hf
+  print pm_t0 pm_h0 pm_hf gdb10k_h0 gdb10k_hf
+  print pm_deg ugf_mhz p2_ratio hold_gain_db lf_drop_db
 else
   let pm_deg = -180
-  print pm_deg
+  let hold_gain_db = -100
+  print pm_deg hold_gain_db
 end
 .endc
 .end

@@ -29,8 +29,8 @@ T {of this instance: xdut, or xdut.xmacro.xbias in the top level) and reads its 
 T {START-UP: su is high while vnr is low (multiplier off): MNST1 and MNST2 pull pg and vbcp low and the PMOS mirrors} -600 -860 0 0 0.17 0.17 {}
 T {conduct. Once leg F runs, MNSU pulls su to a few mV and the start-up devices are off (pA at tt).} -600 -836 0 0 0.17 0.17 {}
 T {LEGS: copies of the reference devices the core needs (unit current u = 0.53125 uA), each fed} -600 -812 0 0 0.17 0.17 {}
-T {from a PMOS mirror of MP3: strong inversion (gm/ID 10.4), 8 um long, large area (DR12). Legs C and D sink their} -600 -788 0 0 0.17 0.17 {}
-T {current through MNRC/MNRD, copies of the NMOS reference MNR (gm/ID 10.3, 20 um long) fed by leg F.} -600 -764 0 0 0.17 0.17 {}
+T {from a PMOS mirror of MP3: strong inversion (gm/ID 10.4), 8 um long, large area (DR12). Leg D sinks its} -600 -788 0 0 0.17 0.17 {}
+T {current through MNRD, a copy of the NMOS reference MNR (gm/ID 10.3, 20 um long) fed by leg F. vbp: the replica half-circuit.} -600 -764 0 0 0.17 0.17 {}
 T {Supply current at tt: multiplier 4.0 uA, legs A..F 4.5 uA, start-up 0.07 uA.} -600 -740 0 0 0.17 0.17 {}
 T {Figures in these notes: tt (27 C, 1.2 V, code 5) unless named; from signoff sim bias_code and startup and from} -600 -716 0 0 0.17 0.17 {}
 T {operating points of build/xschem/bias.spice in ngspice, all 2026-12-25; the runs are listed in the bias hand-back report.} -600 -692 0 0 0.17 0.17 {}
@@ -287,18 +287,18 @@ C {lab_pin.sym} 20 2480 2 0 {name=l158 lab=vbn}
 C {lab_pin.sym} -20 2450 0 0 {name=l159 lab=vbcp}
 C {lab_pin.sym} 20 2450 2 0 {name=l160 lab=vdd}
 T {MPLAC: cascode at MP3C's current density: its mirror works at MP3's V_SD} 90 2420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MA1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MA1 l=0.2u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 2 0 {name=l161 lab=vbn}
 C {lab_pin.sym} 20 2630 2 0 {name=l162 lab=sa}
 C {lab_pin.sym} -20 2600 0 0 {name=l163 lab=vicm}
 C {lab_pin.sym} 20 2600 2 0 {name=l164 lab=vss}
-T {MA1: copy of one finger of the OTA input pair, gate at vicm: sa sits at the tail's V_S (the core's reference)} 90 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MA2 l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MA1: copy of two fingers of the OTA input pair (its current per finger), gate at vicm: sa sits at the tail's V_S (the core's reference)} 90 2570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MA2 l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2720 2 0 {name=l165 lab=sa}
 C {lab_pin.sym} 20 2780 2 0 {name=l166 lab=vss}
 C {lab_pin.sym} -20 2750 0 0 {name=l167 lab=vbn}
 C {lab_pin.sym} 20 2750 2 0 {name=l168 lab=vss}
-T {MA2: ten fingers of the OTA main tail, carries legs A + B (the core's reference)} 90 2720 0 0 0.15 0.15 {}
+T {MA2: ten fingers of the OTA main tail (1 x 4 um), carries legs A + B (the core's reference)} 90 2720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2300 0 0 {name=MPLB l=8u w=3.41u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2270 2 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1020 2330 2 0 {name=l170 lab=plb}
@@ -368,30 +368,37 @@ C {lab_pin.sym} 2980 2750 0 0 {name=l211 lab=vnr}
 C {lab_pin.sym} 3020 2750 2 0 {name=l212 lab=vss}
 T {MNR: NMOS reference of the sinks: gm/ID 10 at u needs W/L = 0.1; 20 um long for} 3090 2720 0 0 0.15 0.15 {}
 T {the area (40 um2) a 0.5 uA NMOS can have in strong inversion} 3090 2734 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2300 0 0 {name=MC2 l=2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 2270 2 0 {name=l213 lab=vdd}
-C {lab_pin.sym} 4020 2330 2 0 {name=l214 lab=pc}
-C {lab_pin.sym} 3980 2300 0 0 {name=l215 lab=vbp}
-C {lab_pin.sym} 4020 2300 2 0 {name=l216 lab=vdd}
-T {MC2: copy of one finger of the OTA's PMOS load (the core's reference)} 4090 2270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2450 0 0 {name=MC1 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 2420 2 0 {name=l217 lab=pc}
-C {lab_pin.sym} 4020 2480 2 0 {name=l218 lab=vbp}
-C {lab_pin.sym} 3980 2450 0 0 {name=l219 lab=vbcp}
-C {lab_pin.sym} 4020 2450 2 0 {name=l220 lab=vdd}
-T {MC1: copy of one finger of the PMOS cascode, gate at vbcp (the core's reference)} 4090 2420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2600 0 0 {name=MNSC l=1u w=10.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 2570 2 0 {name=l221 lab=vbp}
-C {lab_pin.sym} 4020 2630 2 0 {name=l222 lab=nsc}
-C {lab_pin.sym} 3980 2600 0 0 {name=l223 lab=vcn}
-C {lab_pin.sym} 4020 2600 2 0 {name=l224 lab=vss}
-T {MNSC: cascode of the sink (as MNRX)} 4090 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2750 0 0 {name=MNRC l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 2720 2 0 {name=l225 lab=nsc}
-C {lab_pin.sym} 4020 2780 2 0 {name=l226 lab=vss}
-C {lab_pin.sym} 3980 2750 0 0 {name=l227 lab=vnr}
-C {lab_pin.sym} 4020 2750 2 0 {name=l228 lab=vss}
-T {MNRC: leg C: copy of MNR, sinks u from vbp} 4090 2720 0 0 0.15 0.15 {}
+T {Replica half-circuit of the OTA (DR23; replaces leg C): vbp is the gate at which one OTA half carries the main tail's current} 4000 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2300 0 0 {name=MRL l=2u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 2330 0 0 {name=lMRL_d lab=rp}
+C {lab_pin.sym} 3980 2300 0 1 {name=lMRL_g lab=vbp}
+C {lab_pin.sym} 4020 2270 0 0 {name=lMRL_s lab=vdd}
+C {lab_pin.sym} 4020 2300 0 0 {name=lMRL_b lab=vdd}
+T {MRL: replica of the PMOS load M7 (8 x 0.75 x 2 um), diode through MRPC: vbp is its gate, so the loads carry what MRT carries at the core's V_S} 3940 2350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2450 0 0 {name=MRPC l=0.5u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 2480 0 0 {name=lMRPC_d lab=vbp}
+C {lab_pin.sym} 3980 2450 0 1 {name=lMRPC_g lab=vbcp}
+C {lab_pin.sym} 4020 2420 0 0 {name=lMRPC_s lab=rp}
+C {lab_pin.sym} 4020 2450 0 0 {name=lMRPC_b lab=vdd}
+T {MRPC: replica of the PMOS cascode M5 (8 x 1.5 x 0.5 um, gate vbcp): MRL works at the loads' V_SD} 3940 2500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2600 0 0 {name=MRC l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 2570 0 0 {name=lMRC_d lab=vbp}
+C {lab_pin.sym} 3980 2600 0 1 {name=lMRC_g lab=vbcn}
+C {lab_pin.sym} 4020 2630 0 0 {name=lMRC_s lab=rd}
+C {lab_pin.sym} 4020 2600 0 0 {name=lMRC_b lab=vss}
+T {MRC: replica of the NMOS cascode M3 (16 x 2 x 0.5 um), gate vbcn: rd = vbcn - V_GS(cascode) = dref, the level at which the boost holds the input's drain} 3940 2650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2750 0 0 {name=MRI l=0.2u w=1.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 2720 0 0 {name=lMRI_d lab=rd}
+C {lab_pin.sym} 3980 2750 0 1 {name=lMRI_g lab=vicm}
+C {lab_pin.sym} 4020 2780 0 0 {name=lMRI_s lab=rs}
+C {lab_pin.sym} 4020 2750 0 0 {name=lMRI_b lab=vss}
+T {MRI: replica of the input device M1 (4 x 0.4 x 0.2 um) at vicm: rs = vicm - V_GS(in) = the core's tail node in track (cm_track prints both)} 3940 2800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2900 0 0 {name=MRT l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 2870 0 0 {name=lMRT_d lab=rs}
+C {lab_pin.sym} 3980 2900 0 1 {name=lMRT_g lab=vbn}
+C {lab_pin.sym} 4020 2930 0 0 {name=lMRT_s lab=vss}
+C {lab_pin.sym} 4020 2900 0 0 {name=lMRT_b lab=vss}
+T {MRT: replica of the main tail M9 with its area (16 x 1 x 4 um, gate vbn): 8u = 4.25 uA at tt, each replica device at the core's current per finger (DR23, not one finger each)} 3940 2950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 2300 0 0 {name=MD l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 2270 2 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 5020 2330 2 0 {name=l230 lab=vbcp}

@@ -4,94 +4,152 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=outp}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=outn}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=vocm}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=vbcm}
-C {opin.sym} -400 240 0 0 {name=p7 lab=ctl_o}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M5 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -570 0 0 {name=l1 lab=do}
-C {lab_pin.sym} -20 -600 0 1 {name=l2 lab=do}
-C {lab_pin.sym} 20 -630 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-T {M5 PMOS diode, output side: sums the drain currents of M1a and M2a (1.06 uA at balance); L 2 for a 1:2 mirror that holds its ratio || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 1.08 uA, gm/ID 11.5, gm/gds 206, V_DS 0.485 V, V_DS,sat 0.168 V} -60 -550 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M6 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -570 0 0 {name=l5 lab=dr}
-C {lab_pin.sym} 380 -600 0 1 {name=l6 lab=dr}
-C {lab_pin.sym} 420 -630 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 420 -600 0 0 {name=l8 lab=vdd}
-T {M6 PMOS diode, vocm side: load of M1b and M2b, matches M5 so both sides of each pair see the same V_DS || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 1.07 uA, gm/ID 11.5, gm/gds 206, V_DS 0.485 V, V_DS,sat 0.168 V} 340 -550 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -600 0 0 {name=M7 l=2.01u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -570 0 0 {name=l9 lab=ctl_o}
-C {lab_pin.sym} -420 -600 0 1 {name=l10 lab=do}
-C {lab_pin.sym} -380 -630 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} -380 -600 0 0 {name=l12 lab=vdd}
-T {M7 PMOS mirror of M5 (1 of its 2 fingers): 0.53 uA into the control diode, the only mirror in the path. L 2.01 um (0.5% long) trims the ratio to centre the held output CM between vocm 0.58 and 0.62 V at tt with the bias cell (cm_track); a 20 nm finger step of M8 moves it 3.4 mV (tt, cm_track runs 2026-12-25) || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 11.5, gm/gds 442, V_DS 0.948 V, V_DS,sat 0.168 V} -460 -550 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -350 0 0 {name=M1a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -380 0 0 {name=l13 lab=do}
-C {lab_pin.sym} -20 -350 0 1 {name=l14 lab=outp}
-C {lab_pin.sym} 20 -320 0 0 {name=l15 lab=s1a}
-C {lab_pin.sym} 20 -350 0 0 {name=l16 lab=vss}
-T {M1a pair 1, output side (gate outp): 2 x 1 um, L 2 (long L: low offset, weak inversion) || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 32, V_DS 0.406 V, V_DS,sat 0.119 V} -60 -300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -350 0 0 {name=M1b l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -380 0 0 {name=l17 lab=dr}
-C {lab_pin.sym} 380 -350 0 1 {name=l18 lab=vocm}
-C {lab_pin.sym} 420 -320 0 0 {name=l19 lab=s1b}
-C {lab_pin.sym} 420 -350 0 0 {name=l20 lab=vss}
-T {M1b pair 1, reference side (gate vocm): as M1a || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 32, V_DS 0.406 V, V_DS,sat 0.119 V} 340 -300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -350 0 0 {name=M2a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -380 0 0 {name=l21 lab=do}
-C {lab_pin.sym} 780 -350 0 1 {name=l22 lab=outn}
-C {lab_pin.sym} 820 -320 0 0 {name=l23 lab=s2a}
-C {lab_pin.sym} 820 -350 0 0 {name=l24 lab=vss}
-T {M2a pair 2, output side (gate outn): as M1a || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 32, V_DS 0.406 V, V_DS,sat 0.119 V} 740 -300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -350 0 0 {name=M2b l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -380 0 0 {name=l25 lab=dr}
-C {lab_pin.sym} 1180 -350 0 1 {name=l26 lab=vocm}
-C {lab_pin.sym} 1220 -320 0 0 {name=l27 lab=s2b}
-C {lab_pin.sym} 1220 -350 0 0 {name=l28 lab=vss}
-T {M2b pair 2, reference side (gate vocm): as M1a || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 32, V_DS 0.406 V, V_DS,sat 0.119 V} 1140 -300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3a l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l29 lab=s1a}
-C {lab_pin.sym} -20 0 0 1 {name=l30 lab=vbcm}
-C {lab_pin.sym} 20 30 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l32 lab=vss}
-T {M3a half-tail of pair 1 (0.53 uA, copy of the vbcm reference) || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 17.7, gm/gds 31, V_DS 0.310 V, V_DS,sat 0.131 V} -60 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3b l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l33 lab=s1b}
-C {lab_pin.sym} 380 0 0 1 {name=l34 lab=vbcm}
-C {lab_pin.sym} 420 30 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l36 lab=vss}
-T {M3b half-tail of pair 1 || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 17.7, gm/gds 31, V_DS 0.310 V, V_DS,sat 0.131 V} 340 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4a l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l37 lab=s2a}
-C {lab_pin.sym} 780 0 0 1 {name=l38 lab=vbcm}
-C {lab_pin.sym} 820 30 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l40 lab=vss}
-T {M4a half-tail of pair 2 || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 17.7, gm/gds 31, V_DS 0.310 V, V_DS,sat 0.131 V} 740 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4b l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l41 lab=s2b}
-C {lab_pin.sym} 1180 0 0 1 {name=l42 lab=vbcm}
-C {lab_pin.sym} 1220 30 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=vss}
-T {M4b half-tail of pair 2 || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 17.7, gm/gds 31, V_DS 0.310 V, V_DS,sat 0.131 V} 1140 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=M8 l=1u w=1.84u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -30 0 0 {name=l45 lab=ctl_o}
-C {lab_pin.sym} -420 0 0 1 {name=l46 lab=ctl_o}
-C {lab_pin.sym} -380 30 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} -380 0 0 0 {name=l48 lab=vss}
-T {M8 control diode: 2 fingers of 0.92 um, L 1 (the split tail's L; M10 + M11 have 16 fingers of 1 um): at V_DS = V_GS it carries more per finger than the split tail at V_DS = V_S (11% at tt, DIBL; scratch op runs 2026-12-25), so its fingers are 8% narrower to centre the output CM at tt || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.54 uA, gm/ID 24.0, gm/gds 25, V_DS 0.252 V, V_DS,sat 0.116 V} -460 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 200 -170 0 0 {name=R1 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=15 m=1}
-C {lab_pin.sym} 200 -200 0 0 {name=l49 lab=s1a}
-C {lab_pin.sym} 200 -140 0 0 {name=l50 lab=s1b}
-T {R1 degeneration of pair 1: rppd 0.5 x 36 um x 16 segments, 300 kOhm: with 2/gm (about 150 kOhm, estimate) the pair stays linear to +-0.2 V: at 0.2 V the resistor carries about 0.84 of the half-tail current (estimate); smaller R raised the CM error at full scale (tt, cm_track runs 2026-12-25)} 140 -120 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1000 -170 0 0 {name=R2 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=15 m=1}
-C {lab_pin.sym} 1000 -200 0 0 {name=l51 lab=s2a}
-C {lab_pin.sym} 1000 -140 0 0 {name=l52 lab=s2b}
-T {R2 degeneration of pair 2: as R1} 940 -120 0 0 0.18 0.18 {}
-T {cmfb: two degenerated long-L NMOS pairs (outp vs vocm, outn vs vocm), PMOS diode loads, one mirror into the control diode (DR1, DR2)} -500 -900 0 0 0.22 0.22 {}
-T {Sign: output CM up -> output-side current (M1a + M2a, diode M5) up -> M7 current up -> ctl_o up -> split tail current up -> output CM down.} -500 -860 0 0 0.22 0.22 {}
-T {Budget: 4 half-tails x 0.53 uA + 0.53 uA mirror = 2.66 uA.} -500 -820 0 0 0.22 0.22 {}
-T {The two non-dominant poles: M5's diode node (gm 1/(M5) vs M5, M7 and pair drains) and ctl_o (control diode vs split-tail gates).} -500 -780 0 0 0.22 0.22 {}
+C {iopin.sym} -1400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -1400 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -1400 80 0 0 {name=p3 lab=outp}
+C {ipin.sym} -1400 120 0 0 {name=p4 lab=outn}
+C {ipin.sym} -1400 160 0 0 {name=p5 lab=vocm}
+C {ipin.sym} -1400 200 0 0 {name=p6 lab=vbcm}
+C {opin.sym} -1400 240 0 0 {name=p7 lab=ctl_o}
+C {ipin.sym} -1400 280 0 0 {name=p8 lab=xp}
+C {ipin.sym} -1400 320 0 0 {name=p9 lab=vbcn}
+C {ipin.sym} -1400 360 0 0 {name=p10 lab=vbp}
+C {ipin.sym} -1400 400 0 0 {name=p11 lab=vbcp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=M5 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -670 0 0 {name=lM5_d lab=do}
+C {lab_pin.sym} -20 -700 0 1 {name=lM5_g lab=do}
+C {lab_pin.sym} 20 -730 0 0 {name=lM5_s lab=vdd}
+C {lab_pin.sym} 20 -700 0 0 {name=lM5_b lab=vdd}
+T {M5: PMOS diode, output side: sums M1a + M2a (2u = 1.06 uA at balance, unit u = 0.53125 uA); L 4: its V_SD differs from M7's by up to 0.5 V over the corners, and L 4 keeps that under 1.5% of mirror ratio while its node stays a pole above 4 f_u,CM || op @OP_M5@} -60 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=M6 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -670 0 0 {name=lM6_d lab=dr}
+C {lab_pin.sym} 380 -700 0 1 {name=lM6_g lab=dr}
+C {lab_pin.sym} 420 -730 0 0 {name=lM6_s lab=vdd}
+C {lab_pin.sym} 420 -700 0 0 {name=lM6_b lab=vdd}
+T {M6: PMOS diode, vocm side: load of M1b + M2b, as M5, so both sides of each pair see the same V_DS || op @OP_M6@} 340 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -700 0 0 {name=M7 l=4u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -670 0 0 {name=lM7_d lab=k}
+C {lab_pin.sym} -420 -700 0 1 {name=lM7_g lab=do}
+C {lab_pin.sym} -380 -730 0 0 {name=lM7_s lab=vdd}
+C {lab_pin.sym} -380 -700 0 0 {name=lM7_b lab=vdd}
+T {M7: PMOS mirror of M5, 2:1 (4 fingers of M5's): 4u = 2.1 uA into the control stack (DR22: M8 at about 2 uA; 2:1 rather than 1:1 keeps the CMFB inside its 5 uA budget) || op @OP_M7@} -460 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=lM1a_d lab=do}
+C {lab_pin.sym} -20 -400 0 1 {name=lM1a_g lab=outp}
+C {lab_pin.sym} 20 -370 0 0 {name=lM1a_s lab=s1a}
+C {lab_pin.sym} 20 -400 0 0 {name=lM1a_b lab=vss}
+T {M1a: pair 1, output side (gate outp): 2 x 1 um, L 2 (long L: low offset, weak inversion) || op @OP_M1a@} -60 -350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M1b l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=lM1b_d lab=dr}
+C {lab_pin.sym} 380 -400 0 1 {name=lM1b_g lab=vocm}
+C {lab_pin.sym} 420 -370 0 0 {name=lM1b_s lab=s1b}
+C {lab_pin.sym} 420 -400 0 0 {name=lM1b_b lab=vss}
+T {M1b: pair 1, reference side (gate vocm): as M1a || op @OP_M1b@} 340 -350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M2a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 0 {name=lM2a_d lab=do}
+C {lab_pin.sym} 780 -400 0 1 {name=lM2a_g lab=outn}
+C {lab_pin.sym} 820 -370 0 0 {name=lM2a_s lab=s2a}
+C {lab_pin.sym} 820 -400 0 0 {name=lM2a_b lab=vss}
+T {M2a: pair 2, output side (gate outn): as M1a || op @OP_M2a@} 740 -350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=M2b l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 0 {name=lM2b_d lab=dr}
+C {lab_pin.sym} 1180 -400 0 1 {name=lM2b_g lab=vocm}
+C {lab_pin.sym} 1220 -370 0 0 {name=lM2b_s lab=s2b}
+C {lab_pin.sym} 1220 -400 0 0 {name=lM2b_b lab=vss}
+T {M2b: pair 2, reference side (gate vocm): as M1a || op @OP_M2b@} 1140 -350 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 200 -220 0 0 {name=R1 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=15 m=1}
+C {lab_pin.sym} 200 -250 0 0 {name=lR1_p lab=s1a}
+C {lab_pin.sym} 200 -190 0 0 {name=lR1_n lab=s1b}
+T {R1: degeneration of pair 1: rppd 0.5 x 18 um x 16 segments, about 150 kOhm: V_d = 2/(gm/ID) + I_h R = 0.09 + 0.08 V, so G_cm = I_split / V_d is about 25 uS at tt (300 kOhm gave 16 uS) while each pair stays linear over +-0.15 V (cm_loop lf_drop_db)} 140 -170 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1000 -220 0 0 {name=R2 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=15 m=1}
+C {lab_pin.sym} 1000 -250 0 0 {name=lR2_p lab=s2a}
+C {lab_pin.sym} 1000 -190 0 0 {name=lR2_n lab=s2b}
+T {R2: degeneration of pair 2: as R1} 940 -170 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M3a l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -80 0 0 {name=lM3a_d lab=s1a}
+C {lab_pin.sym} -20 -50 0 1 {name=lM3a_g lab=vbl}
+C {lab_pin.sym} 20 -20 0 0 {name=lM3a_s lab=vss}
+C {lab_pin.sym} 20 -50 0 0 {name=lM3a_b lab=vss}
+T {M3a: half-tail of pair 1 (u), gate vbl: 0.5 x 16 um, strong inversion (gm/ID about 8): its V_GS exceeds V_S of the pair by 0.1 V or more at every corner, so that its reference MEG can sit at the same V_DS (below) || op @OP_M3a@} -60 0 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=M3b l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -80 0 0 {name=lM3b_d lab=s1b}
+C {lab_pin.sym} 380 -50 0 1 {name=lM3b_g lab=vbl}
+C {lab_pin.sym} 420 -20 0 0 {name=lM3b_s lab=vss}
+C {lab_pin.sym} 420 -50 0 0 {name=lM3b_b lab=vss}
+T {M3b: half-tail, as M3a || op @OP_M3b@} 340 0 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -50 0 0 {name=M4a l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -80 0 0 {name=lM4a_d lab=s2a}
+C {lab_pin.sym} 780 -50 0 1 {name=lM4a_g lab=vbl}
+C {lab_pin.sym} 820 -20 0 0 {name=lM4a_s lab=vss}
+C {lab_pin.sym} 820 -50 0 0 {name=lM4a_b lab=vss}
+T {M4a: half-tail, as M3a || op @OP_M4a@} 740 0 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=M4b l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -80 0 0 {name=lM4b_d lab=s2b}
+C {lab_pin.sym} 1180 -50 0 1 {name=lM4b_g lab=vbl}
+C {lab_pin.sym} 1220 -20 0 0 {name=lM4b_s lab=vss}
+C {lab_pin.sym} 1220 -50 0 0 {name=lM4b_b lab=vss}
+T {M4b: half-tail, as M3a || op @OP_M4b@} 1140 0 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=MLR l=2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -670 0 0 {name=lMLR_d lab=lr}
+C {lab_pin.sym} 1580 -700 0 1 {name=lMLR_g lab=vbp}
+C {lab_pin.sym} 1620 -730 0 0 {name=lMLR_s lab=vdd}
+C {lab_pin.sym} 1620 -700 0 0 {name=lMLR_b lab=vdd}
+T {MLR: one finger of the OTA's PMOS load (gate vbp): it carries the load's current per finger, I_M9 / 8 = u, because vbp comes from the replica half-circuit in bias (DR23). The CMFB's currents then follow the tail, so the balance I_split = 2 I_load - I_M9 holds at any absolute tail current || op @OP_MLR@} 1540 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -450 0 0 {name=MLRC l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -420 0 0 {name=lMLRC_d lab=vbl}
+C {lab_pin.sym} 1580 -450 0 1 {name=lMLRC_g lab=vbcp}
+C {lab_pin.sym} 1620 -480 0 0 {name=lMLRC_s lab=lr}
+C {lab_pin.sym} 1620 -450 0 0 {name=lMLRC_b lab=vdd}
+T {MLRC: one finger of the OTA's PMOS cascode (gate vbcp): MLR works at the load's V_SD || op @OP_MLRC@} 1540 -400 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MEP l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 0 {name=lMEP_d lab=vbl}
+C {lab_pin.sym} 1580 -200 0 1 {name=lMEP_g lab=vocm}
+C {lab_pin.sym} 1620 -170 0 0 {name=lMEP_s lab=e}
+C {lab_pin.sym} 1620 -200 0 0 {name=lMEP_b lab=vss}
+T {MEP: copy of one CMFB pair device at its current (u on 2 fingers), gate vocm: e = vocm - V_GS(pair) = the half-tails' V_DS at balance, at every corner and vocm (cascode of MEG) || op @OP_MEP@} 1540 -150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 50 0 0 {name=MEG l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 20 0 0 {name=lMEG_d lab=e}
+C {lab_pin.sym} 1580 50 0 1 {name=lMEG_g lab=vbl}
+C {lab_pin.sym} 1620 80 0 0 {name=lMEG_s lab=vss}
+C {lab_pin.sym} 1620 50 0 0 {name=lMEG_b lab=vss}
+T {MEG: half-tail reference: one half-tail (u) at the half-tails' own V_DS; vbl is the half-tails' gate. Was the bias cell's vbcm diode at V_DS = V_GS: 2-7% of half-tail current over the corners (scratch op runs 2026-12-25) || op @OP_MEG@} 1540 100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M8 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 270 0 0 {name=lM8_d lab=d8}
+C {lab_pin.sym} -420 300 0 1 {name=lM8_g lab=ctl_o}
+C {lab_pin.sym} -380 330 0 0 {name=lM8_s lab=vss}
+C {lab_pin.sym} -380 300 0 0 {name=lM8_b lab=vss}
+T {M8: control device: 8 fingers of the split tail's 1 x 4 um (M10 + M11 have 16): split-to-M8 ratio 2 at 4u = 2.1 uA (DR22); 32 um2. Its drain d8 is held at the tail node's voltage by MC8 and MC8B, so that M8 and the split tail see the same V_DS in track and in hold (DR21) || op @OP_M8@} -460 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 50 0 0 {name=MC8 l=0.2u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 20 0 0 {name=lMC8_d lab=c8}
+C {lab_pin.sym} -420 50 0 1 {name=lMC8_g lab=xp}
+C {lab_pin.sym} -380 80 0 0 {name=lMC8_s lab=d8}
+C {lab_pin.sym} -380 50 0 0 {name=lMC8_b lab=vss}
+T {MC8: copy of the OTA input device at its current per finger (2 fingers at 2u each), gate xp: d8 = x - V_GS(in) = the tail node V_S, in track and hold (x differs from its CM by the OTA's input only) || op @OP_MC8@} -460 100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MC8B l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -230 0 0 {name=lMC8B_d lab=k}
+C {lab_pin.sym} -420 -200 0 1 {name=lMC8B_g lab=vbcn}
+C {lab_pin.sym} -380 -170 0 0 {name=lMC8B_s lab=c8}
+C {lab_pin.sym} -380 -200 0 0 {name=lMC8B_b lab=vss}
+T {MC8B: copy of the OTA's NMOS cascode at its current per finger (8 fingers at 0.5u), gate vbcn: c8 = vbcn - V_GS(cascode) = dref, so MC8 sees the input device's V_DS (its DIBL moved d8 by 22 mV without it: scratch op run, ss_cold, 2026-12-25) || op @OP_MC8B@} -460 -150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -200 0 0 {name=MSF l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 -230 0 0 {name=lMSF_d lab=vdd}
+C {lab_pin.sym} -820 -200 0 1 {name=lMSF_g lab=k}
+C {lab_pin.sym} -780 -170 0 0 {name=lMSF_s lab=ctl_o}
+C {lab_pin.sym} -780 -200 0 0 {name=lMSF_b lab=vss}
+T {MSF: source follower closing the control loop from k to ctl_o: M8 cannot be a plain diode at V_DS = V_S, since V_GS(ctl) < V_S at ff_hot. 0.5 x 4 um at u: V_GS 0.3-0.45 V keeps k high enough for MC8B and low enough for M7 at every corner || op @OP_MSF@} -860 -150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 50 0 0 {name=MSB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 20 0 0 {name=lMSB_d lab=ctl_o}
+C {lab_pin.sym} -820 50 0 1 {name=lMSB_g lab=vbcm}
+C {lab_pin.sym} -780 80 0 0 {name=lMSB_s lab=vss}
+C {lab_pin.sym} -780 50 0 0 {name=lMSB_b lab=vss}
+T {MSB: sink of MSF: a copy of the bias cell's vbcm reference (u) || op @OP_MSB@} -860 100 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} -800 300 0 0 {name=CC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -800 270 0 0 {name=lCC_p lab=k}
+C {lab_pin.sym} -800 330 0 0 {name=lCC_n lab=ctl_o}
+T {CC: compensation of the local loop ctl_o -> M8 -> k -> MSF -> ctl_o: cap_cmim 14 um square, about 0.3 pF across MSF, so that above the follower's pole the stack acts as a plain diode (local loop phase margin 21 deg without it, about 100 deg with 0.2-0.5 pF: scratch ac runs, tt/ss_cold/ff_hot, 2026-12-25)} -860 350 0 0 0.18 0.18 {}
+T {cmfb: two degenerated long-L NMOS pairs (outp vs vocm, outn vs vocm), PMOS diode loads, one mirror into the control stack (DR1, DR2, DR20-DR22)} -500 -1300 0 0 0.22 0.22 {}
+T {Sign: output CM up -> output-side current (M1a + M2a, diode M5) up -> M7 current up -> k and ctl_o up -> split tail current up -> output CM down.} -500 -1260 0 0 0.22 0.22 {}
+T {Held CM = ratio accuracy (DR20): the balance needs I_split = 2 I_load - I_M9 = I_M9 (vbp from the replica); M8 delivers I_split = 2 I_M8 = 4 (M7/M5) I_hs and I_hs = I_load / 8 (MLR):} -500 -1220 0 0 0.22 0.22 {}
+T {each ratio is a copy at the same current density and V_DS: split tail vs M8 (d8 = V_S through MC8, MC8B), M7 vs M5, half tails vs MEG (e = V_S of the pairs through MEP).} -500 -1180 0 0 0.22 0.22 {}
+T {Budget: 4 half-tails x u + reference u + M8 4u + follower u = 10u = 5.3 uA at tt.} -500 -1140 0 0 0.22 0.22 {}
+T {Poles of the CM loop besides the dominant output pole: do (M5 diode) and the control stack (ctl_o, closed through MSF and CC); cm_loop prints the least.} -500 -1100 0 0 0.22 0.22 {}

@@ -38,4 +38,8 @@ C {lab_pin.sym} 500 60 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} 500 80 0 1 {name=l16 lab=vocm}
 C {lab_pin.sym} 500 100 0 1 {name=l17 lab=vbcm}
 C {lab_pin.sym} 700 0 0 0 {name=l18 lab=ctl_o}
+C {lab_pin.sym} 500 120 0 1 {name=l19 lab=xp}
+C {lab_pin.sym} 500 140 0 1 {name=l20 lab=vbcn}
+C {lab_pin.sym} 500 160 0 1 {name=l21 lab=vbp}
+C {lab_pin.sym} 500 180 0 1 {name=l22 lab=vbcp}
 T {core: the OTA and its CMFB. ctl_o (CMFB output) and ctl_i (split-tail gates) are separate ports, joined only in the top level (DR9).} -400 -200 0 0 0.22 0.22 {}

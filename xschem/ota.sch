@@ -51,48 +51,48 @@ C {lab_pin.sym} 580 -200 0 1 {name=l22 lab=gcn}
 C {lab_pin.sym} 620 -170 0 0 {name=l23 lab=dn}
 C {lab_pin.sym} 620 -200 0 0 {name=l24 lab=vss}
 T {M4 NMOS cascode (n), gate gcn from the boost amplifier M19-M23: as M3 || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 4.25 uA, gm/ID 29.1, gm/gds 18, V_DS 0.284 V, V_DS,sat 0.112 V} 540 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M1 l=0.13u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M1 l=0.2u w=1.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 0 {name=l25 lab=dp}
 C {lab_pin.sym} -20 50 0 1 {name=l26 lab=xp}
 C {lab_pin.sym} 20 80 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 20 50 0 0 {name=l28 lab=vss}
-T {M1 input (gate xp, drain to outp): 2 x 0.4 um, L 0.13: the highest V_th of the kit's L (RSCE) puts the tail node low; gm/ID about 14.5 (not 16-18: V_S would rise 10-20 mV and close the window at out = 0.43 V) still gives GBW 8.1 MHz into 1.1 pF (tt, ota_ac, 2026-12-25) || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 4.25 uA, gm/ID 14.6, gm/gds 9, V_DS 0.178 V, V_DS,sat 0.159 V} -60 100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 50 0 0 {name=M2 l=0.13u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1 input (gate xp, drain to outp): 4 x 0.4 um, L 0.2 (was 2 x 0.4 um, L 0.13): twice the width and a lower V_th (L 0.2 is past the kit's reverse-short-channel peak at 0.13) lower V_GS by about 60 mV, which lifts the tail node to about 0.14 V at ss_cold, so the tail stays saturated there (DR13: the hold's second CM path); the price is a higher tail node at ff_hot (headroom, DR14) || op @OP_M1@} -60 100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 50 0 0 {name=M2 l=0.2u w=1.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 20 0 0 {name=l29 lab=dn}
 C {lab_pin.sym} 580 50 0 1 {name=l30 lab=xn}
 C {lab_pin.sym} 620 80 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 620 50 0 0 {name=l32 lab=vss}
-T {M2 input (gate xn, drain to outn): as M1 || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 4.25 uA, gm/ID 14.6, gm/gds 9, V_DS 0.178 V, V_DS,sat 0.159 V} 540 100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=1u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2 input (gate xn, drain to outn): as M1 || op @OP_M2@} 540 100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l34 lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-T {M9 main tail: 16 x 1 um, L 1: weak inversion, so its V_DS,sat (op below) fits under V_S; 16 fingers = 16/10 of the vbn replica's 10 (4.25 uA) || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 4.29 uA, gm/ID 24.4, gm/gds 21, V_DS 0.139 V, V_DS,sat 0.116 V} -60 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M9 main tail: 16 x 1 um, L 4 (was L 1): weak inversion, so its V_DS,sat fits under V_S; L 4 cuts g_ds (the hold loop gain at 10 kHz, cm_loop) (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op @OP_M9@} -60 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 380 300 0 1 {name=l38 lab=ctl_i}
 C {lab_pin.sym} 420 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
-T {M10 split tail: W/2 of M9 (8 x 1 um, L 1), gate ctl_i; the CM loop sets M10 + M11 to about half the tail. Half width keeps the ctl node's capacitance low (CM loop's second pole) || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 2.11 uA, gm/ID 24.4, gm/gds 21, V_DS 0.139 V, V_DS,sat 0.116 V} 340 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M11 l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M10 split tail: W/2 of M9 (8 x 1 um, L 4), gate ctl_i; the CM loop sets M10 + M11 to about half the tail. Half width keeps the ctl node's capacitance low (CM loop's second pole); the control device M8 (cmfb) has 8 fingers of the same 1 x 4 um || op @OP_M10@} 340 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M11 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} 780 300 0 1 {name=l42 lab=ctl_i}
 C {lab_pin.sym} 820 330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l44 lab=vss}
-T {M11 split tail: as M10 (two halves for the common-centroid array with M1, M2, M9) || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 2.11 uA, gm/ID 24.4, gm/gds 21, V_DS 0.139 V, V_DS,sat 0.116 V} 740 350 0 0 0.18 0.18 {}
+T {M11 split tail: as M10 (two halves for the common-centroid array with M1, M2, M9) || op @OP_M11@} 740 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -200 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 -230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} -520 -200 0 1 {name=l46 lab=vbcn}
 C {lab_pin.sym} -480 -170 0 0 {name=l47 lab=dref}
 C {lab_pin.sym} -480 -200 0 0 {name=l48 lab=vss}
 T {M12 dref follower: one finger of M3 (2 um, L 0.5) at M3's current per finger, gate vbcn: dref = vbcn - V_GS(M3), the level that vbcn alone put on M3's source (the bias contract's replica keeps its meaning, DR3) || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.32 uA, gm/ID 29.5, gm/gds 41, V_DS 0.870 V, V_DS,sat 0.111 V} -560 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 50 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 50 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 20 0 0 {name=l49 lab=dref}
 C {lab_pin.sym} -520 50 0 1 {name=l50 lab=vbn}
 C {lab_pin.sym} -480 80 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -480 50 0 0 {name=l52 lab=vss}
-T {M13 sink of M12: one finger of the main tail M9 (1 um, L 1, gate vbn), about M3's current per finger || op (tt, ota_ac DC state, ideal bias currents; scratch operating-point run 2026-12-25): ID 0.32 uA, gm/ID 23.7, gm/gds 27, V_DS 0.330 V, V_DS,sat 0.116 V} -560 100 0 0 0.18 0.18 {}
+T {M13 sink of M12: one finger of the main tail M9 (1 um, L 4, gate vbn), about M3's current per finger || op @OP_M13@} -560 100 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -700 0 0 {name=M14 l=2u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 -670 0 0 {name=l53 lab=sap}
 C {lab_pin.sym} -1320 -700 0 1 {name=l54 lab=vbp}
