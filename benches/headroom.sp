@@ -28,6 +28,7 @@ set devs = ( $devs x1.xm12.nsg13_lv_nmos x1.xm13.nsg13_lv_nmos x1.xm14.nsg13_lv_
 set devs = ( $devs x1.xm19.nsg13_lv_pmos x1.xm20.nsg13_lv_pmos x1.xm21.nsg13_lv_pmos x1.xm22.nsg13_lv_nmos x1.xm23.nsg13_lv_nmos )
 set devs = ( $devs x2.xm1a.nsg13_lv_nmos x2.xm1b.nsg13_lv_nmos x2.xm2a.nsg13_lv_nmos x2.xm2b.nsg13_lv_nmos x2.xm3a.nsg13_lv_nmos x2.xm3b.nsg13_lv_nmos x2.xm4a.nsg13_lv_nmos x2.xm4b.nsg13_lv_nmos )
 set devs = ( $devs x2.xm5.nsg13_lv_pmos x2.xm6.nsg13_lv_pmos x2.xm7.nsg13_lv_pmos x2.xm8.nsg13_lv_nmos )
+set devs = ( $devs x2.xmlr.nsg13_lv_pmos x2.xmlrc.nsg13_lv_pmos x2.xmep.nsg13_lv_nmos x2.xmeg.nsg13_lv_nmos x2.xmc8.nsg13_lv_nmos x2.xmc8b.nsg13_lv_nmos x2.xmsf.nsg13_lv_nmos x2.xmsb.nsg13_lv_nmos )
 let mn = 1
 let ncase = 0
 foreach c 0.58 0.6 0.62
@@ -48,12 +49,12 @@ foreach c 0.58 0.6 0.62
     end
   end
 end
-if ndev = 35
+if ndev = 43
   let min_margin_mv = mn*1000
   print min_margin_mv
   echo worst: $worst
 else
-  echo "Error: headroom read $&ndev devices, not the core's 35"
+  echo "Error: headroom read $&ndev devices, not the core's 43"
 end
 .endc
 .end

@@ -287,12 +287,12 @@ C {lab_pin.sym} 20 2480 2 0 {name=l158 lab=vbn}
 C {lab_pin.sym} -20 2450 0 0 {name=l159 lab=vbcp}
 C {lab_pin.sym} 20 2450 2 0 {name=l160 lab=vdd}
 T {MPLAC: cascode at MP3C's current density: its mirror works at MP3's V_SD} 90 2420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MA1 l=0.2u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MA1 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 2 0 {name=l161 lab=vbn}
 C {lab_pin.sym} 20 2630 2 0 {name=l162 lab=sa}
 C {lab_pin.sym} -20 2600 0 0 {name=l163 lab=vicm}
 C {lab_pin.sym} 20 2600 2 0 {name=l164 lab=vss}
-T {MA1: copy of two fingers of the OTA input pair (its current per finger), gate at vicm: sa sits at the tail's V_S (the core's reference)} 90 2570 0 0 0.15 0.15 {}
+T {MA1: copy of one finger of the OTA input pair (at its current per finger), gate at vicm: sa sits at the tail's V_S (the core's reference)} 90 2570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MA2 l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2720 2 0 {name=l165 lab=sa}
 C {lab_pin.sym} 20 2780 2 0 {name=l166 lab=vss}
@@ -387,12 +387,12 @@ C {lab_pin.sym} 3980 2600 0 1 {name=lMRC_g lab=vbcn}
 C {lab_pin.sym} 4020 2630 0 0 {name=lMRC_s lab=rd}
 C {lab_pin.sym} 4020 2600 0 0 {name=lMRC_b lab=vss}
 T {MRC: replica of the NMOS cascode M3 (16 x 2 x 0.5 um), gate vbcn: rd = vbcn - V_GS(cascode) = dref, the level at which the boost holds the input's drain} 3940 2650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2750 0 0 {name=MRI l=0.2u w=1.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2750 0 0 {name=MRI l=0.2u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 2720 0 0 {name=lMRI_d lab=rd}
 C {lab_pin.sym} 3980 2750 0 1 {name=lMRI_g lab=vicm}
 C {lab_pin.sym} 4020 2780 0 0 {name=lMRI_s lab=rs}
 C {lab_pin.sym} 4020 2750 0 0 {name=lMRI_b lab=vss}
-T {MRI: replica of the input device M1 (4 x 0.4 x 0.2 um) at vicm: rs = vicm - V_GS(in) = the core's tail node in track (cm_track prints both)} 3940 2800 0 0 0.15 0.15 {}
+T {MRI: replica of the input device M1 (2 x 0.4 x 0.2 um) at vicm: rs = vicm - V_GS(in) = the core's tail node in track (cm_track prints both)} 3940 2800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2900 0 0 {name=MRT l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 2870 0 0 {name=lMRT_d lab=rs}
 C {lab_pin.sym} 3980 2900 0 1 {name=lMRT_g lab=vbn}

@@ -32,7 +32,7 @@ C {lab_pin.sym} -380 -670 0 0 {name=lM7_d lab=k}
 C {lab_pin.sym} -420 -700 0 1 {name=lM7_g lab=do}
 C {lab_pin.sym} -380 -730 0 0 {name=lM7_s lab=vdd}
 C {lab_pin.sym} -380 -700 0 0 {name=lM7_b lab=vdd}
-T {M7: PMOS mirror of M5, 2:1 (4 fingers of M5's): 4u = 2.1 uA into the control stack (DR22: M8 at about 2 uA; 2:1 rather than 1:1 keeps the CMFB inside its 5 uA budget) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.15 uA, gm/ID 8.6, gm/gds 284, |V_DS| 0.532 V, |V_DS,sat| 0.207 V} -460 -650 0 0 0.18 0.18 {}
+T {M7: PMOS mirror of M5, 2:1 (4 fingers of M5's): 4u = 2.1 uA into the control stack (DR22: M8 at about 2 uA; 2:1 rather than 1:1 keeps the CMFB inside its 5 uA budget) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 8.6, gm/gds 283, |V_DS| 0.531 V, |V_DS,sat| 0.207 V} -460 -650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=lM1a_d lab=do}
 C {lab_pin.sym} -20 -400 0 1 {name=lM1a_g lab=outp}
@@ -70,25 +70,25 @@ C {lab_pin.sym} 20 -80 0 0 {name=lM3a_d lab=s1a}
 C {lab_pin.sym} -20 -50 0 1 {name=lM3a_g lab=vbl}
 C {lab_pin.sym} 20 -20 0 0 {name=lM3a_s lab=vss}
 C {lab_pin.sym} 20 -50 0 0 {name=lM3a_b lab=vss}
-T {M3a: half-tail of pair 1 (u), gate vbl: 0.5 x 16 um, strong inversion (gm/ID about 8): its V_GS exceeds V_S of the pair by 0.1 V or more at every corner, so that its reference MEG can sit at the same V_DS (below) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.286 V} -60 0 0 0 0.18 0.18 {}
+T {M3a: half-tail of pair 1 (u), gate vbl: 0.5 x 16 um, strong inversion (gm/ID about 8): its V_GS exceeds V_S of the pair by 0.1 V or more at every corner, so that its reference MEG can sit at the same V_DS (below) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.285 V} -60 0 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=M3b l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 0 {name=lM3b_d lab=s1b}
 C {lab_pin.sym} 380 -50 0 1 {name=lM3b_g lab=vbl}
 C {lab_pin.sym} 420 -20 0 0 {name=lM3b_s lab=vss}
 C {lab_pin.sym} 420 -50 0 0 {name=lM3b_b lab=vss}
-T {M3b: half-tail, as M3a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.286 V} 340 0 0 0 0.18 0.18 {}
+T {M3b: half-tail, as M3a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.285 V} 340 0 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -50 0 0 {name=M4a l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -80 0 0 {name=lM4a_d lab=s2a}
 C {lab_pin.sym} 780 -50 0 1 {name=lM4a_g lab=vbl}
 C {lab_pin.sym} 820 -20 0 0 {name=lM4a_s lab=vss}
 C {lab_pin.sym} 820 -50 0 0 {name=lM4a_b lab=vss}
-T {M4a: half-tail, as M3a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.286 V} 740 0 0 0 0.18 0.18 {}
+T {M4a: half-tail, as M3a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.285 V} 740 0 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=M4b l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -80 0 0 {name=lM4b_d lab=s2b}
 C {lab_pin.sym} 1180 -50 0 1 {name=lM4b_g lab=vbl}
 C {lab_pin.sym} 1220 -20 0 0 {name=lM4b_s lab=vss}
 C {lab_pin.sym} 1220 -50 0 0 {name=lM4b_b lab=vss}
-T {M4b: half-tail, as M3a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.286 V} 1140 0 0 0 0.18 0.18 {}
+T {M4b: half-tail, as M3a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.285 V} 1140 0 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=MLR l=2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -670 0 0 {name=lMLR_d lab=lr}
 C {lab_pin.sym} 1580 -700 0 1 {name=lMLR_g lab=vbp}
@@ -100,49 +100,49 @@ C {lab_pin.sym} 1620 -420 0 0 {name=lMLRC_d lab=vbl}
 C {lab_pin.sym} 1580 -450 0 1 {name=lMLRC_g lab=vbcp}
 C {lab_pin.sym} 1620 -480 0 0 {name=lMLRC_s lab=lr}
 C {lab_pin.sym} 1620 -450 0 0 {name=lMLRC_b lab=vdd}
-T {MLRC: one finger of the OTA's PMOS cascode (gate vbcp): MLR works at the load's V_SD || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 20.5, gm/gds 134, |V_DS| 0.456 V, |V_DS,sat| 0.123 V} 1540 -400 0 0 0.18 0.18 {}
+T {MLRC: one finger of the OTA's PMOS cascode (gate vbcp): MLR works at the load's V_SD || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 20.5, gm/gds 135, |V_DS| 0.456 V, |V_DS,sat| 0.123 V} 1540 -400 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MEP l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=lMEP_d lab=vbl}
 C {lab_pin.sym} 1580 -200 0 1 {name=lMEP_g lab=vocm}
 C {lab_pin.sym} 1620 -170 0 0 {name=lMEP_s lab=e}
 C {lab_pin.sym} 1620 -200 0 0 {name=lMEP_b lab=vss}
-T {MEP: copy of one CMFB pair device at its current (u on 2 fingers), gate vocm: e = vocm - V_GS(pair) = the half-tails' V_DS at balance, at every corner and vocm (cascode of MEG) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 21.5, gm/gds 26, |V_DS| 0.212 V, |V_DS,sat| 0.121 V} 1540 -150 0 0 0.18 0.18 {}
+T {MEP: copy of one CMFB pair device at its current (u on 2 fingers), gate vocm: e = vocm - V_GS(pair) = the half-tails' V_DS at balance, at every corner and vocm (cascode of MEG) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 21.6, gm/gds 26, |V_DS| 0.211 V, |V_DS,sat| 0.121 V} 1540 -150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 50 0 0 {name=MEG l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 20 0 0 {name=lMEG_d lab=e}
 C {lab_pin.sym} 1580 50 0 1 {name=lMEG_g lab=vbl}
 C {lab_pin.sym} 1620 80 0 0 {name=lMEG_s lab=vss}
 C {lab_pin.sym} 1620 50 0 0 {name=lMEG_b lab=vss}
-T {MEG: half-tail reference: one half-tail (u) at the half-tails' own V_DS; vbl is the half-tails' gate. Was the bias cell's vbcm diode at V_DS = V_GS: 2-7% of half-tail current over the corners (scratch op runs 2026-12-25) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 23, |V_DS| 0.304 V, |V_DS,sat| 0.286 V} 1540 100 0 0 0.18 0.18 {}
+T {MEG: half-tail reference: one half-tail (u) at the half-tails' own V_DS; vbl is the half-tails' gate. Was the bias cell's vbcm diode at V_DS = V_GS: 2-7% of half-tail current over the corners (scratch op runs 2026-12-25) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 6.0, gm/gds 23, |V_DS| 0.304 V, |V_DS,sat| 0.285 V} 1540 100 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M8 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 270 0 0 {name=lM8_d lab=d8}
 C {lab_pin.sym} -420 300 0 1 {name=lM8_g lab=ctl_o}
 C {lab_pin.sym} -380 330 0 0 {name=lM8_s lab=vss}
 C {lab_pin.sym} -380 300 0 0 {name=lM8_b lab=vss}
-T {M8: control device: 8 fingers of the split tail's 1 x 4 um (M10 + M11 have 16): split-to-M8 ratio 2 at 4u = 2.1 uA (DR22); 32 um2. Its drain d8 is held at the tail node's voltage by MC8 and MC8B, so that M8 and the split tail see the same V_DS in track and in hold (DR21) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.15 uA, gm/ID 17.8, gm/gds 35, |V_DS| 0.240 V, |V_DS,sat| 0.132 V} -460 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 50 0 0 {name=MC8 l=0.2u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M8: control device: 8 fingers of the split tail's 1 x 4 um (M10 + M11 have 16): split-to-M8 ratio 2 at 4u = 2.1 uA (DR22); 32 um2. Its drain d8 is held at the tail node's voltage by MC8 and MC8B, so that M8 and the split tail see the same V_DS in track and in hold (DR21) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -460 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 50 0 0 {name=MC8 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 20 0 0 {name=lMC8_d lab=c8}
 C {lab_pin.sym} -420 50 0 1 {name=lMC8_g lab=xp}
 C {lab_pin.sym} -380 80 0 0 {name=lMC8_s lab=d8}
 C {lab_pin.sym} -380 50 0 0 {name=lMC8_b lab=vss}
-T {MC8: copy of the OTA input device at its current per finger (2 fingers at 2u each), gate xp: d8 = x - V_GS(in) = the tail node V_S, in track and hold (x differs from its CM by the OTA's input only) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.15 uA, gm/ID 17.7, gm/gds 11, |V_DS| 0.164 V, |V_DS,sat| 0.137 V} -460 100 0 0 0.18 0.18 {}
+T {MC8: copy of the OTA input device at its current per finger (one finger at 4u, as M1's), gate xp: d8 = x - V_GS(in) = the tail node V_S, in track and hold (x differs from its CM by the OTA's input only) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 14.3, gm/gds 10, |V_DS| 0.172 V, |V_DS,sat| 0.153 V} -460 100 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MC8B l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 0 {name=lMC8B_d lab=k}
 C {lab_pin.sym} -420 -200 0 1 {name=lMC8B_g lab=vbcn}
 C {lab_pin.sym} -380 -170 0 0 {name=lMC8B_s lab=c8}
 C {lab_pin.sym} -380 -200 0 0 {name=lMC8B_b lab=vss}
-T {MC8B: copy of the OTA's NMOS cascode at its current per finger (8 fingers at 0.5u), gate vbcn: c8 = vbcn - V_GS(cascode) = dref, so MC8 sees the input device's V_DS (its DIBL moved d8 by 22 mV without it: scratch op run, ss_cold, 2026-12-25) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.15 uA, gm/ID 29.1, gm/gds 17, |V_DS| 0.264 V, |V_DS,sat| 0.112 V} -460 -150 0 0 0.18 0.18 {}
+T {MC8B: copy of the OTA's NMOS cascode at its current per finger (8 fingers at 0.5u), gate vbcn: c8 = vbcn - V_GS(cascode) = dref, so MC8 sees the input device's V_DS (its DIBL moved d8 by 22 mV without it: scratch op run, ss_cold, 2026-12-25) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 29.2, gm/gds 18, |V_DS| 0.295 V, |V_DS,sat| 0.112 V} -460 -150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -200 0 0 {name=MSF l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -230 0 0 {name=lMSF_d lab=vdd}
 C {lab_pin.sym} -820 -200 0 1 {name=lMSF_g lab=k}
 C {lab_pin.sym} -780 -170 0 0 {name=lMSF_s lab=ctl_o}
 C {lab_pin.sym} -780 -200 0 0 {name=lMSF_b lab=vss}
-T {MSF: source follower closing the control loop from k to ctl_o: M8 cannot be a plain diode at V_DS = V_S, since V_GS(ctl) < V_S at ff_hot. 0.5 x 4 um at u: V_GS 0.3-0.45 V keeps k high enough for MC8B and low enough for M7 at every corner || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 11.1, gm/gds 72, |V_DS| 0.925 V, |V_DS,sat| 0.172 V} -860 -150 0 0 0.18 0.18 {}
+T {MSF: source follower closing the control loop from k to ctl_o: M8 cannot be a plain diode at V_DS = V_S, since V_GS(ctl) < V_S at ff_hot. 0.5 x 4 um at u: V_GS 0.3-0.45 V keeps k high enough for MC8B and low enough for M7 at every corner || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 11.1, gm/gds 72, |V_DS| 0.924 V, |V_DS,sat| 0.173 V} -860 -150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 50 0 0 {name=MSB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 20 0 0 {name=lMSB_d lab=ctl_o}
 C {lab_pin.sym} -820 50 0 1 {name=lMSB_g lab=vbcm}
 C {lab_pin.sym} -780 80 0 0 {name=lMSB_s lab=vss}
 C {lab_pin.sym} -780 50 0 0 {name=lMSB_b lab=vss}
-T {MSB: sink of MSF: a copy of the bias cell's vbcm reference (u) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 17.8, gm/gds 30, |V_DS| 0.275 V, |V_DS,sat| 0.131 V} -860 100 0 0 0.18 0.18 {}
+T {MSB: sink of MSF: a copy of the bias cell's vbcm reference (u) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 17.8, gm/gds 30, |V_DS| 0.276 V, |V_DS,sat| 0.131 V} -860 100 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} -800 300 0 0 {name=CC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -800 270 0 0 {name=lCC_p lab=k}
 C {lab_pin.sym} -800 330 0 0 {name=lCC_n lab=ctl_o}
