@@ -7,8 +7,9 @@
 *   stable CM loop: output CM up -> ctl_o up -> split tail current up -> output CM down).
 * Each injection runs on its own copy of the circuit in one .op and one .ac, so both see the same operating point;
 * the three cases run one after another, one .op each (with all of them in one netlist the .op failed to converge
-* at ss_cold and fell back to a transient one, whose 1 F and 1 GOhm had not settled). A case whose .op did not settle
-* the DC loop (|fb - (od - vod)| > 1 mV) or left x's CM more than 20 mV from vicm fails the row.
+* at ss_cold and fell back to a transient one, whose 1 F and 1 GOhm had not settled); a hold case first solves its
+* .op with s_bp closed (x at vicm, the same DC point), then opens s_bp and solves again from there. A case whose .op
+* did not settle the DC loop (|fb - (od - vod)| > 1 mV) or left x's CM more than 20 mV from vicm fails the row.
 * Every copy is the real neighbourhood of the core (DR17): the bias cell, the core, the real sampler cell with its
 * switch gates held static at vdd/0, 1 pF per output. Nothing drives x but the sampler and the loop's own DC path.
 *   t0  track: s_in, s_bp, s_rst closed, s_fl open. s_bp holds x at vicm, s_rst shorts outp to outn, so the
@@ -52,11 +53,13 @@ vsrst s_rst 0 {vdd*trk}
 vsrstb s_rst_b 0 {vdd*(1-trk)}
 vsfl s_fl 0 {vdd*(1-trk)}
 vsflb s_fl_b 0 {vdd*trk}
+* the output difference that the hold case's DC loop sets (vfs = 0.3 V is stepped in the .control below) (a source, so that a hold case can step it)
+vvod vodn 0 dc 0
 .include benches/include/trim_nominal.spice
 
 * one copy of the case: the loop is open between x (ctl_o) and y (ctl_i), closed outside. In hold x's DC path is
 * the loop's own (1 GOhm from each x to vicm -/+ fb/2); in track s_bp holds x at vicm and this path is negligible.
-.subckt cmcase vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 x y
+.subckt cmcase vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 x y vodn
 xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
 xdut vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm x y core
 xsamp vdd vss inp inn xp xn outp outn vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
@@ -64,7 +67,7 @@ rinp vinc inp 1k
 rinn vinc inn 1k
 cl1 outp 0 1p
 cl2 outn 0 1p
-bfb fbi 0 v='v(outp)-v(outn)-vod'
+bfb fbi 0 v='v(outp)-v(outn)-v(vodn)'
 rfb fbi fb 1g
 cfb fb 0 1
 exrp xrefp vicm fb 0 0.5
@@ -79,10 +82,10 @@ xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
 xdut vdd vss vicm vicm outp outn vocm vbn vbcn vbcp vbp vbcm ctl ctl core
 .ends
 
-xcv vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 cvx cvy cmcase
+xcv vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 cvx cvy vodn cmcase
 vzv cvy cvx dc 0 ac 1
 izv 0 cvx dc 0 ac 0
-xci vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 cix ciy cmcase
+xci vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 cix ciy vodn cmcase
 vzi ciy cix dc 0 ac 0
 izi 0 cix dc 0 ac 1
 xg vdd vss vicm vocm t0 t1 t2 t3 gp gn cmgm
@@ -116,9 +119,30 @@ foreach k 0 1 2
   end
   reset
   save cvx cvy vzi#branch vgp#branch vgn#branch xcv.outp xcv.outn xcv.fb xcv.xp xcv.xn xci.outp vicm
+  if $k > 0
+*   hold: a first .op with s_bp still closed (x clamped at vicm, the hold's own DC point) gives the next .op its start;
+*   from scratch, gmin and source stepping failed at ss_cold (note in docs/design-notes.md)
+    let vddv = @vdd[dc]
+    set vddn = "$&vddv"
+    alter vvod dc = 0
+    alter vsbp dc = $vddn
+    alter vsbpb dc = 0
+    op
+    alter vsbp dc = 0
+    alter vsbpb dc = $vddn
+    if $k = 2
+*     full scale: step the DC loop's target to vfs in thirds, each .op starting from the last
+      op
+      alter vvod dc = 0.1
+      op
+      alter vvod dc = 0.2
+      op
+      alter vvod dc = 0.3
+    end
+  end
   op
   let od = v(xcv.outp) - v(xcv.outn)
-  let dcerr = abs(v(xcv.fb) - (od - @vgp[dc] + @vgn[dc]))
+  let dcerr = abs(v(xcv.fb) - (od - @vvod[dc]))
   let xcm = (v(xcv.xp) + v(xcv.xn))/2
   set od_$c = "$&od"
   echo "cm_loop: case $c runs at output difference od_$c = $&od V, x CM $&xcm V"
