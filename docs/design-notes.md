@@ -85,3 +85,82 @@ the run that made them (signoff sim BENCH at a corner, on the schematic, 2026-12
     the procedure picked a code one step off. Fix: `make ratio`; `make test` now runs `make ratio-check`, which fails
     when the committed ratio is more than 0.1% from a fresh one. With it: 0.23% (tt), 0.51% (ss_cold), 2.32% (ff_hot),
     and 0.23-0.85% over 8 seeds (signoff sim trim, 2026-12-25).
+
+## Issue 6: corners, review repairs and the drawn core
+
+### Held output CM and headroom (core, bias; cm_loop, cm_track, headroom)
+
+Runs are `signoff sim signoff/railtrim.toml BENCH --corner C --samples 0` on the schematic, 2026-12-25, unless a
+note names a scratch run (ngspice on the project's netlists with the kit's corner files, not a project bench).
+
+1. **cm_track 45.2 mV at ss_cold and 63.5 mV at ff_hot (issue 2's design).** Cause: four ratios in the CM path were
+   copies at different V_DS or density. (a) The control diode M8 sat at V_DS = V_GS, the split tail at V_DS = V_S:
+   their current ratio moves from -25% (ss_cold) to +5% (ff_hot) at L 1 um (scratch DC sweep of one finger at the
+   split tail's current, three corners). (b) vbp came from a one-finger leg (leg C). (c) The CMFB half-tails' reference
+   (the bias cell's vbcm diode) sat at V_DS = V_GS, the half-tails at the pairs' V_S: 2-7% over the corners (scratch
+   operating points). (d) The vbn reference MA1 runs out of V_DS at ff_hot (vbn < V_S), so the main tail ran 7%
+   high there. Fix, each ratio a copy at the same current density and V_DS (architecture, "Held output CM", 1-3):
+   - bias: a replica half-circuit (MRL, MRPC, MRC, MRI, MRT: one OTA half with the main tail's 16 fingers, DR23)
+     makes vbp; leg C is gone. The loads then carry the main tail's current to 0.1% at every corner (scratch
+     operating points of the ota_ac deck, three corners).
+   - cmfb: the half-tails are referenced from one finger of the OTA's load (MLR, MLRC: I_load / 8) through MEG, held
+     at the half-tails' V_DS by a pair copy on vocm (MEP). The CMFB's currents then follow the tail, and the error of
+     vbn's absolute value (d) drops out of the balance.
+   - cmfb: M8 is 8 fingers of the split tail's finger at 4u = 2.1 uA (ratio 2, DR22), its drain held at the tail
+     node's voltage by a copy of the input device on xp (MC8) under a copy of the NMOS cascode on vbcn (MC8B).
+     A cascoded diode cannot fit (V_GS(ctl) < V_S at ff_hot, as issue 2's note 18 found), so the stack is closed by a
+     follower (MSF, sink MSB) and compensated by CC (0.3 pF cap_cmim across MSF): the local loop had 21 deg of phase
+     margin without CC and about 100 deg with 0.2-0.5 pF (scratch ac runs, break at M8's gate, three corners).
+   - cmfb: M7 : M5 = 2 : 1 at L 4 um (M8 at 2.1 uA inside the CMFB's 5 uA budget; 1 : 1 would need 6.4 uA).
+   Run: cm_track 3.44 (tt), 6.07 (ss_cold), 2.69 mV (ff_hot); the split-to-M8 ratio within
+   0.07% of 2, M8's V_DS within 1.4 mV of the tail node's, and the replica's V_S within 0.9 mV of the tail node in
+   track, worst over the three corners (cm_track prints them). At 1.08 V, 85 C (cm_track_lowv_hot): 7.07 (tt),
+   7.56 (ss), 6.45 mV (ff). With 8 seeds at tt: 5.50-13.92 mV, 2 of 8 over 10 mV (cm_track --samples 8): open.
+2. **The held CM followed vocm by only 0.6 V/V (DR13, the hold's second CM path).** Cause: in hold x's CM moves by
+   beta (vocm - vincm) and the tail node with it; the tails' g_ds turn that into current. Fix: M8 tracks x (note 1),
+   so the split tail's current no longer depends on V_S; the main tail at L 4 um (was 1); and the input pair at
+   L 0.2 um (was 0.13, the kit's reverse-short-channel peak), which lowers V_GS and lifts the tail node to 0.139 V at
+   ss_cold (was 0.078), out of triode (ota_ac). Run: cm_track's spread over vocm 0.58-0.62 V fell from 16.5 to
+   2.8 mV at tt (zero output).
+3. **The input pair at 4 x 0.4 um, L 0.2 (tail node 0.173 V at ss_cold) cost gain at ff_hot.** Cause: the tail node at
+   0.31 V at ff_hot leaves the NMOS cascode no V_DS at a 0.45 V output: gain_err 0.79% and function 2.89 mV at ff_hot.
+   Fix: 2 x 0.4 um at L 0.2: tail node 0.139 (ss_cold) to 0.267 V (ff_hot); gain_err 0.33% at ff_hot (gain).
+   The same width at L 0.13 gave 0.112-0.252 V and gain_err 0.37% at ff_hot (scratch run of the gain deck).
+4. **cm_loop on the real sampler (DR17): what moved.** The bench now loads the core with the sampler cell, gates held
+   static (track: s_in, s_bp, s_rst; hold: s_fl), the bias cell, 1 pF loads; x's DC path in hold is the loop's own (1
+   GOhm to vicm -/+ fb/2); the track case exists at zero output only. On the final design, old bench (ideal Cs,
+   B-source on x; a scratch run of the issue-2 deck on the final netlists) against new: least phase margin 75.9 ->
+   74.3 deg and f_u,CM 1.66 -> 1.82 MHz at tt, 74.6 -> 72.7 deg at ff_hot; the hold loop gain, which the old bench
+   read at 10 Hz where its 1 GOhm still holds x (37.2 dB at full scale, tt), is 12.2 dB at 10 kHz, where x floats as
+   in the real hold; at ss_cold the old bench's .op latched the outputs (od_tf 0.94 V) and printed no margin, the new
+   one gives 75.3 deg (track) and 87.7 deg (zero-output hold) with the full-scale hold case's .op unconverged (note
+   5). New figures: G_cm 22.5 uS at zero and 16.3 uS at full-scale output (tt); least f_135 / f_u,CM 2.24 (tt) and
+   2.01 (ff_hot), under the 2.2 asked at ff_hot (f_135 lies below the least pole; not resolved).
+5. **cm_loop's .op failed at ss_cold with every case in one netlist.** Cause: gmin and source stepping failed and
+   ngspice fell back to a transient .op, whose 1 F and 1 GOhm had not settled (x's CM at 0.62 V, fb 0.19 V off);
+   the bench then printed a hold loop gain of the wrong sign. Fix: the cases run one after another, and each case
+   fails the row when its DC loop or x's CM has not settled; a hold case first solves with s_bp closed (x clamped at
+   vicm, the same DC point) and starts its .op from there, which made the zero-output hold case converge at ss_cold.
+   Open: the full-scale hold case's .op still fails at ss_cold (stepping the DC loop's target in 0.02 V steps did not
+   help; scratch run), so cm_loop prints no margin there (pending railtrim:spec:cm_pm); with the input pair at 4
+   fingers (tail node 0.173 V, note 3) all three cases converged (72.7-75.4 deg least margin at the corners).
+6. **cm_hold_gain (new project row, >= 20 dB) missed: 12.2 (tt), not measured (ss_cold), 14.6 dB (ff_hot).**
+   Analysis: at 10 kHz x follows the output, so T = (G_cm - beta g_ds,split) / (beta (g_ds,split + g_ds,M9)): the split
+   tail's g_ds is cancelled in closed loop by M8's tracking, but the Middlebrook break at ctl puts it in both the
+   numerator and the denominator. With G_cm about 22 uS and g_ds / I_D of 0.4-0.5 V^-1 even at L 4-6 um in weak
+   inversion (scratch DC sweeps, this kit's PSP cards), the ratio is about 4. Next step, not built: the main tail's
+   own x-tracking reference (like M8's), which removes g_ds,M9 (about +1.6 uA).
+7. **Supply current 27.4 uA at tt (idd; was 20.9).** The replica half-circuit adds 4.25 uA and the CMFB 2.7 uA. Over
+   the 27 uA design budget by 0.4 uA, inside the 30 uA row.
+8. **Headroom (DR14) stays shut; attempts.** (b) "window placed so that the tail saturates at ss_cold": done by the
+   input pair (notes 2, 3): tail node 0.139 V at ss_cold. The NMOS cascode is then short at a 0.43 V output at every
+   corner and the CMFB's strong-inversion half-tails (chosen so that MEP fits above them) are short at a 0.43 V
+   output: headroom -74.6 (tt), -85.3 (ss_cold), -154.1 mV (ff_hot); lowv_hot -132.4 (tt), -157.2 (ss),
+   -138.3 mV (ff). Gain error, settle, function and cm_track still hold at every corner and at 1.08 V, 85 C
+   (gain_err_lowv_hot, settle_lowv_hot, cm_track_lowv_hot). Attempt (a) (V_DS,in at V_DS,sat + 20 mV through the vbcn replica, deeper weak inversion)
+   was not made in this session.
+9. **Planted fault cm_sign_other_diode regenerated** for the new cmfb.sch (the same slip: M7's gate on dr).
+10. **Concurrent `signoff sim` runs got another tree's netlists.** Two runs started together from this worktree:
+    the second simulated an extracted core ('core, extracted by Magic') and the issue-2 bias cell, neither of which is
+    in this worktree (idd read 20.94 uA; alone, 27.37 uA). Since then runs go one at a time and each run's netlists
+    are checked for the new devices; reported as a tool item.
