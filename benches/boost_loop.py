@@ -1,168 +1,146 @@
 #!/usr/bin/env python3
-"""boost_loop: each gain-boost loop's phase margin in hold, outputs at 0 and at full scale (row boost_pm, DR16).
+"""boost_loop: every local loop's phase margin in hold, outputs at 0 and at full scale (row boost_pm, DR16).
 
-The loops lie inside the `ota` subcircuit, so no deck can cut them on the core as listed. This command bench builds the
-cut from the netlist that signoff gives ($SIGNOFF_NETLIST), so that every size and device of the core is the one under
-test and nothing is copied by hand:
-  ota_bcut   the `ota` subcircuit with the gate of the one device on gcp (the cascode M3) moved to a new net gcp_g,
-             likewise gcn -> gcn_g (M4); ports: ota's, then gcp gcp_g gcn gcn_g (amplifier output, cascode gate)
-  core_bcut  the `core` subcircuit with ota_bcut in place of ota, and those four nets as ports
-Then it runs benches/boost_loop.sp (Middlebrook's double injection between gcp and gcp_g, and gcn and gcn_g) in the
-hold configuration of benches/include/hold_static.spice, its core replaced by core_bcut, at hs_vod = 0, +0.3, -0.3 V.
-On the extracted core (flat: signoff's extraction keeps the schematic's net names, x1/gcp becomes x1_gcp, and
-gives one device per finger) the same cut is made in `core` itself: every finger whose gate is on x1_gcp (the
-cascode M3's) gets its gate on gcp_g, likewise x1_gcn -> gcn_g; the wiring capacitance extracted on x1_gcp stays on
-the amplifier's side of the cut (the gate's own capacitance moves with the gate).
-Devices are found by their nets (signoff renumbers devices, not nets). It refuses, printing no figure and exiting
-non-zero, if the netlist has no `core` subcircuit, if the schematic's ota has not exactly one device with its gate on
-gcp (or gcn), if the extraction has none on x1_gcp (or x1_gcn) or has one that is not an NMOS, or if a simulation
-fails.
-Figures: od_<case>_v, pm_<case>_p, pm_<case>_n, boost_pm_deg (the worst), ugf_mhz (the lowest), lf_gain_db (the lowest).
+The core's local loops (the two gain-boost loops, p and n, and the CMFB's control stack, c) lie inside the core, so
+no deck can cut them on the core as listed. This command bench builds the cut from the netlist that signoff gives
+($SIGNOFF_NETLIST), so that every size and device of the core is the one under test and nothing is copied by hand:
+  1. the core flattened: on the schematic, `core`'s ota (x1) and cmfb (x2) inlined, their inner nets named as the
+     extraction names them (x1/gcp -> x1_gcp); the extracted core is flat already (one device per finger);
+  2. core_bcut: that flat core with every MOS whose gate is on a loop's net moved to the loop's y node:
+     x1_gcp -> by_p (the cascode M3), x1_gcn -> by_n (M4), ctl_o -> by_c (the control device M8); the net itself
+     (and its wiring capacitance) stays on the driving side, a port of core_bcut as bx_p, bx_n (ctl_o is one already);
+Then it runs benches/boost_loop.sp in the hold configuration of benches/include/hold_static.spice, its core replaced
+by core_bcut, at hs_vod = 0, +0.3, -0.3 V. Devices are found by their nets (signoff renumbers devices, not nets). It
+refuses, printing no figure and exiting non-zero, if the netlist has no `core`, if a loop's net gates no device or a
+device that is not an NMOS (on the schematic: not exactly one), or if a simulation fails.
+Figures: od_<case>_v, pm_<case>_<loop>, boost_pm_deg (the worst), ugf_mhz (the lowest), lf_gain_db (the lowest).
 """
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import core_devices  # noqa: E402
 import macro  # noqa: E402
 
 ROOT = macro.ROOT
 CASES = [("zero", 0.0), ("pos", 0.3), ("neg", -0.3)]   # hs_vod: outp - outn held by the DC loop (+-0.15 V per side)
-LOOPS = [("gcp", "gcp_g"), ("gcn", "gcn_g")]
+# loop: (label, the net that drives the cut gates, what drives it)
+LOOPS = [("p", "x1_gcp", "boost amplifier p -> cascode M3"), ("n", "x1_gcn", "boost amplifier n -> cascode M4"),
+         ("c", "ctl_o", "CMFB follower MSF -> control device M8")]
 
 
-def logical_lines(text):
-    """Lines with SPICE continuations (+) joined."""
+def flat_core(text):
+    """(ports, element lines) of `core` with every subcircuit of the netlist inlined; nets inside instance xI are
+    named xI_net, as the extraction names them."""
+    cells = core_devices.subckts(text)
+    if "core" not in cells:
+        raise macro.SimulationFailed("the netlist has no subcircuit core")
     out = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and out:
-            out[-1] += " " + raw[1:].strip()
-        else:
-            out.append(raw.rstrip())
-    return out
 
-
-def subckt(lines, name):
-    """(header tokens, body lines) of .subckt NAME."""
-    for k, line in enumerate(lines):
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name:
-            for j in range(k + 1, len(lines)):
-                if lines[j].split()[:1] and lines[j].split()[0].lower() == ".ends":
-                    return tok, lines[k + 1:j]
-            raise macro.SimulationFailed(f"subcircuit {name} has no .ends")
-    raise macro.SimulationFailed(f"the netlist has no subcircuit {name}")
-
-
-def nodes_and_model(tok):
-    """Nodes and the model/subcircuit name of an instance line (tokens before the first name=value)."""
-    plain = [t for t in tok[1:] if "=" not in t]
-    return plain[:-1], plain[-1]
-
-
-def has_subckt(lines, name):
-    return any(len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == name for t in (l.split() for l in lines))
-
-
-def cut_flat(lines):
-    """The cut in a flat extracted core: every device gated by x1_gcp (x1_gcn) moves its gate to gcp_g (gcn_g)."""
-    core_head, core_body = subckt(lines, "core")
-    notes = []
-    for gate_net, new_net in LOOPS:
-        hits = 0
-        for k, line in enumerate(core_body):
+    def walk(name, prefix, netmap):
+        for line in cells[name][1]:
             tok = line.split()
-            if not tok or tok[0][0] not in "xXmM":
+            if tok[0][0] in "*.":
                 continue
-            nodes, model = nodes_and_model(tok)
-            if len(nodes) == 4 and nodes[1] == f"x1_{gate_net}":
-                if "nmos" not in model.lower():
-                    raise macro.SimulationFailed(f"core (extracted): {tok[0]} ({model}) has its gate on x1_{gate_net}; "
-                                                 "only the cascode's NMOS fingers should")
-                tok[2] = new_net
-                core_body[k] = " ".join(tok)
+            nodes = [t for t in tok[1:] if "=" not in t]
+            params = [t for t in tok[1:] if "=" in t]
+            if tok[0][0] in "xX":
+                nodes, model = nodes[:-1], nodes[-1]
+            else:
+                model = None
+            nets = [netmap.get(n, f"{prefix}{n}") for n in nodes]
+            if model is not None and model.lower() in cells:
+                sub = cells[model.lower()]
+                walk(model.lower(), f"{prefix}{tok[0].lower()}_", dict(zip(sub[0], nets)))
+            else:
+                name_out = f"{tok[0][0]}{prefix}{tok[0]}" if prefix else tok[0]
+                out.append(" ".join([name_out] + nets + ([model] if model else []) + params))
+
+    ports = cells["core"][0]
+    walk("core", "", {p: p for p in ports})
+    return ports, out
+
+
+def cut_netlist(text, hierarchical):
+    ports, body = flat_core(text)
+    notes, extra = [], []
+    for label, net, what in LOOPS:
+        hits = 0
+        for k, line in enumerate(body):
+            tok = line.split()
+            if tok[0][0] not in "xXmM":
+                continue
+            nodes = [t for t in tok[1:] if "=" not in t]
+            model = nodes[-1].lower()
+            if "mos" in model and len(nodes) == 5 and nodes[1] == net:
+                if "nmos" not in model:
+                    raise macro.SimulationFailed(f"core: {tok[0]} ({model}) has its gate on {net} ({what}); "
+                                                 "only the loop's NMOS should")
+                tok[2] = f"by_{label}"
+                body[k] = " ".join(tok)
                 hits += 1
-        if hits == 0:
-            raise macro.SimulationFailed(f"core (extracted): no device has its gate on x1_{gate_net} (the cascode's "
-                                         "gate, driven by its boost amplifier)")
-        notes.append(f"* {hits} fingers of the cascode: gate moved from x1_{gate_net} to {new_net}")
-    extra = []
-    for gate_net, new_net in LOOPS:
-        extra += [f"x1_{gate_net}", new_net]
-    return "\n".join(["* core_bcut: written by benches/boost_loop.py from the extracted core; the gates of the",
-                      "* cascodes are cut from their boost amplifiers' outputs (x1_gcp -> gcp_g, x1_gcn -> gcn_g).",
-                      " ".join([".subckt", "core_bcut"] + core_head[2:] + extra)] + notes + core_body
+        if hits == 0 or (hierarchical and hits != 1):
+            raise macro.SimulationFailed(f"core: {hits} devices have their gate on {net} ({what})"
+                                         + (", not one" if hierarchical else ""))
+        notes.append(f"* loop {label} ({what}): {hits} device(s) moved from {net} to by_{label}")
+        if net not in ports:
+            extra += [net, f"by_{label}"]
+        else:
+            extra += [f"by_{label}"]
+    head = " ".join([".subckt", "core_bcut"] + ports + extra)
+    return "\n".join(["* core_bcut: written by benches/boost_loop.py from the core that signoff gives, flattened;",
+                      "* each local loop cut at the gates that its net drives.", head] + notes + body
                      + [".ends core_bcut"]) + "\n"
 
 
-def cut_netlist(text):
-    lines = logical_lines(text)
-    if not has_subckt(lines, "ota"):
-        return cut_flat(lines)
-    ota_head, ota_body = subckt(lines, "ota")
-    core_head, core_body = subckt(lines, "core")
-    body = []
-    for gate_net, new_net in LOOPS:
-        hits = []
-        for k, line in enumerate(ota_body):
-            tok = line.split()
-            if not tok or not tok[0][0] in "xXmM":
-                continue
-            nodes, model = nodes_and_model(tok)
-            if "mos" in model.lower() and len(nodes) == 4 and nodes[1] == gate_net:
-                hits.append(k)
-        if len(hits) != 1:
-            raise macro.SimulationFailed(f"ota: {len(hits)} devices have their gate on {gate_net} (the cascode's "
-                                         "gate, driven by its boost amplifier), not one")
-        tok = ota_body[hits[0]].split()
-        tok[2] = new_net
-        ota_body = ota_body[:hits[0]] + [" ".join(tok)] + ota_body[hits[0] + 1:]
-        body.append(f"* {tok[0]}: the cascode, its gate moved from {gate_net} to {new_net}")
-    extra = [n for pair in LOOPS for n in pair]
-    out = ["* ota_bcut, core_bcut: written by benches/boost_loop.py from the netlist's ota and core; the gates of the",
-           "* cascodes are cut from their boost amplifiers' outputs (gcp -> gcp_g, gcn -> gcn_g) for injection.",
-           " ".join([".subckt", "ota_bcut"] + ota_head[2:] + extra)] + body + ota_body + [".ends ota_bcut"]
-    found = 0
-    core_new = []
-    for line in core_body:
-        tok = line.split()
-        if tok and tok[0][0] in "xX":
-            nodes, model = nodes_and_model(tok)
-            if model == "ota":
-                core_new.append(" ".join([tok[0]] + nodes + extra + ["ota_bcut"]))
-                found += 1
-                continue
-        core_new.append(line)
-    if found != 1:
-        raise macro.SimulationFailed(f"core: {found} instances of ota, not one")
-    out += [" ".join([".subckt", "core_bcut"] + core_head[2:] + extra)] + core_new + [".ends core_bcut"]
-    return "\n".join(out) + "\n"
+# The control stack (c) is an inner loop of the CM loop: it is measured with the CM loop open above 1 Hz (ctl_i held
+# at its operating point through a 1 GOhm / 1 F low-pass of ctl_o), so that its own stability is shown; the CM loop,
+# with the stack closed inside it, is cm_loop's. The boost loops (p, n) are measured with every other loop closed.
+CM_OPEN = """* the CM loop opened above 1 Hz for loop c: ctl_i follows ctl_o only at DC
+Rcmo ctl cmlp 1G
+Ccmo cmlp 0 1
+Ecmo ctl_i 0 cmlp 0 1
+"""
 
 
-def hold_config(vod):
+def hold_config(vod, cm_open):
     text = macro.expand_includes(ROOT / "benches" / "include" / "hold_static.spice")
     text, n = re.subn(r"(?m)^\.param hs_vod = 0$", f".param hs_vod = {vod}", text)
     if n != 1:
         raise macro.SimulationFailed("hold_static.spice has no single '.param hs_vod = 0' line")
-    text, n = re.subn(r"(?m)^(Xcore .*) core$", r"\1 gcp gcp_g gcn gcn_g core_bcut", text)
+    ctl_i = "ctl_i" if cm_open else "ctl"
+    text, n = re.subn(r"(?m)^(Xcore .*) ctl ctl core$", rf"\1 ctl {ctl_i} bx_p by_p bx_n by_n by_c core_bcut", text)
     if n != 1:
-        raise macro.SimulationFailed("hold_static.spice has no single 'Xcore ... core' line")
-    return text
+        raise macro.SimulationFailed("hold_static.spice has no single 'Xcore ... ctl ctl core' line")
+    return text + ("\n" + CM_OPEN if cm_open else "")
 
 
 def main():
     try:
         netlist = Path(macro.env("SIGNOFF_NETLIST"))
-        cut = cut_netlist(netlist.read_text())
+        text = netlist.read_text()
+        cells = core_devices.subckts(text)
+        hierarchical = "ota" in cells or "cmfb" in cells
+        cut = cut_netlist(text, hierarchical)
         deck_body = (ROOT / "benches" / "boost_loop.sp").read_text()
         title, rest = deck_body.split("\n", 1)
+        if len(re.findall(r"(?m)^foreach l p n c$", rest)) != 1:
+            raise macro.SimulationFailed("benches/boost_loop.sp has no single 'foreach l p n c' line")
         results = {}
         for name, vod in CASES:
-            deck = (f"{title}\n" + macro.header() + f".include {netlist}\n" + cut + hold_config(vod) + "\n" + rest)
-            values = macro.run(f"boost_{name}", deck)
-            od, pm_p, pm_n = macro.require(values, "od_v", "pm_p", "pm_n")
-            results[name] = dict(od=od, pm_p=pm_p, pm_n=pm_n, ugf=[values.get("ugf_p_mhz"), values.get("ugf_n_mhz")],
-                                 lf=[values.get("lf_db_p"), values.get("lf_db_n")])
+            values = {}
+            for run, loops, cm_open in (("", "p n", False), ("_c", "c", True)):
+                deck = (f"{title}\n" + macro.header() + f".include {netlist}\n" + cut + hold_config(vod, cm_open)
+                        + "\n" + rest.replace("foreach l p n c", f"foreach l {loops}"))
+                got = macro.run(f"boost_{name}{run}", deck)
+                if run:
+                    got = {k: v for k, v in got.items() if k.endswith("_c")}
+                values.update(got)
+            pms = macro.require(values, "od_v", *(f"pm_{label}" for label, _, _ in LOOPS))
+            results[name] = dict(od=pms[0], pm={label: pm for (label, _, _), pm in zip(LOOPS, pms[1:])},
+                                 ugf=[values.get(f"ugf_mhz_{label}") for label, _, _ in LOOPS],
+                                 lf=[values.get(f"lf_db_{label}") for label, _, _ in LOOPS])
     except (macro.SimulationFailed, OSError) as why:
         print(f"boost_loop bench: {why}", file=sys.stderr)
         return 1
@@ -170,9 +148,9 @@ def main():
     for name, _ in CASES:
         r = results[name]
         print(f"od_{name}_v = {r['od']:.6g}")
-        print(f"pm_{name}_p = {r['pm_p']:.4f}")
-        print(f"pm_{name}_n = {r['pm_n']:.4f}")
-        pms += [r["pm_p"], r["pm_n"]]
+        for label, pm in r["pm"].items():
+            print(f"pm_{name}_{label} = {pm:.4f}")
+            pms.append(pm)
         ugfs += [u for u in r["ugf"] if u is not None]
         lfs += [x for x in r["lf"] if x is not None]
     if min(pms) <= -180:
