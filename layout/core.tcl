@@ -28,19 +28,19 @@
 # the bars share leff less the length that the extra heads add (2 (n-1) heads of rz = 35e-6/w Ohm each, at the
 # typical sheet resistance rsh_tt), so that the extraction simulates what the schematic does.
 array set dev {
-    M1  {nmos 0.8  0.13 2}
-    M2  {nmos 0.8  0.13 2}
+    M1  {nmos 0.8  0.2  2}
+    M2  {nmos 0.8  0.2  2}
     M3  {nmos 32   0.5  16}
     M4  {nmos 32   0.5  16}
     M5  {pmos 12   0.5  8}
     M6  {pmos 12   0.5  8}
     M7  {pmos 6    2    8}
     M8  {pmos 6    2    8}
-    M9  {nmos 16   1    16}
-    M10 {nmos 8    1    8}
-    M11 {nmos 8    1    8}
+    M9  {nmos 16   4    16}
+    M10 {nmos 8    4    8}
+    M11 {nmos 8    4    8}
     M12 {nmos 2    0.5  1}
-    M13 {nmos 1    1    1}
+    M13 {nmos 1    4    1}
     M14 {pmos 0.38 2    1}
     M15 {pmos 2    0.5  2}
     M16 {pmos 2    0.5  2}
@@ -51,23 +51,31 @@ array set dev {
     M21 {pmos 2    0.5  2}
     M22 {nmos 1    1    1}
     M23 {nmos 1    1    1}
-    cM5  {pmos 2    2    2}
-    cM6  {pmos 2    2    2}
-    cM7  {pmos 1    2.01 1}
+    cM5  {pmos 2    4    2}
+    cM6  {pmos 2    4    2}
+    cM7  {pmos 4    4    4}
     cM1a {nmos 2    2    2}
     cM1b {nmos 2    2    2}
     cM2a {nmos 2    2    2}
     cM2b {nmos 2    2    2}
-    cM3a {nmos 1    2    1}
-    cM3b {nmos 1    2    1}
-    cM4a {nmos 1    2    1}
-    cM4b {nmos 1    2    1}
-    cM8  {nmos 1.84 1    2}
+    cM3a {nmos 0.5  16   1}
+    cM3b {nmos 0.5  16   1}
+    cM4a {nmos 0.5  16   1}
+    cM4b {nmos 0.5  16   1}
+    cMLR  {pmos 0.75 2   1}
+    cMLRC {pmos 1.5  0.5 1}
+    cMEP  {nmos 2    2   2}
+    cMEG  {nmos 0.5  16  1}
+    cM8   {nmos 8    4   8}
+    cMC8  {nmos 0.4  0.2 1}
+    cMC8B {nmos 16   0.5 8}
+    cMSF  {nmos 0.5  4   1}
+    cMSB  {nmos 1    2   1}
 }
 # cmfb's devices carry a "c" here only to keep them apart from ota's of the same name (cmfb: M1a.., M5-M8).
 array set res {
-    R1 {0.5 36 15}
-    R2 {0.5 36 15}
+    R1 {0.5 18 15}
+    R2 {0.5 18 15}
 }
 set rsplit 2
 set rsh_tt 260.0
@@ -75,11 +83,12 @@ set rsh_tt 260.0
 # units, so that every one of them falls symmetrically about the centre line.
 set tail_unit 0
 foreach u {4 3 2 1} {
-    if {[lindex $dev(M9) 3] % (2 * $u) == 0 && [lindex $dev(M10) 3] % (2 * $u) == 0 && [lindex $dev(M11) 3] % (2 * $u) == 0} {
+    if {[lindex $dev(M9) 3] % (2 * $u) == 0 && [lindex $dev(M10) 3] % (2 * $u) == 0 && [lindex $dev(M11) 3] % (2 * $u) == 0 \
+        && [lindex $dev(cM8) 3] % (2 * $u) == 0} {
         set tail_unit $u; break
     }
 }
-if {$tail_unit == 0} { puts stderr "core.tcl: M9, M10 and M11 need an even ng each for the common-centroid tail"; exit 1 }
+if {$tail_unit == 0} { puts stderr "core.tcl: M9, M10, M11 and cM8 need an even ng each for the common-centroid tail"; exit 1 }
 # Terminals: device -> {drain gate source}; bulk is vss for nmos, vdd for pmos. ota's inner nets keep their names,
 # cmfb's (do dr s1a s1b s2a s2b) too: the two children share no inner net name.
 array set pins {
@@ -93,17 +102,19 @@ array set pins {
     M17 {dmp dmp vss}      M18 {gcp dmp vss}
     M19 {san vbp vdd}      M20 {gcn dn san}       M21 {dmn dref san}
     M22 {dmn dmn vss}      M23 {gcn dmn vss}
-    cM5 {do do vdd}        cM6 {dr dr vdd}        cM7 {ctl_o do vdd}
+    cM5 {do do vdd}        cM6 {dr dr vdd}        cM7 {k do vdd}
     cM1a {do outp s1a}     cM1b {dr vocm s1b}     cM2a {do outn s2a}     cM2b {dr vocm s2b}
-    cM3a {s1a vbcm vss}    cM3b {s1b vbcm vss}    cM4a {s2a vbcm vss}    cM4b {s2b vbcm vss}
-    cM8 {ctl_o ctl_o vss}
+    cM3a {s1a vbl vss}     cM3b {s1b vbl vss}     cM4a {s2a vbl vss}     cM4b {s2b vbl vss}
+    cMLR {lr vbp vdd}      cMLRC {vbl vbcp lr}    cMEP {vbl vocm e}      cMEG {e vbl vss}
+    cM8 {d8 ctl_o vss}     cMC8 {c8 xp d8}        cMC8B {k vbcn c8}
+    cMSF {vdd k ctl_o}     cMSB {ctl_o vbcm vss}
     DUM {vss vss vss}
 }
 array set rpins { R1 {s1a s1b} R2 {s2a s2b} }
 set ports {vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm ctl_o ctl_i}
 # Trunk order in the channel, bottom (NMOS side) to top (PMOS side).
-set trunks {vss s1a s1b s2a s2b vbcm vocm ctl_o tail vbn ctl_i xp xn dref vbcn dp dn dmp dmn gcp gcn outp outn \
-            vbcp pp pn sap san vbp do dr vdd}
+set trunks {vss s1a s1b s2a s2b vbl e vbcm vocm d8 c8 ctl_o k tail vbn ctl_i xp xn dref vbcn dp dn dmp dmn gcp gcn \
+            outp outn vbcp pp pn sap san vbp lr do dr vdd}
 
 # ---------------------------------------------------------------------------------------------------------------
 # Geometry helpers (um). Magic's grid is 5 nm: every coordinate is snapped to it.
@@ -316,8 +327,10 @@ proc add {name type wf l nf cx cy side} {
     return $d
 }
 # Extent of a device in x beside its centre, with room for a gate's side exit on either side.
+# A side given as a number is the least half-width (an end device padded to its mirror partner's extent).
 proc halfw {wf l nf side} {
     set h [expr {$nf * ($l + 0.38) / 2.0 + 1.0}]
+    if {[string is double -strict $side]} { set h [expr {max($h, $side)}] }
     return [list $h $h]
 }
 # Place a row of devices {name type wf l nf side} left to right, centred on x = 0, gap between cells.
@@ -346,6 +359,21 @@ proc spec {n side {inst ""}} {
     lassign $dev($n) type w l ng
     if {$inst eq ""} { set inst X$n }
     return [list $inst $type [expr {double($w) / $ng}] $l $ng $side]
+}
+# spec with its half-width padded to at least that of device m (so that a row of unequal end devices keeps its
+# mirrored pairs about the centre line)
+proc spec_pad {n m {inst ""}} {
+    global dev
+    lassign $dev($m) t w l ng
+    return [spec $n [expr {$ng * ($l + 0.38) / 2.0 + 1.0}] $inst]
+}
+# a device split into two halves of ng/2 fingers (inst_u0 and inst_u1), one at each end of a row; ng must be even
+proc spec_halves {n} {
+    global dev
+    lassign $dev($n) type w l ng
+    if {$ng % 2 != 0} { puts stderr "core.tcl: $n is drawn in two halves and needs an even ng"; exit 1 }
+    set h [list $type [expr {double($w) / $ng}] $l [expr {$ng / 2}]]
+    return [list [list X${n}_u0 {*}$h r] [list X${n}_u1 {*}$h l]]
 }
 proc maxwf {items} { set m 0; foreach it $items { set m [expr {max($m, [lindex $it 2])}] }; return $m }
 
@@ -423,8 +451,9 @@ proc rbars {r} {
     set lhead [expr {2 * ($n - 1) * $rz * $weff / $rsh_tt}]
     return [list $n [g [expr {($leff - $lhead) / $n}]]]
 }
-set cm_h [expr {[lindex [rbars $res(R1)] 1] + 4.59 + [rowh {cM1a cM1b cM2a cM2b cM3a cM3b cM4a cM4b cM8}]}]
-set ota_h [expr {[rowh {M9 M10 M11}] + [rowh {M1 M2 M12 M13}] + [rowh {M3 M4 M17 M18 M22 M23}]}]
+set cm_h [expr {[lindex [rbars $res(R1)] 1] + 4.59 + [rowh {cM3a cM3b cM4a cM4b cMEG}] \
+                 + [rowh {cM1a cM1b cM2a cM2b cMEP cMSF cMSB}]}]
+set ota_h [expr {[rowh {M9 M10 M11 cM8}] + [rowh {M1 M2 M12 M13 cMC8}] + [rowh {M3 M4 M17 M18 M22 M23 cMC8B}]}]
 set yrow [expr {max(0.0, $cm_h - $ota_h)}]
 set xc 0.0
 set col on
@@ -450,6 +479,11 @@ set rowC {}
 lassign $dev(M9) t w l ng
 set wfu [expr {double($w) / $ng}]
 lappend rowC [list XDT0 nmos $wfu $l $tail_unit r]
+# the CMFB's control device M8 (cM8) matches the split tail (same W/L a finger): its units at both ends of the array,
+# inside the dummies, half on each side
+lassign $dev(cM8) t w8 l8 ng8
+set n8 [expr {$ng8 / $tail_unit}]
+for {set k 0} {$k < $n8 / 2} {incr k} { lappend rowC [list XcM8_u$k nmos [expr {double($w8) / $ng8}] $l8 $tail_unit r] }
 set i 0
 foreach n $seq {
     lassign $dev($n) t w l ng
@@ -457,6 +491,7 @@ foreach n $seq {
     lappend rowC [list X${n}_u$i nmos [expr {double($w) / $ng}] $l $tail_unit $side]
     incr i
 }
+for {set k [expr {$n8 / 2}]} {$k < $n8} {incr k} { lappend rowC [list XcM8_u$k nmos [expr {double($w8) / $ng8}] $l8 $tail_unit l] }
 lappend rowC [list XDT1 nmos $wfu $l $tail_unit l]
 set cy [nextrow $rowC]
 set ext [row $rowC $cy $gap]
@@ -477,15 +512,19 @@ foreach n $half {
     lappend rowB [list X${n}_u$i nmos $wf1 $l 1 $side]
     incr i
 }
-lappend rowB [list XDI1 nmos $wf1 $l 1 l] [spec M12 r XM12]
+# MC8 (the replica of an input unit in M8's stack) beside the right dummy, M12 at the end
+lappend rowB [list XDI1 nmos $wf1 $l 1 l] [spec cMC8 r XcMC8] [spec M12 r XM12]
 set cy [nextrow $rowB]
 set ext [row $rowB $cy [expr {$gap + 0.8}]]
+set xmin_b [lindex $ext 0]; set xmax_b [lindex $ext 1]
 tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowB] / 2.0 - 1.25}]
 endrow B
 set yrow [expr {$yrow + 0.3}]
 
 # --- NMOS cascodes mirrored, each boost amplifier's NMOS beside its cascode.
-set rowA [list [spec M17 l XM17] [spec M18 l XM18] [spec M3 l XM3] [spec M4 r XM4] [spec M23 r XM23] [spec M22 r XM22]]
+# MC8B (the replica of the NMOS cascode in M8's stack, same finger) in two halves at the row's ends.
+lassign [spec_halves cMC8B] h0 h1
+set rowA [list $h0 [spec M17 l XM17] [spec M18 l XM18] [spec M3 l XM3] [spec M4 r XM4] [spec M23 r XM23] [spec M22 r XM22] $h1]
 set cy [nextrow $rowA]
 set ext [row $rowA $cy $gap]
 tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowA] / 2.0 - 1.25}]
@@ -494,15 +533,19 @@ tie_close p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr 
 set xmin_n [lindex $ext 0]; set xmax_n [lindex $ext 1]
 
 # --- The CMFB column, right of the OTA's: the resistors at its bottom, its NMOS row above them.
-set ota_half [expr {max(abs($xmin_n), abs($xmax_n), abs($xmin_c), abs($xmax_c))}]
+set ota_half [expr {max(abs($xmin_n), abs($xmax_n), abs($xmin_c), abs($xmax_c), abs($xmin_b), abs($xmax_b))}]
 set yota $yrow
-# --- CMFB NMOS: pairs and their sources mirrored about the centre line; M8 (ctl_o diode) on the line.
-set rowD [list [spec cM3a l XcM3a] [spec cM1a l XcM1a] [spec cM1b l XcM1b] [spec cM8 r XcM8] \
-               [spec cM2b r XcM2b] [spec cM2a r XcM2a] [spec cM4a r XcM4a]]
-# M3b/M4b: the b sides' sources, at the ends
-set rowD [linsert $rowD 0 [spec cM3b l XcM3b]]
-lappend rowD [spec cM4b r XcM4b]
-set cm_half [expr {max([rowwidth $rowD $gap] / 2.0, ([lindex [rbars $res(R1)] 0] + 1) * ([lindex $res(R1) 0] + 0.48) + 2.0)}]
+# --- CMFB NMOS, two rows mirrored about the column's centre line. D1 (above the resistors): the pairs' long-L half
+# tails M3a..M4b (b sides at the ends) with MEG (the vbl diode's source) on the line. D2 (next to the channel): the
+# pairs M1a/M1b | M2b/M2a with MEP (the vbl replica pair device at vocm) on the line, the level shifter MSF and its
+# bias MSB at the ends (MSB padded to MSF's extent).
+set rowD1 [list [spec cM3b l XcM3b] [spec cM3a l XcM3a] [spec cMEG r XcMEG] [spec cM4a r XcM4a] [spec cM4b r XcM4b]]
+set rowD2 [list [spec_pad cMSF cMSB XcMSF] [spec cM1a l XcM1a] [spec cM1b l XcM1b] [spec cMEP r XcMEP] \
+               [spec cM2b r XcM2b] [spec cM2a r XcM2a] [spec_pad cMSB cMSF XcMSB]]
+# CMFB PMOS (P3): the diodes M5 | M6 mirrored, M7 on the line; the vbl leg MLR/MLRC at the ends (MLRC padded).
+set rowP3 [list [spec_pad cMLR cMLRC XcMLR] [spec cM5 l XcM5] [spec cM7 r XcM7] [spec cM6 r XcM6] [spec_pad cMLRC cMLR XcMLRC]]
+set cm_half [expr {max([rowwidth $rowD1 $gap] / 2.0, [rowwidth $rowD2 $gap] / 2.0, [rowwidth $rowP3 $gap] / 2.0, \
+                       ([lindex [rbars $res(R1)] 0] + 1) * ([lindex $res(R1) 0] + 0.48) + 2.0)}]
 set xc [g [expr {$ota_half + 4.0 + $cm_half}]]
 set rxc $xc
 set yrow 0.0
@@ -566,11 +609,16 @@ foreach i [list -1 $nbar] {
 endrow R
 set yrow [expr {$yht + 2.2}]
 
-set cy [nextrow $rowD]
-set ext [row $rowD $cy $gap]
-tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowD] / 2.0 - 1.25}]
-endrow D
-tie_close p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy + [maxwf $rowD] / 2.0 + 1.5}]
+set cy [nextrow $rowD1]
+set ext [row $rowD1 $cy $gap]
+tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowD1] / 2.0 - 1.25}]
+endrow D1
+set yrow [expr {$yrow + 0.3}]
+set cy [nextrow $rowD2]
+set ext [row $rowD2 $cy $gap]
+tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowD2] / 2.0 - 1.25}]
+endrow D2
+tie_close p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy + [maxwf $rowD2] / 2.0 + 1.5}]
 set yrow [expr {$yrow + 0.3}]
 
 set ycm $yrow
@@ -604,7 +652,6 @@ set yrow [expr {$yrow + 0.3}]
 set ytop_ota $yrow
 set xc $rxc
 set yrow $ytop_ch
-set rowP3 [list [spec cM5 l XcM5] [spec cM7 r XcM7] [spec cM6 r XcM6]]
 set cy [nextrow $rowP3]
 set ext [row $rowP3 $cy $gap]
 set col cp
@@ -632,7 +679,7 @@ set reqs {}
 # stubs pass over the near rows' short ones.
 proc request {net xs y what action} {
     global reqs curkey
-    set prefer [expr {$curkey in {A P1 D P3} ? 4 : 5}]
+    set prefer [expr {$curkey in {A P1 D2 P3} ? 4 : 5}]
     lappend reqs [list [llength $xs] $net $xs $y $what $action $prefer]
 }
 proc wire_pin {d pin net what} {
@@ -704,7 +751,7 @@ proc join_bar {ds which net y xl xr} {
     hwire metal3 $y [expr {$x0 + $xl}] [expr {$xn + $xr}] 0.3
     request $net [places $x0 $xn] $y "joined $which ($net)" {}
 }
-foreach key {A P1 B P2 C P3 R D} {
+foreach key {A P1 B P2 C P3 R D1 D2} {
     set curkey $key
     if {$key eq "R"} { foreach e $rends { request [lindex $e 0] [list [g [barx [lindex $e 1]]]] $yht "resistor end" {} } }
     lassign $rowrec($key) names rties
@@ -757,6 +804,43 @@ foreach key {A P1 B P2 C P3 R D} {
     foreach t $rties { tie_wire $t }
 }
 place_all
+
+# The CMFB's compensation cap CC (cap_cmim, k to ctl_o) by the kit's generator, right of everything at the channel's
+# height, so that nothing runs under it. Top plate (TopMetal1) on k, the schematic's first terminal; bottom plate
+# (Metal5) on ctl_o. The k and ctl_o trunks run out to it: ctl_o by a Metal5 tab from the plate (its Via4 0.81 um or
+# more from the MIM, MIM.i), k by a via stack up to a TopMetal1 strip into the top plate.
+array set cap { CC {14 14} }
+array set cpins { CC {k ctl_o} }
+select top cell
+set cbb [box values]
+lassign $cap(CC) cw cl
+lassign $cpins(CC) ctop cbot
+set xcap [g [expr {[lindex $cbb 2] + 6.0}]]
+set ycap [g [expr {($trunky($ctop) + $trunky($cbot)) / 2.0 - ($cl + 1.2) / 2.0}]]
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim XCC w $cw l $cl doports 0
+select cell XCC
+set bb [box values]
+set dx [g [expr {$xcap - [lindex $bb 0]}]]
+set dy [g [expr {$ycap - [lindex $bb 1]}]]
+if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [g [expr {-$dx}]]um}
+if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [g [expr {-$dy}]]um}
+select clear
+# bottom plate: Metal5 tab out to the left, Via4/Via3 down onto the ctl_o trunk
+set yb $trunky($cbot)
+set xb [expr {$xcap - 1.2}]
+hwire metal5 $yb [expr {$xb - 0.3}] [expr {$xcap + 0.3}] 0.6
+rect metal4 [expr {$xb - 0.25}] [expr {$yb - 0.25}] [expr {$xb + 0.25}] [expr {$yb + 0.25}]
+via 4 $xb $yb; via 3 $xb $yb
+trunk_add $cbot $xb
+# top plate: a TopMetal1 strip from a via stack on the k trunk
+set yt $trunky($ctop)
+set xt [expr {$xcap - 4.5}]
+rect metal4 [expr {$xt - 0.25}] [expr {$yt - 0.25}] [expr {$xt + 0.25}] [expr {$yt + 0.25}]
+via 3 $xt $yt; via 4 $xt $yt
+rect via5 [expr {$xt - 0.4}] [expr {$yt - 0.4}] [expr {$xt + 0.4}] [expr {$yt + 0.4}]
+hwire metal6 $yt [expr {$xt - 0.82}] [expr {$xcap + 3.0}] 1.64
+trunk_add $ctop $xt
 
 # Trunks, and the port labels on them.
 dict for {net xr} $trunkx {
