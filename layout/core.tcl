@@ -2,15 +2,21 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 # `make layout` runs it and writes build/layout/core.gds (then tools/gds_extblock.py adds EXTBlock over the rppd).
 #
-# Every device is drawn by the kit's generators (sg13g2::sg13_lv_nmos/pmos, sg13g2::rppd) and wired by this script
-# with explicit paint: no router. The arrangement (architecture.md, Layout), in two columns (OTA left, CMFB right):
-#   - one common-centroid NMOS array: the input pair M1/M2 (ABBA, one finger per unit) in the row above the tails
-#     M9 (main), M10 and M11 (split tail, ctl_i), the tail units symmetric about the centre line, dummies at the ends;
+# Every device is drawn by the kit's generators (sg13g2::sg13_lv_nmos/pmos, sg13g2::rppd, sg13g2::cap_cmim) and wired
+# by this script with explicit paint: no router. The arrangement (architecture.md, Layout), in two columns (OTA left,
+# CMFB right) below and above one channel of trunks:
+#   - one common-centroid NMOS array in two rows: the tails M9 (main), M10 and M11 (split tail, ctl_i) and the CMFB's
+#     control device M8 (cM8, which must match the split tail: same finger, its units at the array's ends), the upper
+#     row the lower one reversed, a dummy unit at each row's ends; above it the input pair M1/M2 (ABBA, one finger a
+#     unit, dummies), with MC8 (cMC8, M8's replica of an input finger) beside the right dummy;
 #   - the NMOS cascodes M3/M4, PMOS cascodes M5/M6 and loads M7/M8 mirrored about the centre line (M3, M5, M7 left);
+#     MC8B (cMC8B, M8's replica of the NMOS cascode, same finger) in two halves at the ends of the cascodes' row;
 #   - each gain-boost amplifier beside its cascode (gcp's left of M3, gcn's right of M4, its PMOS straight above);
-#   - the CMFB pairs (M1a/M2a, M1b/M2b), their sources (M3a..M4b) and the PMOS diodes (M5/M6) mirrored about the
-#     CMFB column's centre line, M8 and M7 on it;
+#   - the CMFB pairs (M1a/M2a, M1b/M2b), their long-L sources (M3a|M4a, M3b|M4b) and the PMOS diodes (M5|M6)
+#     mirrored about the CMFB column's centre line, with M7, MEP and MEG (the vbl replica) on it; the level shifter
+#     MSF/MSB and the vbl leg MLR/MLRC at the rows' ends, each padded to its partner's extent;
 #   - the degeneration resistors R1/R2 interdigitated (ABAB bars joined in series, a dummy bar at each end);
+#   - the compensation cap CC (cap_cmim) right of everything at the channel's height, nothing under it;
 #   - a ring of substrate (vss) or n-well (vdd) ties around each row of devices and around the resistors;
 #   - every net has one Metal3 trunk in the channel between the NMOS and PMOS halves; each device terminal reaches
 #     it by a Metal4 (near rows) or Metal5 (far rows) stub. Metal3 combs join a device's sources and drains; a gate
@@ -20,9 +26,10 @@
 #
 # THE DEVICE TABLE. w is the total width (um), l the length, ng the fingers, as in the schematic (netlist names of
 # xschem/ota.sch and xschem/cmfb.sch). The lead updates this table to the final sizes; the placement follows from it.
-# The split devices (M1, M2, M9, M10, M11) are drawn as units in the array: M1/M2 as ng units of one finger; M9, M10
-# and M11 in units of tail_unit fingers (chosen below; each ng must be even). A device added to or removed from the
-# schematic needs its row here, a line in `pins` and a place in its row below.
+# A size change is a change of this table (or of res / cap below) alone. The split devices are drawn as units:
+# M1/M2 as ng units of one finger; M9, M10, M11 and cM8 in units of tail_unit fingers (chosen below; each ng must be
+# even); cMC8B in two halves (even ng). A device added to or removed from the schematic needs its row here, a line in
+# `pins` (a new inner net also a place in `trunks`) and a place in a row of the floorplan below (rowA.. rowP3).
 # R1/R2: rppd of width w, segment length l and b bends (the model's leff = (b+1) l + (2 w/1.85 + 0.18 um) b);
 # each is drawn as rsplit (b+1) straight bars joined in series. The series has the schematic's resistance at typical:
 # the bars share leff less the length that the extra heads add (2 (n-1) heads of rz = 35e-6/w Ohm each, at the
@@ -111,6 +118,9 @@ array set pins {
     DUM {vss vss vss}
 }
 array set rpins { R1 {s1a s1b} R2 {s2a s2b} }
+# CC: cap_cmim of w x l (um); its pins {top bottom} (the schematic's first terminal is the top plate, TopMetal1).
+array set cap { CC {14 14} }
+array set cpins { CC {k ctl_o} }
 set ports {vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm ctl_o ctl_i}
 # Trunk order in the channel, bottom (NMOS side) to top (PMOS side).
 set trunks {vss s1a s1b s2a s2b vbl e vbcm vocm d8 c8 ctl_o k tail vbn ctl_i xp xn dref vbcn dp dn dmp dmn gcp gcn \
@@ -451,9 +461,9 @@ proc rbars {r} {
     set lhead [expr {2 * ($n - 1) * $rz * $weff / $rsh_tt}]
     return [list $n [g [expr {($leff - $lhead) / $n}]]]
 }
-set cm_h [expr {[lindex [rbars $res(R1)] 1] + 4.59 + [rowh {cM3a cM3b cM4a cM4b cMEG}] \
+set cm_h [expr {[lindex [rbars $res(R1)] 1] + 4.59 + [rowh {cM3a cM4a}] + [rowh {cM3b cM4b cMEG}] \
                  + [rowh {cM1a cM1b cM2a cM2b cMEP cMSF cMSB}]}]
-set ota_h [expr {[rowh {M9 M10 M11 cM8}] + [rowh {M1 M2 M12 M13 cMC8}] + [rowh {M3 M4 M17 M18 M22 M23 cMC8B}]}]
+set ota_h [expr {2 * [rowh {M9 M10 M11 cM8}] + [rowh {M1 M2 M12 M13 cMC8}] + [rowh {M3 M4 M17 M18 M22 M23 cMC8B}]}]
 set yrow [expr {max(0.0, $cm_h - $ota_h)}]
 set xc 0.0
 set col on
@@ -472,33 +482,33 @@ proc tail_seq {} {
         if {$h11 > 0} { lappend left M11; incr h11 -1 }
         if {$h9 > 0} { lappend left M9; incr h9 -1 }
     }
-    return [concat $left [lreverse $left]]
+    return $left
 }
-set seq [tail_seq]
-set rowC {}
-lassign $dev(M9) t w l ng
-set wfu [expr {double($w) / $ng}]
-lappend rowC [list XDT0 nmos $wfu $l $tail_unit r]
-# the CMFB's control device M8 (cM8) matches the split tail (same W/L a finger): its units at both ends of the array,
-# inside the dummies, half on each side
+# The array in two rows (a 2D common centroid): the lower row C1 holds the left half of the 1D sequence (M8's units
+# first, then M10 M9 M11 M9 ...), the upper row C2 the same units in reverse order. Every device has as many units in
+# each row, at places mirrored through the array's centre; each row has a dummy unit at both ends.
 lassign $dev(cM8) t w8 l8 ng8
 set n8 [expr {$ng8 / $tail_unit}]
-for {set k 0} {$k < $n8 / 2} {incr k} { lappend rowC [list XcM8_u$k nmos [expr {double($w8) / $ng8}] $l8 $tail_unit r] }
+set half [concat [lrepeat [expr {$n8 / 2}] cM8] [tail_seq]]
+lassign $dev(M9) t w l ng
+set wfu [expr {double($w) / $ng}]
 set i 0
-foreach n $seq {
-    lassign $dev($n) t w l ng
-    set side [expr {$i < [llength $seq] / 2 ? "r" : "l"}]
-    lappend rowC [list X${n}_u$i nmos [expr {double($w) / $ng}] $l $tail_unit $side]
+foreach key {C1 C2} seq [list $half [lreverse $half]] {
+    set items [list [list XDT$i nmos $wfu $l $tail_unit r]]
+    foreach n $seq {
+        lassign $dev($n) t w l ng
+        lappend items [list X${n}_u$i nmos [expr {double($w) / $ng}] $l $tail_unit r]
+        incr i
+    }
+    lappend items [list XDT$i nmos $wfu $l $tail_unit l]
     incr i
+    set cy [nextrow $items]
+    set ext [row $items $cy $gap]
+    tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $items] / 2.0 - 1.25}]
+    set xmin_c [lindex $ext 0]; set xmax_c [lindex $ext 1]
+    endrow $key
+    set yrow [expr {$yrow + 0.3}]
 }
-for {set k [expr {$n8 / 2}]} {$k < $n8} {incr k} { lappend rowC [list XcM8_u$k nmos [expr {double($w8) / $ng8}] $l8 $tail_unit l] }
-lappend rowC [list XDT1 nmos $wfu $l $tail_unit l]
-set cy [nextrow $rowC]
-set ext [row $rowC $cy $gap]
-tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowC] / 2.0 - 1.25}]
-set xmin_c [lindex $ext 0]; set xmax_c [lindex $ext 1]
-endrow C
-set yrow [expr {$yrow + 0.3}]
 
 # --- Input pair ABBA with dummies, in one finger per unit; M13 and M12 (dref) at the ends.
 lassign $dev(M1) t w l ng
@@ -535,16 +545,17 @@ set xmin_n [lindex $ext 0]; set xmax_n [lindex $ext 1]
 # --- The CMFB column, right of the OTA's: the resistors at its bottom, its NMOS row above them.
 set ota_half [expr {max(abs($xmin_n), abs($xmax_n), abs($xmin_c), abs($xmax_c), abs($xmin_b), abs($xmax_b))}]
 set yota $yrow
-# --- CMFB NMOS, two rows mirrored about the column's centre line. D1 (above the resistors): the pairs' long-L half
-# tails M3a..M4b (b sides at the ends) with MEG (the vbl diode's source) on the line. D2 (next to the channel): the
-# pairs M1a/M1b | M2b/M2a with MEP (the vbl replica pair device at vocm) on the line, the level shifter MSF and its
-# bias MSB at the ends (MSB padded to MSF's extent).
-set rowD1 [list [spec cM3b l XcM3b] [spec cM3a l XcM3a] [spec cMEG r XcMEG] [spec cM4a r XcM4a] [spec cM4b r XcM4b]]
+# --- CMFB NMOS, three rows mirrored about the column's centre line. D1a and D1b (above the resistors): the pairs'
+# long-L half tails, M3a | M4a, then M3b | M4b with MEG (the vbl replica's source) on the line. D2 (next to the
+# channel): the pairs M1a/M1b | M2b/M2a with MEP (the vbl replica pair device at vocm) on the line, the level
+# shifter MSF and its bias MSB at the ends (MSB padded to MSF's extent).
+set rowD1a [list [spec cM3a l XcM3a] [spec cM4a r XcM4a]]
+set rowD1b [list [spec cM3b l XcM3b] [spec cMEG r XcMEG] [spec cM4b r XcM4b]]
 set rowD2 [list [spec_pad cMSF cMSB XcMSF] [spec cM1a l XcM1a] [spec cM1b l XcM1b] [spec cMEP r XcMEP] \
                [spec cM2b r XcM2b] [spec cM2a r XcM2a] [spec_pad cMSB cMSF XcMSB]]
 # CMFB PMOS (P3): the diodes M5 | M6 mirrored, M7 on the line; the vbl leg MLR/MLRC at the ends (MLRC padded).
 set rowP3 [list [spec_pad cMLR cMLRC XcMLR] [spec cM5 l XcM5] [spec cM7 r XcM7] [spec cM6 r XcM6] [spec_pad cMLRC cMLR XcMLRC]]
-set cm_half [expr {max([rowwidth $rowD1 $gap] / 2.0, [rowwidth $rowD2 $gap] / 2.0, [rowwidth $rowP3 $gap] / 2.0, \
+set cm_half [expr {max([rowwidth $rowD1a $gap] / 2.0, [rowwidth $rowD1b $gap] / 2.0, [rowwidth $rowD2 $gap] / 2.0, [rowwidth $rowP3 $gap] / 2.0, \
                        ([lindex [rbars $res(R1)] 0] + 1) * ([lindex $res(R1) 0] + 0.48) + 2.0)}]
 set xc [g [expr {$ota_half + 4.0 + $cm_half}]]
 set rxc $xc
@@ -609,11 +620,14 @@ foreach i [list -1 $nbar] {
 endrow R
 set yrow [expr {$yht + 2.2}]
 
-set cy [nextrow $rowD1]
-set ext [row $rowD1 $cy $gap]
-tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowD1] / 2.0 - 1.25}]
-endrow D1
-set yrow [expr {$yrow + 0.3}]
+foreach key {D1a D1b} {
+    set items [set row$key]
+    set cy [nextrow $items]
+    set ext [row $items $cy $gap]
+    tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $items] / 2.0 - 1.25}]
+    endrow $key
+    set yrow [expr {$yrow + 0.3}]
+}
 set cy [nextrow $rowD2]
 set ext [row $rowD2 $cy $gap]
 tie p [expr {[lindex $ext 0] - 0.6}] [expr {[lindex $ext 1] + 0.6}] [expr {$cy - [maxwf $rowD2] / 2.0 - 1.25}]
@@ -751,7 +765,7 @@ proc join_bar {ds which net y xl xr} {
     hwire metal3 $y [expr {$x0 + $xl}] [expr {$xn + $xr}] 0.3
     request $net [places $x0 $xn] $y "joined $which ($net)" {}
 }
-foreach key {A P1 B P2 C P3 R D1 D2} {
+foreach key {A P1 B P2 C2 C1 P3 R D1a D1b D2} {
     set curkey $key
     if {$key eq "R"} { foreach e $rends { request [lindex $e 0] [list [g [barx [lindex $e 1]]]] $yht "resistor end" {} } }
     lassign $rowrec($key) names rties
@@ -759,9 +773,9 @@ foreach key {A P1 B P2 C P3 R D1 D2} {
     foreach d $devs { if {[lsearch -exact $names [dict get $d name]] >= 0} { lappend rowdevs $d } }
     set units [lmap d $rowdevs { expr {[string match "XD*" [dict get $d name]] ? [continue] : $d} }]
     set joinS {}; set joinD {}
-    if {$key eq "C"} { set units [lmap d $units { expr {[regexp {^XM(9|10|11)_u} [dict get $d name]] ? $d : [continue]} }] }
+    if {$key in {C1 C2}} { set units [lmap d $units { expr {[regexp {^XM(9|10|11)_u} [dict get $d name]] ? $d : [continue]} }] }
     if {$key eq "B"} { set units [lmap d $units { expr {[regexp {^XM(1|2)_u} [dict get $d name]] ? $d : [continue]} }] }
-    if {$key eq "C" && [samewf $rowdevs]} { set joinS $rowdevs; set joinD $units }
+    if {$key in {C1 C2} && [samewf $rowdevs]} { set joinS $rowdevs; set joinD $units }
     if {$key eq "B" && [samewf $units]} { set joinS $units }
     set joinSn [lmap d $joinS {dict get $d name}]; set joinDn [lmap d $joinD {dict get $d name}]
     foreach d $rowdevs {
@@ -798,7 +812,7 @@ foreach key {A P1 B P2 C P3 R D1 D2} {
     }
     if {[llength $joinS]} {
         lassign [devnets [dict get [lindex $joinS 0] name]] nd ng ns
-        if {$key eq "C"} { set ns vss }
+        if {$key in {C1 C2}} { set ns vss }
         join_bar $joinS sources $ns [dict get [lindex $joinS 0] yS] -1.0 0.1
     }
     foreach t $rties { tie_wire $t }
@@ -809,8 +823,6 @@ place_all
 # height, so that nothing runs under it. Top plate (TopMetal1) on k, the schematic's first terminal; bottom plate
 # (Metal5) on ctl_o. The k and ctl_o trunks run out to it: ctl_o by a Metal5 tab from the plate (its Via4 0.81 um or
 # more from the MIM, MIM.i), k by a via stack up to a TopMetal1 strip into the top plate.
-array set cap { CC {14 14} }
-array set cpins { CC {k ctl_o} }
 select top cell
 set cbb [box values]
 lassign $cap(CC) cw cl
