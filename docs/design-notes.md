@@ -180,3 +180,25 @@ L6. **The first drawn resistors left half the core empty (12362 um2).** Cause: e
     the CMFB column 20 um taller than the OTA's. Fix: 32 bars of 18.08 um each, 10124 um2. The extra heads (62 per
     resistor, rz = 70 Ohm each) are paid for by a shorter bar: the series of 32 bars is 298.28 kOhm against the
     schematic rppd's 298.18 kOhm (+0.03%; ngspice .op of both, typical resistor corner, 2026-12-25).
+
+Second round (issue 6, part 7: the drawn core follows the re-designed core of commit 8fece3e). The table, pins and
+rows of layout/core.tcl now hold the CMFB's new devices (MLR, MLRC, MEP, MEG, MC8, MC8B, MSF, MSB), its cap_cmim CC
+(k to ctl_o, top plate on k, drawn by sg13g2::cap_cmim) and the new sizes. M8 matches the split tail (same 1 um / 4 um
+finger), so its units sit at the ends of the tail array, and its replica stack MC8 / MC8B copies an input finger (in
+the pair's row) and a cascode finger (two halves at the ends of the cascodes' row). Runs: `signoff run
+signoff/core.toml` whole, SIGNOFF PASS (2026-12-25): DRC clean, LVS 46 devices and 14 ports, 818 fF of wiring,
+15417 um2, dc_gain 67.87 / 67.86 / 63.54 dB at tt / ss_cold / ff_hot on the extracted core alone (the same as the
+schematic's at DC: the extraction is C only; `signoff sim signoff/core.toml core_gain --corner tt --schematic` gives
+67.87 dB), the split-tail fault caught by LVS (netgen merges the parallel M10 and M11: schematic W = 16 um, faulty
+layout 24 um). What the drawing costs, at tt (`signoff sim signoff/railtrim.toml BENCH --corner tt`, extracted against
+`--schematic`, 2026-12-25): ota_ac's GBW 8.29 -> 7.80 MHz; cm_loop's cm_pm 74.25 -> 70.98 deg (its second pole
+4.07 -> 3.37 MHz). R1/R2 as drawn (32 bars of 9.08 um each) against the schematic's rppd (w 0.5 um, l 18 um, b 15):
+152.03 against 151.93 kOhm (+0.07%; ngspice .op of both, res_typ, 2026-12-25).
+
+L7. **The re-designed core in the first round's rows came out 372 x 61 um (22701 um2), two thirds of it empty.**
+    Cause: the tails at L = 4 um (M9, M10, M11, M8 and dummies: 48 fingers of 4.38 um pitch) in one row 250 um wide,
+    and the CMFB's five 16 um long devices (M3a..M4b, MEG) in one row 97 um wide, each setting its column's width.
+    Fix: the tail array in two rows, the upper the lower reversed (a 2D common centroid: each device has as many units
+    in each row, at places mirrored through the array's centre), and the half tails in two rows mirrored about the
+    CMFB column's centre line (M3a | M4a, M3b MEG M4b): 238.5 x 64.6 um, 15417 um2, DRC and LVS clean
+    (`signoff run signoff/core.toml --only drc,lvs`, 2026-12-25).
