@@ -84,7 +84,7 @@ array set res {
     R1 {0.5 18 15}
     R2 {0.5 18 15}
 }
-set rsplit 1
+set rsplit 2
 set rsh_tt 260.0
 # Fingers per unit of the tail array: the most (up to 4) that splits M9, M10 and M11 each into an even number of
 # units, so that every one of them falls symmetrically about the centre line.
