@@ -202,3 +202,15 @@ L7. **The re-designed core in the first round's rows came out 372 x 61 um (22701
     in each row, at places mirrored through the array's centre), and the half tails in two rows mirrored about the
     CMFB column's centre line (M3a | M4a, M3b MEG M4b): 238.5 x 64.6 um, 15417 um2, DRC and LVS clean
     (`signoff run signoff/core.toml --only drc,lvs`, 2026-12-25).
+L8. **settle at ss_cold is not measured on the extracted core: the macro's operating point is not found in the trim
+    search.** `signoff sim signoff/railtrim.toml settle --corner ss_cold` (extracted core, 2026-12-25): the deck of
+    code 6 (ss, 27 C, 1.2 V) ends in "Transient op failed, timestep too small", so rows settle and settle_lowv_hot
+    give no value; with `--schematic` both are met (0.0034 and 0.0029 mV, code 3). The code-6 deck run by hand on each
+    netlist: dynamic and true gmin stepping fail on both; source stepping completes on the schematic and fails on the
+    extraction. Tried: each resistor as 16 bars instead of 32 (fewer rppd instances in series): that deck then
+    converges (idd 23.30 uA, as the schematic's), but the bench fails at code 5 instead. Cause, as far as these runs
+    show: the whole macro's operating point in the trim search decks is on the edge of convergence for either netlist
+    (neither gmin stepping succeeds on the schematic), and the extraction (devices split into units, the rppd in
+    bars) tips it, at a code that moves with numerical detail; no drawn fault (LVS match, no floating net in the
+    extraction). Kept: 32 bars (15417 um2). Open, for the benches' owner: a start for the operating point of the trim
+    search decks (benches/trim_bench.py, benches/macro.py), as cm_loop.sp gives its own with .nodeset.
