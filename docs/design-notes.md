@@ -214,3 +214,5 @@ L8. **settle at ss_cold is not measured on the extracted core: the macro's opera
     bars) tips it, at a code that moves with numerical detail; no drawn fault (LVS match, no floating net in the
     extraction). Kept: 32 bars (15417 um2). Open, for the benches' owner: a start for the operating point of the trim
     search decks (benches/trim_bench.py, benches/macro.py), as cm_loop.sp gives its own with .nodeset.
+    At tt the same bench runs on the extracted core: settle 0.004 mV, settle_lowv_hot 0.0022 mV, code 5
+    (`signoff sim signoff/railtrim.toml settle --corner tt`, extracted core, 2026-12-25).
