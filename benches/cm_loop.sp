@@ -5,11 +5,15 @@
 *   current injection  iz into x, vz = 0:         i_y = current from the junction into y, Ti = (1 - i_y)/i_y
 *   T = (Tv Ti - 1)/(Tv + Ti + 2), the loop gain with the negative-feedback sign convention (T > 0 at DC for a
 *   stable CM loop: output CM up -> ctl_o up -> split tail current up -> output CM down).
-* Each injection runs on its own copy of the circuit in one .op and one .ac, so both see the same operating point;
-* the three cases run one after another, one .op each (with all of them in one netlist the .op failed to converge
-* at ss_cold and fell back to a transient one, whose 1 F and 1 GOhm had not settled); a hold case first solves its
-* .op with s_bp closed (x at vicm, the same DC point), then opens s_bp and solves again from there. A case whose .op
-* did not settle the DC loop (|fb - (od - vod)| > 1 mV) or left x's CM more than 20 mV from vicm fails the row.
+* Both injections run on one copy of the circuit, one .ac after the other (the AC magnitudes of vz and iz swapped
+* between them); each .ac starts from the case's .op, and an .op after each .ac must land on the same point (outputs
+* within 0.1 mV), so both see the same operating point. One copy, not one per injection: with two identical copies
+* of the high-gain DC loop in one netlist, gmin and source stepping failed at ss_cold on the full-scale hold case and
+* the transient .op that ngspice fell back to had not settled (x's CM 80 mV off); one copy converges (design notes,
+* issue 6, cm part 2). The three cases run one after another, one .op each; a hold case first solves its .op with
+* s_bp closed (x at vicm, the same DC point), then opens s_bp and solves again from there (ngspice starts an .op
+* from the last solution). A case whose .op did not settle the DC loop (|fb - (od - vod)| > 1 mV) or left x's CM
+* more than 20 mV from vicm fails the row.
 * Every copy is the real neighbourhood of the core (DR17): the bias cell, the core, the real sampler cell with its
 * switch gates held static at vdd/0, 1 pF per output. Nothing drives x but the sampler and the loop's own DC path.
 *   t0  track: s_in, s_bp, s_rst closed, s_fl open. s_bp holds x at vicm, s_rst shorts outp to outn, so the
@@ -83,17 +87,15 @@ xdut vdd vss vicm vicm outp outn vocm vbn vbcn vbcp vbp vbcm ctl ctl core
 .ends
 
 xcv vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 cvx cvy vodn cmcase
-vzv cvy cvx dc 0 ac 1
-izv 0 cvx dc 0 ac 0
-xci vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 cix ciy vodn cmcase
-vzi ciy cix dc 0 ac 0
-izi 0 cix dc 0 ac 1
+* the injections: the first .ac drives vz (iz at 0), the second iz (vz at 0); vz is also iz's current probe
+vz cvy cvx dc 0 ac 1
+iz 0 cvx dc 0 ac 0
 xg vdd vss vicm vocm t0 t1 t2 t3 gp gn cmgm
 vgp gp vocm dc {vod/2} ac 1
 vgn gn vocm dc {-vod/2} ac 1
 * start each operating point near the balanced state
-.nodeset v(xcv.outp)={vocm+vod/2} v(xcv.outn)={vocm-vod/2} v(xci.outp)={vocm+vod/2} v(xci.outn)={vocm-vod/2}
-.nodeset v(xcv.xp)={vicm} v(xcv.xn)={vicm} v(xci.xp)={vicm} v(xci.xn)={vicm} v(xcv.fb)=0 v(xci.fb)=0
+.nodeset v(xcv.outp)={vocm+vod/2} v(xcv.outn)={vocm-vod/2}
+.nodeset v(xcv.xp)={vicm} v(xcv.xn)={vicm} v(xcv.fb)=0
 
 .control
 set num_threads=1
@@ -118,7 +120,7 @@ foreach k 0 1 2
     set lo = 10k
   end
   reset
-  save cvx cvy vzi#branch vgp#branch vgn#branch xcv.outp xcv.outn xcv.fb xcv.xp xcv.xn xci.outp vicm
+  save cvx cvy vz#branch vgp#branch vgn#branch xcv.outp xcv.outn xcv.fb xcv.xp xcv.xn vicm
   if $k > 0
 *   hold: a first .op with s_bp still closed (x clamped at vicm, the hold's own DC point) gives the next .op its start;
 *   from scratch, gmin and source stepping failed at ss_cold (note in docs/design-notes.md)
@@ -154,15 +156,36 @@ foreach k 0 1 2
     echo "cm_loop: case $c: x CM is $&xcm V, not vicm: the .op did not settle"
     set bad = 1
   end
-  if abs(v(xci.outp) - v(xcv.outp)) > 1e-4
-    echo "cm_loop: case $c: the two injection copies sat at different operating points"
-    set bad = 1
-  end
+  let op0 = v(xcv.outp)
+  let on0 = v(xcv.outn)
+  set op0 = "$&op0"
+  set on0 = "$&on0"
+* voltage injection
   ac dec 40 10 1g
   let gcm_us = -1e6*real(i(vgp)[0] + i(vgn)[0])
   set gcm_$c = "$&gcm_us"
-  let tv = -v(cvx)/v(cvy)
-  let iy = -i(vzi)
+  let tvv = -v(cvx)/v(cvy)
+  set acv = $curplot
+  op
+  let dop = abs(v(xcv.outp) - $op0) + abs(v(xcv.outn) - $on0)
+  if dop > 1e-4
+    echo "cm_loop: case $c: the voltage injection's .ac ran at another operating point (outputs moved $&dop V)"
+    set bad = 1
+  end
+* current injection, from the same operating point
+  alter @vz[acmag] = 0
+  alter @iz[acmag] = 1
+  ac dec 40 10 1g
+  let tv = {$acv}.tvv
+  let iy = -i(vz)
+  set aci = $curplot
+  op
+  let dop = abs(v(xcv.outp) - $op0) + abs(v(xcv.outn) - $on0)
+  if dop > 1e-4
+    echo "cm_loop: case $c: the current injection's .ac ran at another operating point (outputs moved $&dop V)"
+    set bad = 1
+  end
+  setplot $aci
   let ti = (1 - iy)/iy
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
