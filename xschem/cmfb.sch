@@ -33,25 +33,25 @@ C {lab_pin.sym} -420 -700 0 1 {name=lM7_g lab=do}
 C {lab_pin.sym} -380 -730 0 0 {name=lM7_s lab=vdd}
 C {lab_pin.sym} -380 -700 0 0 {name=lM7_b lab=vdd}
 T {M7: PMOS mirror of M5, 2:1 (4 fingers of M5's): 4u = 2.1 uA into the control stack (DR22: M8 at about 2 uA; 2:1 rather than 1:1 keeps the CMFB inside its 5 uA budget) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 8.6, gm/gds 283, |V_DS| 0.531 V, |V_DS,sat| 0.207 V} -460 -650 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1a l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=lM1a_d lab=do}
 C {lab_pin.sym} -20 -400 0 1 {name=lM1a_g lab=outp}
 C {lab_pin.sym} 20 -370 0 0 {name=lM1a_s lab=s1a}
 C {lab_pin.sym} 20 -400 0 0 {name=lM1a_b lab=vss}
-T {M1a: pair 1, output side (gate outp): 4 x 1 um, L 2 (long L: low offset, weak inversion; 4 fingers since issue 6 cm part 2, was 2: each pair device gave 0.95 mV of cm_track_mc per sigma of its V_T, scratch .op sensitivity, tt, 2026-12-25; the op figures beside it are from 2 fingers) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 30, |V_DS| 0.341 V, |V_DS,sat| 0.120 V} -60 -350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M1b l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1a: pair 1, output side (gate outp): 2 x 1 um, L 2 (long L: low offset, weak inversion; each pair device gives 0.95 mV of cm_track_mc per sigma of its V_T, scratch .op sensitivity, tt, 2026-12-25; 4 fingers raised G_cm and f_u,CM and took p2_ratio from 2.23 to 2.07 at tt, scratch cm_loop run, so 2 stay) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 30, |V_DS| 0.341 V, |V_DS,sat| 0.120 V} -60 -350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M1b l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=lM1b_d lab=dr}
 C {lab_pin.sym} 380 -400 0 1 {name=lM1b_g lab=vocm}
 C {lab_pin.sym} 420 -370 0 0 {name=lM1b_s lab=s1b}
 C {lab_pin.sym} 420 -400 0 0 {name=lM1b_b lab=vss}
 T {M1b: pair 1, reference side (gate vocm): as M1a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 30, |V_DS| 0.341 V, |V_DS,sat| 0.120 V} 340 -350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M2a l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M2a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=lM2a_d lab=do}
 C {lab_pin.sym} 780 -400 0 1 {name=lM2a_g lab=outn}
 C {lab_pin.sym} 820 -370 0 0 {name=lM2a_s lab=s2a}
 C {lab_pin.sym} 820 -400 0 0 {name=lM2a_b lab=vss}
 T {M2a: pair 2, output side (gate outn): as M1a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 30, |V_DS| 0.341 V, |V_DS,sat| 0.120 V} 740 -350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=M2b l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=M2b l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=lM2b_d lab=dr}
 C {lab_pin.sym} 1180 -400 0 1 {name=lM2b_g lab=vocm}
 C {lab_pin.sym} 1220 -370 0 0 {name=lM2b_s lab=s2b}
@@ -111,12 +111,12 @@ C {lab_pin.sym} 1580 -450 0 1 {name=lMLRC_g lab=vbcp}
 C {lab_pin.sym} 1620 -480 0 0 {name=lMLRC_s lab=lr}
 C {lab_pin.sym} 1620 -450 0 0 {name=lMLRC_b lab=vdd}
 T {MLRC: one finger of the OTA's PMOS cascode (gate vbcp): MLR works at the load's V_SD || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 20.5, gm/gds 135, |V_DS| 0.456 V, |V_DS,sat| 0.123 V} 1540 -400 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MEP l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MEP l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=lMEP_d lab=vbl}
 C {lab_pin.sym} 1580 -200 0 1 {name=lMEP_g lab=vocm}
 C {lab_pin.sym} 1620 -170 0 0 {name=lMEP_s lab=e}
 C {lab_pin.sym} 1620 -200 0 0 {name=lMEP_b lab=vss}
-T {MEP: copy of one CMFB pair device at its current (u on 4 fingers), gate vocm: e = vocm - V_GS(pair) = the half-tails' V_DS at balance, at every corner and vocm (cascode of MEG) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 21.6, gm/gds 26, |V_DS| 0.211 V, |V_DS,sat| 0.121 V} 1540 -150 0 0 0.18 0.18 {}
+T {MEP: copy of one CMFB pair device at its current (u on 2 fingers), gate vocm: e = vocm - V_GS(pair) = the half-tails' V_DS at balance, at every corner and vocm (cascode of MEG) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 21.6, gm/gds 26, |V_DS| 0.211 V, |V_DS,sat| 0.121 V} 1540 -150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 50 0 0 {name=MEG l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 20 0 0 {name=lMEG_d lab=e}
 C {lab_pin.sym} 1580 50 0 1 {name=lMEG_g lab=vbl}
@@ -128,12 +128,12 @@ C {lab_pin.sym} 1870 20 0 0 {name=lMEG2_d lab=eg}
 C {lab_pin.sym} 1830 50 0 1 {name=lMEG2_g lab=vbl}
 C {lab_pin.sym} 1870 80 0 0 {name=lMEG2_s lab=vss}
 C {lab_pin.sym} 1870 50 0 0 {name=lMEG2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M8 l=8u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M8 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 270 0 0 {name=lM8_d lab=d8}
 C {lab_pin.sym} -420 300 0 1 {name=lM8_g lab=ctl_o}
 C {lab_pin.sym} -380 330 0 0 {name=lM8_s lab=vss}
 C {lab_pin.sym} -380 300 0 0 {name=lM8_b lab=vss}
-T {M8: control device: 8 fingers of the split tail's 1 x 8 um (L 8 since issue 6 cm part 2, was 4; the op figures beside it are from L 4) (M10 + M11 have 16): split-to-M8 ratio 2 at 4u = 2.1 uA (DR22); 32 um2. Its drain d8 is held at the tail node's voltage by MC8 and MC8B, so that M8 and the split tail see the same V_DS in track and in hold (DR21) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -460 350 0 0 0.18 0.18 {}
+T {M8: control device: 8 fingers of the split tail's 1 x 4 um (M10 + M11 have 16): split-to-M8 ratio 2 at 4u = 2.1 uA (DR22); 32 um2. Its drain d8 is held at the tail node's voltage by MC8 and MC8B, so that M8 and the split tail see the same V_DS in track and in hold (DR21) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -460 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 50 0 0 {name=MC8 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 20 0 0 {name=lMC8_d lab=c8}
 C {lab_pin.sym} -420 50 0 1 {name=lMC8_g lab=xp}

@@ -68,14 +68,14 @@ C {lab_pin.sym} 20 270 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l34 lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-T {M9 main tail: 16 x 1 um, L 8 (was L 1, then 4): Issue 6 cm part 2: L 8 (was 4) doubles the area of every tail-ratio device (M8, M9, M10, M11, M13; MA2, MRT in bias) for cm_track_mc; the op figures beside it are from L 4. weak inversion, so its V_DS,sat fits under V_S; L 4 cuts g_ds (the hold loop gain at 10 kHz, cm_loop) (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -60 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=8u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M9 main tail: 16 x 1 um, L 8 (was L 1, then 4): Issue 6 cm part 2: L 8 (was 4) doubles the area of M9 and of its copies (M13; MA2, MRT in bias) for cm_track_mc and halves its g_ds (cm_hold_gain); the split tail and M8 stay at L 4 (the ctl node's pole); the op figures beside it are from L 4. weak inversion, so its V_DS,sat fits under V_S; L 4 cuts g_ds (the hold loop gain at 10 kHz, cm_loop) (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -60 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 380 300 0 1 {name=l38 lab=ctl_i}
 C {lab_pin.sym} 420 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
-T {M10 split tail: W/2 of M9 (8 x 1 um, L 8), gate ctl_i; the CM loop sets M10 + M11 to about half the tail. Half width keeps the ctl node's capacitance low (CM loop's second pole); the control device M8 (cmfb) has 8 fingers of the same 1 x 4 um || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} 340 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M11 l=8u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M10 split tail: W/2 of M9 (8 x 1 um, L 4: its gate area and M8's load the ctl node, the CM loop's second pole; at L 8 the least CM phase margin fell to 50.7 deg at tt and 41.0 deg at ff_hot, signoff sim cm_loop, schematic, 2026-12-25), gate ctl_i; the CM loop sets M10 + M11 to about half the tail. Half width keeps the ctl node's capacitance low (CM loop's second pole); the control device M8 (cmfb) has 8 fingers of the same 1 x 4 um || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} 340 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M11 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} 780 300 0 1 {name=l42 lab=ctl_i}
 C {lab_pin.sym} 820 330 0 0 {name=l43 lab=vss}
