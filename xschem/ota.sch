@@ -63,12 +63,12 @@ C {lab_pin.sym} 580 50 0 1 {name=l30 lab=xn}
 C {lab_pin.sym} 620 80 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 620 50 0 0 {name=l32 lab=vss}
 T {M2 input (gate xn, drain to outn): as M1 || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 14.3, gm/gds 10, |V_DS| 0.172 V, |V_DS,sat| 0.153 V} 540 100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=8u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l34 lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-T {M9 main tail: 16 x 1 um, L 8 (was L 1, then 4): Issue 6 cm part 2: L 8 (was 4) doubles the area of M9 and of its copies (M13; MA2, MRT in bias) for cm_track_mc and halves its g_ds (cm_hold_gain); the split tail and M8 stay at L 4 (the ctl node's pole); the op figures beside it are from L 4. weak inversion, so its V_DS,sat fits under V_S; L 4 cuts g_ds (the hold loop gain at 10 kHz, cm_loop) (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -60 350 0 0 0.18 0.18 {}
+T {M9 main tail: 16 x 1 um, L 4 (was L 1): L 8 with its copies (M13; MA2, MRT in bias) gave cm_hold_gain 13.4 dB at tt but gain_err 1.11% at ff_hot (signoff sim gain, ff_hot, schematic, 2026-12-25), so L 4 stays; weak inversion, so its V_DS,sat fits under V_S; L 4 cuts g_ds (the hold loop gain at 10 kHz, cm_loop) (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -60 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 380 300 0 1 {name=l38 lab=ctl_i}
@@ -87,12 +87,12 @@ C {lab_pin.sym} -520 -200 0 1 {name=l46 lab=vbcn}
 C {lab_pin.sym} -480 -170 0 0 {name=l47 lab=dref}
 C {lab_pin.sym} -480 -200 0 0 {name=l48 lab=vss}
 T {M12 dref follower: one finger of M3 (2 um, L 0.5) at M3's current per finger, gate vbcn: dref = vbcn - V_GS(M3), the level that vbcn alone put on M3's source (the bias contract's replica keeps its meaning, DR3) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.29 uA, gm/ID 29.8, gm/gds 37, |V_DS| 0.810 V, |V_DS,sat| 0.111 V} -560 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 50 0 0 {name=M13 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 50 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 20 0 0 {name=l49 lab=dref}
 C {lab_pin.sym} -520 50 0 1 {name=l50 lab=vbn}
 C {lab_pin.sym} -480 80 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -480 50 0 0 {name=l52 lab=vss}
-T {M13 sink of M12: one finger of the main tail M9 (1 um, L 8, gate vbn), about M3's current per finger || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.29 uA, gm/ID 17.4, gm/gds 42, |V_DS| 0.390 V, |V_DS,sat| 0.132 V} -560 100 0 0 0.18 0.18 {}
+T {M13 sink of M12: one finger of the main tail M9 (1 um, L 4, gate vbn), about M3's current per finger || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.29 uA, gm/ID 17.4, gm/gds 42, |V_DS| 0.390 V, |V_DS,sat| 0.132 V} -560 100 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -700 0 0 {name=M14 l=2u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 -670 0 0 {name=l53 lab=sap}
 C {lab_pin.sym} -1320 -700 0 1 {name=l54 lab=vbp}
