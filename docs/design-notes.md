@@ -257,3 +257,64 @@ note names a scratch run (ngspice on the project's netlists with the kit's corne
     the second simulated an extracted core ('core, extracted by Magic') and the issue-2 bias cell, neither of which is
     in this worktree (idd read 20.94 uA; alone, 27.37 uA). Since then runs go one at a time and each run's netlists
     are checked for the new devices; reported as a tool item.
+
+#### Issue 6, part 1, second round: the held-CM loop's remaining misses (cm_pm at ss_cold, cm_track_mc, cm_hold_gain)
+
+Runs as above (`signoff sim ... --schematic`, 2026-12-25) unless a note names a scratch run.
+
+11. **cm_pm at ss_cold: the full-scale hold case's .op did not converge (note 5).** Cause, found in scratch runs on
+    the project's netlists (ss_cold): the operating point exists (one copy of the hold case with the DC loop closed
+    converged by source stepping: od 0.29991 V, x's CM 0.69994 V), but ngspice's
+    direct Newton fails on this netlist at ss_cold from scratch and even from a converged neighbour (the bias cell
+    alone fails it and gmin stepping, and is solved by source stepping), so every .op rests on source stepping; with
+    two identical copies of the high-gain DC loop in one netlist (one per Middlebrook injection) source stepping
+    failed on the full-scale case, and the transient .op it fell back to cannot settle a 1 GOhm / 1 F loop. One copy
+    of the case (with the G_cm copy) converged by source stepping. Tried and not kept (scratch runs): 1e7 H in
+    parallel with x's 1 GOhm paths (the transient .op then did not settle either); a DC sweep of the loop's target
+    from the zero-output point (its first point failed); .option itl1=1000, gminsteps=100, abstol=1e-11 (no
+    change). Also seen: with x's DC path at 1 GOhm, x's CM rests on pA of switch leakage, and an open-loop sweep of x's
+    difference found two solution branches 2.4 mV apart in x's CM (0.69994 and 0.6975 V): the .op's settle guard
+    stays. Fix: cm_loop runs both injections on one copy, one .ac after the other (vz's and iz's AC magnitudes
+    swapped), and an .op after each .ac must land on the case's operating point (outputs within 0.1 mV) or the row
+    fails. Run on the design of notes 1-10: cm_loop ss_cold 75.3 deg (t0), 87.7
+    (h0), 104.0 deg (hf), all three converged; tt 74.3 and ff_hot 72.7 deg as before (one copy changed nothing there).
+    Still open: on the design of note 12 (the MLR and MEG stacks) the full-scale hold case's .op fails again at
+    ss_cold (source stepping fails, the transient .op leaves x's CM at 0.62 V; the guard refuses; t0 75.1 and h0
+    87.4 deg converge). Tried on it, not kept (scratch runs of the new bench, ss_cold): optran 10 us steps over 20 ms
+    with fb's capacitor at 1 nF (the transient .op stopped, timestep too small); .option abstol=1e-15, and with
+    vntol=1e-8; 1e7 H in parallel with x's 1 GOhm paths, alone and with optran 20 us over 100 ms. The .op of this
+    netlist rests on source stepping at ss_cold, which converges or not with small changes of the circuit: a robust
+    start (a continuation that ngspice keeps between analyses, or a DC loop whose target is reached without the
+    1 GOhm x paths) is the next step.
+
+12. **cm_track_mc 5.50-13.92 mV over 8 seeds (note 1).** Cause, from a scratch sensitivity run (the hold case of
+    cm_loop, one copy, zero output, tt: each core and bias device's V_T stepped by its kit sigma, A_VT 3.9 mV um for
+    sg13_lv NMOS and 2.2 mV um for PMOS, and the output CM read): 6.45 mV RSS from V_T alone, led by MLR, the one
+    load finger that sets the CMFB's half-tail current (1.5 um2: 3.45 mV per sigma), then M8 (2.27), M9 and the
+    replica tail MRT (1.61, 1.60), MEG (1.56), M5, the OTA loads and the replica load (1.20-1.24 each), the input
+    device on xp (1.15, through MC8's copy of its V_GS), the split tail halves (1.13 each), MC8 (1.08), each CMFB pair
+    device (0.94-0.97). Every 1% of ratio error moves the held CM by about V_d = I_split / G_cm = 0.19 V x 1%.
+    Fix (kept): MLR is a stack of three devices (MLR, MLR2, MLR3), each three fingers of the load's 0.75 x 2 um at a
+    common bulk: one finger's W/L on 13.5 um2; MEG a stack of two (MEG, MEG2), each two half-tail fingers: one
+    half-tail's W/L on 32 um2. Their nodes are static biases (vbl's reference), off the CM loop's path.
+    Attempts:
+    (a) also M8, M10, M11, M9 and its copies (M13; MA2, MRT in bias) at L 8, and the CMFB pairs and MEP at 4 fingers:
+        V_T RSS 3.96 mV (scratch sensitivity), cm_track_mc 2.43-7.06 mV, but cm_pm 50.7 (tt) and 41.0 deg (ff_hot),
+        p2_ratio 1.08 and 0.96: the gate area on ctl (M8, M10, M11) is the CM loop's second pole. CC at 0.6 pF gave
+        46.8 deg, at 0.15 pF 67.0 deg (p2_ratio 1.46; scratch cm_loop runs, tt); not pursued.
+    (b) M8 and the split tail back at L 4, pairs back at 2 fingers (p2_ratio 2.23 at tt, scratch cm_loop), M9 and
+        its copies at L 8: cm_track_mc 2.14-9.08 mV, cm_track 6.11 (ss_cold), 2.52 (tt), 3.40 mV (ff_hot),
+        cm_hold_gain 13.6 dB at tt (scratch) - but gain_err 1.11% and gain_err_lowv_hot 0.96% at ff_hot
+        (signoff sim gain, ff_hot): M9 back at L 4. The cause of that gain loss was not analysed.
+    Run (kept design): cm_track_mc 2.82-8.58 mV over the 8 seeds (signoff sim cm_track --corner tt --samples 8),
+    cm_track 3.02 mV and cm_track_lowv_hot 4.76 mV at tt (same run); gain_err 0.35% and gain_err_lowv_hot 0.41% at
+    ff_hot; cm_loop unchanged: cm_pm 74.1 (tt) and 72.4 deg (ff_hot), p2_ratio 2.24 and 2.01, hold gain 12.3 and
+    14.6 dB. Supply current and the other rows: see the report of this round.
+13. **cm_hold_gain 12.2 (tt), 14.6 dB (ff_hot) against 20 (note 6).** Attempt: longer tails lower g_ds. M9 and its
+    copies at L 8 (M8 and the split tail at L 4): 13.6 dB at tt (scratch cm_loop run), but gain_err failed at ff_hot
+    (note 12 b). With M8, M10 and M11 also at L 8: 15.3 (tt), 18.0 dB (ff_hot), but the CM phase margin fell to
+    50.7 and 41.0 deg (note 12 a). Neither kept. The main tail's own x-tracking reference (note 6's next step) was not
+    built in this round.
+14. **cm_track moved to the pins only; cm_ratio is new.** cm_track's figure err_mv reads (outp + outn)/2 - vocm only,
+    so it runs on the extracted core; its device probes (M8, M10, M11 currents; d8, tail, rs) are in the design bench
+    cm_ratio (railtrim.toml, no row), which needs --schematic.
