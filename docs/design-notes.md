@@ -309,7 +309,14 @@ Runs as above (`signoff sim ... --schematic`, 2026-12-25) unless a note names a 
     Run (kept design): cm_track_mc 2.82-8.58 mV over the 8 seeds (signoff sim cm_track --corner tt --samples 8),
     cm_track 3.02 mV and cm_track_lowv_hot 4.76 mV at tt (same run); gain_err 0.35% and gain_err_lowv_hot 0.41% at
     ff_hot; cm_loop unchanged: cm_pm 74.1 (tt) and 72.4 deg (ff_hot), p2_ratio 2.24 and 2.01, hold gain 12.3 and
-    14.6 dB. Supply current and the other rows: see the report of this round.
+    14.6 dB; cm_track 3.83 mV (ff_hot), cm_track_lowv_hot 4.48 (ff), 5.00 mV (ss); idd 28.27 uA at tt (was 27.35:
+    the stacks' 0.9 uA more is not explained yet); dc_gain 67.9 (tt), 67.9 (ss_cold), 63.5 dB (ff_hot); dm_pm 87.2
+    (ss_cold), 87.3 deg (ff_hot); startup 1.13 us (ss_cold). cm_track at ss_cold is not measured: the transient's
+    .op fails on the second case (timestep too small) - and so it does on the design before this round (as merged,
+    7813ac7) with the old cm_track.sp as with the new one (same command, ss_cold), where note 1 had 6.07 mV: the
+    same ss_cold convergence as note 11, now on a locked row. Not kept either: MLR as one device (2.25 x 6 um, 3
+    fingers) and MEG as one (1 x 32 um, 2 fingers), no inner nodes: cm_track 17.0 mV at ss_cold (the kit's L
+    dependence; stacks of the copied finger avoid it), and cm_loop's .op still failed at ss_cold.
 13. **cm_hold_gain 12.2 (tt), 14.6 dB (ff_hot) against 20 (note 6).** Attempt: longer tails lower g_ds. M9 and its
     copies at L 8 (M8 and the split tail at L 4): 13.6 dB at tt (scratch cm_loop run), but gain_err failed at ff_hot
     (note 12 b). With M8, M10 and M11 also at L 8: 15.3 (tt), 18.0 dB (ff_hot), but the CM phase margin fell to
@@ -317,4 +324,6 @@ Runs as above (`signoff sim ... --schematic`, 2026-12-25) unless a note names a 
     built in this round.
 14. **cm_track moved to the pins only; cm_ratio is new.** cm_track's figure err_mv reads (outp + outn)/2 - vocm only,
     so it runs on the extracted core; its device probes (M8, M10, M11 currents; d8, tail, rs) are in the design bench
-    cm_ratio (railtrim.toml, no row), which needs --schematic.
+    cm_ratio (railtrim.toml, no row), which needs --schematic. Run (kept design, cm_ratio, tt): M8's V_DS within
+    0.49 mV of the tail node's, split-to-M8 ratio within 0.025% of 2, the replica's V_S within 0.14 mV of the tail
+    node in track.
