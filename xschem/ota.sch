@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l34 lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-T {M9 main tail: 16 x 1 um, L 4 (was L 1): L 8 with its copies (M13; MA2, MRT in bias) gave cm_hold_gain 13.4 dB at tt but gain_err 1.11% at ff_hot (signoff sim gain, ff_hot, schematic, 2026-12-25), so L 4 stays; weak inversion, so its V_DS,sat fits under V_S; L 4 cuts g_ds (the hold loop gain at 10 kHz, cm_loop) (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -60 350 0 0 0.18 0.18 {}
+T {M9 main tail: 16 x 1 um, L 4 (was L 1): L 8 with its copies (M13; MA2, MRT in bias) gave cm_hold_gain 13.6 dB at tt (scratch cm_loop run) but gain_err 1.11% at ff_hot (signoff sim gain, ff_hot, schematic, 2026-12-25), so L 4 stays; weak inversion, so its V_DS,sat fits under V_S; L 4 cuts g_ds (the hold loop gain at 10 kHz, cm_loop) (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -60 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 380 300 0 1 {name=l38 lab=ctl_i}
