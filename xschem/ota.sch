@@ -81,12 +81,12 @@ C {lab_pin.sym} 780 300 0 1 {name=l42 lab=ctl_i}
 C {lab_pin.sym} 820 330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l44 lab=vss}
 T {M11 split tail: as M10 (two halves for the common-centroid array with M1, M2, M9) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} 740 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -200 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -200 0 0 {name=M12 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 -230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} -520 -200 0 1 {name=l46 lab=vbcn}
 C {lab_pin.sym} -480 -170 0 0 {name=l47 lab=dref}
 C {lab_pin.sym} -480 -200 0 0 {name=l48 lab=vss}
-T {M12 dref follower: one finger of M3 (2 um, L 0.5) at M3's current per finger, gate vbcn: dref = vbcn - V_GS(M3), the level that vbcn alone put on M3's source (the bias contract's replica keeps its meaning, DR3) || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.29 uA, gm/ID 29.8, gm/gds 37, |V_DS| 0.810 V, |V_DS,sat| 0.111 V} -560 -150 0 0 0.18 0.18 {}
+T {M12 dref follower (1 um, L 2; was one finger of M3, 2 um, L 0.5), gate vbcn: dref = vbcn - V_GS(M12). At 0.58 uA/sq (M3: 0.07) V_GS is higher and falls less with temperature, so dref sits 32 mV (tt, ff_hot) and 19 mV (ss_cold) under the level vbcn alone put on M3's source: the input's drain is placed to share the stack's shortfall with the cascode at the 0.43 V output (design-notes, issue 6, headroom note 13; the bias replica's MRC still sits at the old level) || op (tt, hold at vocm 0.58 V, outp 0.43 V; scratch operating-point run of the headroom deck, 2026-12-25): ID 0.29 uA, |V_DS| 0.843 V, |V_DS,sat| 0.118 V} -560 -150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 50 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 20 0 0 {name=l49 lab=dref}
 C {lab_pin.sym} -520 50 0 1 {name=l50 lab=vbn}
@@ -158,5 +158,5 @@ T {Sign: the device with gate xp drains (through M3) into outp, so outp - outn =
 T {Unit current u = 0.53125 uA: tail 16u = 8.5 uA (M9 8u from vbn, M10 + M11 8u from ctl_i at balance), 8u per side.} -400 -920 0 0 0.22 0.22 {}
 T {Headroom (DR3): x at vicm = 0.7 V; V_S = 0.7 - V_GS(M1) must exceed V_DS,sat of the tail, and V_S + V_DS(M1) + V_DS,sat(M3) <= 0.43 V.} -400 -880 0 0 0.22 0.22 {}
 T {Gain boost: at that V_DS the L 0.13 input pair has gm/gds of about 9 and a plain NMOS cascode gave 49.8 dB (tt, ota_ac, 2026-12-25; 56 needed).} -400 -840 0 0 0.22 0.22 {}
-T {Each NMOS cascode's gate is driven by a one-stage PMOS-input amplifier that holds its source at dref = vbcn - V_GS(M12): the same level vbcn alone set.} -400 -800 0 0 0.22 0.22 {}
+T {Each NMOS cascode's gate is driven by a one-stage PMOS-input amplifier that holds its source at dref = vbcn - V_GS(M12) (M12 at L 2: 19-32 mV under the level vbcn alone sets; headroom note 13).} -400 -800 0 0 0.22 0.22 {}
 T {Boost currents: M14 + M19 + M13, about 0.8 uA.} -400 -760 0 0 0.22 0.22 {}

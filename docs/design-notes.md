@@ -257,3 +257,55 @@ note names a scratch run (ngspice on the project's netlists with the kit's corne
     the second simulated an extracted core ('core, extracted by Magic') and the issue-2 bias cell, neither of which is
     in this worktree (idd read 20.94 uA; alone, 27.37 uA). Since then runs go one at a time and each run's netlists
     are checked for the new devices; reported as a tool item.
+11. **Headroom analysis before attempts (a) and the third (DR14).** Per-device margins at the hold operating point
+    (scratch runs: the `headroom` deck that `signoff sim headroom --schematic` wrote at each corner, rerun by ngspice
+    with every device's V_DS, V_DS,sat and margin printed; 2026-12-25, main as of commit 2113000). The worst devices:
+
+    | corner (case)                 | worst                              | next in the OTA                          |
+    |-------------------------------|------------------------------------|------------------------------------------|
+    | tt (outp 0.43 V)              | CMFB half-tail M3A -74.6 mV        | NMOS cascode M3 -56.0 (V_DS 57 mV)       |
+    | ss_cold                       | CMFB half-tail M3A -85.3           | input M1 -3.6 (vocm 0.62 V)              |
+    | ff_hot (outp 0.43 V)          | NMOS cascode M3 -154.1 (V_DS 5 mV) | boost input M15 -97.0, M1 -22.1          |
+    | 1.08 V, 85 C: tt / ss / ff    | M3A -132.4 / -157.2 / -118.6       | M3 -126.0, M5 -102.8 / M5 -92.6 / M3 -138.3, M5 -115.1 |
+
+    The CMFB's half-tails (M3A, M3B, M4A, M4B and their reference MEG in cmfb.sch: 0.5 um, L 16 at about 0.5 uA,
+    strong inversion, V_DS,sat 0.29 (tt) to 0.38 V (ff_hot)) are the worst device at tt and ss_cold and at 1.08 V,
+    85 C; they are not this part's to change (see the report). Window arithmetic at the 0.43 V output, the vocm 0.58 V
+    case (V_S = x - V_GS,in; x = 0.682 V): tt V_S 0.188 + V_DS,sat,in 0.152 + V_DS,sat,cas 0.111 = 0.451 V;
+    ss_cold 0.125 + 0.136 + 0.101 = 0.362 V; ff_hot 0.252 + 0.184 + 0.133 = 0.569 V, against 0.43. So at ff_hot the
+    input and the cascode together are 139 mV short whatever the split, and at tt 21 mV. V_S + V_DS,sat,in is about
+    x - V_th,in in moderate inversion (0.340 V at tt, 0.436 V at ff_hot): widening the input lowers V_DS,sat,in but
+    lifts V_S by more (note 3), and PSP's V_DS,sat has a floor of about 4 U_T in weak inversion (M3 at W/L 64 and
+    0.07 uA/sq: 0.111 V at tt, 0.133 V at ff_hot). Over the corners V_S spans 0.125-0.252 V (127 mV) while the
+    ss_cold tail needs V_S >= 0.119 V and the ff_hot cascode needs V_S <= 0.43 - 0.184 - 0.133 = 0.113 V: with x
+    fixed at vicm the window is empty by about 130 mV at ff_hot alone, and no split of dp between the input and
+    the cascode closes it. The sizing levers below can only share the shortfall between M1 and M3.
+12. **Attempt (a): V_DS,in at V_DS,sat,in + 20 mV, the cascode and tail deeper in weak inversion.** (i) V_DS,in has
+    no 20 mV to give: at the high hold CM (vocm 0.62 V) it is at V_DS,sat + 2.8 mV (tt), -3.6 mV (ss_cold) and
+    -22.1 mV (ff_hot) already; dp (the boost's reference dref = vbcn - V_GS(M12)) moves M3's and M1's margins
+    1 : 1 the other way. (ii) The cascode deeper in weak inversion gives nothing: M3, M4 at 64 um (32 fingers):
+    -154.5 mV at ff_hot (was -154.1); at L 0.3: -144.3 (scratch runs as in note 11). (iii) The tail is short at no
+    corner (M9 +6.5 mV at ss_cold); its L 4 serves cm_track and cm_hold_gain (note 2), so it was not changed. (iv)
+    The PMOS loads at higher gm/ID belong to the CM-loop part (not changed here). (v) What the vbcn replica path
+    can do is to place dref: M12 narrowed lowers it by a constant. M12 at 1 um (L 0.5): headroom -74.59 (tt),
+    -85.35 (ss_cold), -126.87 mV (ff_hot, M3; was -154.1); lowv_hot unchanged at -132.4/-157.2/-118.6 (CMFB); dc_gain
+    67.07/66.87/62.67 dB (ota_ac), gain_err 0.056% and gain_err_lowv_hot 0.128% at ss_cold (gain); the other rows
+    were not run on it because note 13 does better at every corner. M12 at 0.6 um: headroom -112.91 mV at ff_hot (the
+    CMFB's M4A the worst), but gain's transient .op failed at ss_cold (the input 46 mV in triode at vocm 0.62 V):
+    rejected. All runs `signoff sim signoff/railtrim.toml BENCH --corner C --schematic`, 2026-12-25.
+13. **Attempt 3: dref from a follower in moderate inversion (kept).** Cause: M12 (one finger of M3, 0.07 uA/sq) has
+    the weak-inversion V_GS that falls fastest with temperature, so dp rose at ff_hot, where the cascode was the
+    shortest. Change: M12 at 1 um, L 2 (0.58 uA/sq, still at M13's 0.29 uA): dp 32 mV lower at tt and ff_hot and 19 mV
+    lower at ss_cold, where the input is the shorter device (scratch runs as in note 11). OTA's own worst device:
+    -27.2 (M1, tt; was -56.0), -21.4 (M1, ss_cold; was -3.6), -98.0 mV (M3, ff_hot; was -154.1); at 1.08 V, 85 C the
+    PMOS cascode M5 (-102.8/-92.6/-115.1 mV, unchanged). Rows (`signoff sim signoff/railtrim.toml BENCH --corner C
+    --schematic [--samples 0]`, 2026-12-25): headroom -74.59 (tt), -85.35 (ss_cold), -112.91 mV (ff_hot; the CMFB's
+    half-tail now the worst at every corner), lowv_hot -132.45/-157.24/-118.63 mV; dc_gain 66.78/67.22/60.93 dB;
+    gain_err 0.053/0.054/0.125%; gain_err_lowv_hot 0.175/0.129/0.286%; cm_track 4.11 (tt), 3.77 mV (ff_hot);
+    cm_track_lowv_hot 8.09/8.76/7.87 mV; settle 0.0037 (tt), 0.0024 mV (ff_hot) and settle_lowv_hot 0.0048, 0.0067 mV; dm_pm
+    87.4/87.1/86.5 deg; boost_pm 67.8/68.6/66.9 deg (met at ff_hot now: M3 is no longer at V_DS 5 mV on the low
+    output); function 0.163/0.164/0.393 mV; idd 28.27 uA (tt). cm_track at ss_cold: the transient .op fails both with this
+    change and on main without it (same run, M12 at 2 um L 0.5), so it was not measured. Cost: the bias replica's
+    MRC (bias.sch, the vbp replica) still puts its input copy's drain at the old dref, so the replica's input is
+    19-32 mV further from triode than the core's; against note 1's figures cm_track reads 0.7-1.4 mV higher (tt 3.44 -> 4.11, lowv_hot 7.07 -> 8.09
+    at tt), inside the limit.
