@@ -302,10 +302,18 @@ note names a scratch run (ngspice on the project's netlists with the kit's corne
     --schematic [--samples 0]`, 2026-12-25): headroom -74.59 (tt), -85.35 (ss_cold), -112.91 mV (ff_hot; the CMFB's
     half-tail now the worst at every corner), lowv_hot -132.45/-157.24/-118.63 mV; dc_gain 66.78/67.22/60.93 dB;
     gain_err 0.053/0.054/0.125%; gain_err_lowv_hot 0.175/0.129/0.286%; cm_track 4.11 (tt), 3.77 mV (ff_hot);
-    cm_track_lowv_hot 8.09/8.76/7.87 mV; settle 0.0037 (tt), 0.0024 mV (ff_hot) and settle_lowv_hot 0.0048, 0.0067 mV; dm_pm
-    87.4/87.1/86.5 deg; boost_pm 67.8/68.6/66.9 deg (met at ff_hot now: M3 is no longer at V_DS 5 mV on the low
-    output); function 0.163/0.164/0.393 mV; idd 28.27 uA (tt). cm_track at ss_cold: the transient .op fails both with this
+    cm_track_lowv_hot 8.09/8.76/7.87 mV; settle 0.0037/0.0034/0.0024 mV and settle_lowv_hot 0.0048/0.0033/0.0067 mV; dm_pm
+    87.4/87.1/86.5 deg; boost_pm 67.8/68.6/66.9 deg (main, same bench: 67.8 at tt and -180 at ff_hot; met at ff_hot now, M3 no
+    longer at V_DS 5 mV on the low output); function 0.163/0.164/0.393 mV; idd 28.27 uA (tt). cm_track at ss_cold: the transient .op fails both with this
     change and on main without it (same run, M12 at 2 um L 0.5), so it was not measured. Cost: the bias replica's
     MRC (bias.sch, the vbp replica) still puts its input copy's drain at the old dref, so the replica's input is
-    19-32 mV further from triode than the core's; against note 1's figures cm_track reads 0.7-1.4 mV higher (tt 3.44 -> 4.11, lowv_hot 7.07 -> 8.09
-    at tt), inside the limit.
+    19-32 mV further from triode than the core's; cm_track at tt 3.42 -> 4.11 mV and cm_track_lowv_hot at tt 7.06 -> 8.09 mV (main against this change,
+    same runs), inside the limit. Not rerun: the --samples rows (gain_err_mc, cm_track_mc).
+14. **Not built here (CM-loop part's devices): what headroom needs next.** (i) The CMFB's half-tails at about W/L 1
+    (M3A-M4B and MEG at 4 x 1 um, L 4; scratch run as in note 11 on note 13's design) lose their shortfall, but the
+    pair copy MEP, whose drain is their gate vbl, then goes short by -151.7 (tt), -76.5 (ss_cold), -258.3 mV
+    (ff_hot): the half-tails' reference needs another topology (MEP's drain off vbl, e.g. a level-shifted diode),
+    not only new sizes. (ii) At 1.08 V and 85 C the PMOS loads M7, M8 (6 um, L 2, 8 fingers: W/L 3, V_DS,sat
+    0.18-0.23 V) and the cascodes M5, M6 (0.12-0.16 V) need more than the 0.31 V left above a 0.77 V output; raising
+    vbcp alone (scratch: the bias cell's MD at 0.8 um) moves M5 from -115.1 to -60.5 mV at ff but puts M7 at -9.6 mV
+    at tt, 1.2 V: the loads need a higher gm/ID (W/L about 12, with the replica MRL and MLR) before vbcp is re-centred.
