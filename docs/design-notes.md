@@ -304,7 +304,7 @@ note names a scratch run (ngspice on the project's netlists with the kit's corne
     gain_err 0.053/0.054/0.125%; gain_err_lowv_hot 0.175/0.129/0.286%; cm_track 4.11 (tt), 3.77 mV (ff_hot);
     cm_track_lowv_hot 8.09/8.76/7.87 mV; settle 0.0037/0.0034/0.0024 mV and settle_lowv_hot 0.0048/0.0033/0.0067 mV; dm_pm
     87.4/87.1/86.5 deg; boost_pm 67.8/68.6/66.9 deg (main, same bench: 67.8 at tt and -180 at ff_hot; met at ff_hot now, M3 no
-    longer at V_DS 5 mV on the low output); function 0.163/0.164/0.393 mV; idd 28.27 uA (tt). cm_track at ss_cold: the transient .op fails both with this
+    longer at V_DS 5 mV on the low output); function 0.163/0.164/0.393 mV; idd 28.27 uA (tt; main 28.26). cm_track at ss_cold: the transient .op fails both with this
     change and on main without it (same run, M12 at 2 um L 0.5), so it was not measured. Cost: the bias replica's
     MRC (bias.sch, the vbp replica) still puts its input copy's drain at the old dref, so the replica's input is
     19-32 mV further from triode than the core's; cm_track at tt 3.42 -> 4.11 mV and cm_track_lowv_hot at tt 7.06 -> 8.09 mV (main against this change,
