@@ -96,6 +96,10 @@ vgn gn vocm dc {-vod/2} ac 1
 * start each operating point near the balanced state
 .nodeset v(xcv.outp)={vocm+vod/2} v(xcv.outn)={vocm-vod/2}
 .nodeset v(xcv.xp)={vicm} v(xcv.xn)={vicm} v(xcv.fb)=0
+* and 1 TOhm from every node to ground (rshunt), as the whole-macro decks have it: the full-scale hold case's .op
+* failed at ss_cold without it (design notes, issue 6). Beside x's 1 GOhm DC path it moves x by 0.1% of its level
+* (under 1 mV, inside the guard's 20 mV) and nothing at the loop's frequencies.
+.options rshunt=1e12
 
 .control
 set num_threads=1

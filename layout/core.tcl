@@ -46,7 +46,7 @@ array set dev {
     M9  {nmos 16   4    16}
     M10 {nmos 8    4    8}
     M11 {nmos 8    4    8}
-    M12 {nmos 2    0.5  1}
+    M12 {nmos 1    2    1}
     M13 {nmos 1    4    1}
     M14 {pmos 0.38 2    1}
     M15 {pmos 2    0.5  2}
@@ -69,10 +69,13 @@ array set dev {
     cM3b {nmos 0.5  16   1}
     cM4a {nmos 0.5  16   1}
     cM4b {nmos 0.5  16   1}
-    cMLR  {pmos 0.75 2   1}
+    cMLR  {pmos 2.25 2   3}
+    cMLR2 {pmos 2.25 2   3}
+    cMLR3 {pmos 2.25 2   3}
     cMLRC {pmos 1.5  0.5 1}
     cMEP  {nmos 2    2   2}
-    cMEG  {nmos 0.5  16  1}
+    cMEG  {nmos 1    16  2}
+    cMEG2 {nmos 1    16  2}
     cM8   {nmos 8    4   8}
     cMC8  {nmos 0.4  0.2 1}
     cMC8B {nmos 16   0.5 8}
@@ -112,7 +115,8 @@ array set pins {
     cM5 {do do vdd}        cM6 {dr dr vdd}        cM7 {k do vdd}
     cM1a {do outp s1a}     cM1b {dr vocm s1b}     cM2a {do outn s2a}     cM2b {dr vocm s2b}
     cM3a {s1a vbl vss}     cM3b {s1b vbl vss}     cM4a {s2a vbl vss}     cM4b {s2b vbl vss}
-    cMLR {lr vbp vdd}      cMLRC {vbl vbcp lr}    cMEP {vbl vocm e}      cMEG {e vbl vss}
+    cMLR {lr1 vbp vdd}     cMLR2 {lr2 vbp lr1}    cMLR3 {lr vbp lr2}
+    cMLRC {vbl vbcp lr}    cMEP {vbl vocm e}      cMEG {e vbl eg}        cMEG2 {eg vbl vss}
     cM8 {d8 ctl_o vss}     cMC8 {c8 xp d8}        cMC8B {k vbcn c8}
     cMSF {vdd k ctl_o}     cMSB {ctl_o vbcm vss}
     DUM {vss vss vss}
@@ -123,8 +127,8 @@ array set cap { CC {14 14} }
 array set cpins { CC {k ctl_o} }
 set ports {vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm ctl_o ctl_i}
 # Trunk order in the channel, bottom (NMOS side) to top (PMOS side).
-set trunks {vss s1a s1b s2a s2b vbl e vbcm vocm d8 c8 ctl_o k tail vbn ctl_i xp xn dref vbcn dp dn dmp dmn gcp gcn \
-            outp outn vbcp pp pn sap san vbp lr do dr vdd}
+set trunks {vss s1a s1b s2a s2b vbl e eg vbcm vocm d8 c8 ctl_o k tail vbn ctl_i xp xn dref vbcn dp dn dmp dmn gcp gcn \
+            outp outn vbcp pp pn sap san vbp lr1 lr2 lr do dr vdd}
 
 # ---------------------------------------------------------------------------------------------------------------
 # Geometry helpers (um). Magic's grid is 5 nm: every coordinate is snapped to it.
@@ -461,7 +465,7 @@ proc rbars {r} {
     set lhead [expr {2 * ($n - 1) * $rz * $weff / $rsh_tt}]
     return [list $n [g [expr {($leff - $lhead) / $n}]]]
 }
-set cm_h [expr {[lindex [rbars $res(R1)] 1] + 4.59 + [rowh {cM3a cM4a}] + [rowh {cM3b cM4b cMEG}] \
+set cm_h [expr {[lindex [rbars $res(R1)] 1] + 4.59 + [rowh {cM3a cM4a}] + [rowh {cM3b cM4b cMEG cMEG2}] \
                  + [rowh {cM1a cM1b cM2a cM2b cMEP cMSF cMSB}]}]
 set ota_h [expr {2 * [rowh {M9 M10 M11 cM8}] + [rowh {M1 M2 M12 M13 cMC8}] + [rowh {M3 M4 M17 M18 M22 M23 cMC8B}]}]
 set yrow [expr {max(0.0, $cm_h - $ota_h)}]
@@ -550,11 +554,12 @@ set yota $yrow
 # channel): the pairs M1a/M1b | M2b/M2a with MEP (the vbl replica pair device at vocm) on the line, the level
 # shifter MSF and its bias MSB at the ends (MSB padded to MSF's extent).
 set rowD1a [list [spec cM3a l XcM3a] [spec cM4a r XcM4a]]
-set rowD1b [list [spec cM3b l XcM3b] [spec cMEG r XcMEG] [spec cM4b r XcM4b]]
+set rowD1b [list [spec cM3b l XcM3b] [spec cMEG l XcMEG] [spec cMEG2 r XcMEG2] [spec cM4b r XcM4b]]
 set rowD2 [list [spec_pad cMSF cMSB XcMSF] [spec cM1a l XcM1a] [spec cM1b l XcM1b] [spec cMEP r XcMEP] \
                [spec cM2b r XcM2b] [spec cM2a r XcM2a] [spec_pad cMSB cMSF XcMSB]]
 # CMFB PMOS (P3): the diodes M5 | M6 mirrored, M7 on the line; the vbl leg MLR/MLRC at the ends (MLRC padded).
-set rowP3 [list [spec_pad cMLR cMLRC XcMLR] [spec cM5 l XcM5] [spec cM7 r XcM7] [spec cM6 r XcM6] [spec_pad cMLRC cMLR XcMLRC]]
+set rowP3 [list [spec_pad cMLR cMLRC XcMLR] [spec cMLR2 l XcMLR2] [spec cM5 l XcM5] [spec cM7 r XcM7] [spec cM6 r XcM6] \
+             [spec cMLR3 r XcMLR3] [spec_pad cMLRC cMLR XcMLRC]]
 set cm_half [expr {max([rowwidth $rowD1a $gap] / 2.0, [rowwidth $rowD1b $gap] / 2.0, [rowwidth $rowD2 $gap] / 2.0, [rowwidth $rowP3 $gap] / 2.0, \
                        ([lindex [rbars $res(R1)] 0] + 1) * ([lindex $res(R1) 0] + 0.48) + 2.0)}]
 set xc [g [expr {$ota_half + 4.0 + $cm_half}]]
