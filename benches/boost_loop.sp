@@ -34,7 +34,8 @@
 * frequency, lf_gain_db = the lowest |T| at 100 Hz. Unless T at 100 Hz is real-positive and above 1, the deck prints
 * pm_<loop> = -180 (the loop lacks the negative-feedback sign or gain), and so does boost_pm_deg.
 * Phase: cph(T) (continuous) from 100 Hz, where T is real-positive, so the margin is 180 + cph(T) at the first 0 dB
-* crossing and cannot be taken from a wrapped phase.
+* crossing and cannot be taken from a wrapped phase; a "margin" above 180 deg (the phase risen above its
+* low-frequency value at the crossing) is not one, and the deck prints -180 for it.
 .param acv_p = 0 aci_p = 0 acv_n = 0 aci_n = 0 acv_c = 0 aci_c = 0
 Vzp by_p bx_p DC 0 AC {acv_p}
 Izp 0 bx_p DC 0 AC {aci_p}
@@ -76,6 +77,10 @@ foreach l p n c
     meas ac ph_$l FIND tph AT=ugf_$l
     let pm_$l = 180 + ph_$l
     let ugf_mhz_$l = ugf_$l/1e6
+    if pm_$l > 180
+      echo "boost_loop: loop $l: the phase at the crossing lies above the low-frequency phase: not a margin"
+      let pm_$l = -180
+    end
     print pm_$l ugf_mhz_$l
   else
     echo "boost_loop: loop $l: Re T at 100 Hz is not above 1: no negative-feedback sign or gain"

@@ -5,9 +5,12 @@ chip: 0.6 Vpp differential full scale, settling to 0.1% in a 450 ns hold, about 
 devices, for a supply of 1.08 to 1.32 V and 0 to 85 C. Its bias current has a production trim (four static pins),
 and `trim/trim.py` is the tester procedure that sets it.
 
-This is a first cut (issue 2): every block is built as transistors and the whole macro does its job at the typical
-corner; the corners, the drawn core, the behavioural model and the logic's flow come later. What is not met yet is
-listed in `signoff/pending`, which `make test` prints.
+State (issue 6): every block is built as transistors; the core (OTA + CMFB) is drawn by a Magic script
+(`layout/core.tcl`, DRC and LVS clean in `signoff/core.toml`) and every bench that lists the core simulates its
+extraction; the held output common mode has its ratio-matched control path (vbp replica, control device at the split
+tail's V_DS); the phase logic keeps a non-overlap of at least 1 ns; every local loop has a stability bench. The
+behavioural model, the logic's own bench, reset test and flow, and the datasheet come next (issue 7). What is not met
+yet is listed in `signoff/pending`, which `make test` prints.
 
 ## Block diagram
 
@@ -97,8 +100,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 ## Commands
 
-- `make` netlists the leaf cells, synthesises the logic, and runs the whole macro at typical (function, gain, idd),
-  printing its figures.
+- `make` netlists the leaf cells, synthesises the logic, draws the core, and runs the whole macro at typical (function,
+  gain, idd), printing its figures.
 - `make test` runs pytest, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`.
   This is what CI (`.ci/run`) calls.
 - `make layout` draws the core from `layout/core.tcl` into `build/layout/core.gds` (Magic, then EXTBlock over the rppd);

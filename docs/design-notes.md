@@ -363,6 +363,9 @@ Runs as above (`signoff sim ... --schematic`, 2026-12-25) unless a note names a 
     cm_ratio (railtrim.toml, no row), which needs --schematic. Run (kept design, cm_ratio, tt): M8's V_DS within
     0.49 mV of the tail node's, split-to-M8 ratio within 0.025% of 2, the replica's V_S within 0.14 mV of the tail
     node in track.
+
+#### Issue 6, part 2: the headroom attempts (DR14)
+
 15. **Headroom analysis before attempts (a) and the third (DR14).** Per-device margins at the hold operating point
     (scratch runs: the `headroom` deck that `signoff sim headroom --schematic` wrote at each corner, rerun by ngspice
     with every device's V_DS, V_DS,sat and margin printed; 2026-12-25, main as of commit 2113000). The worst devices:
@@ -423,3 +426,43 @@ Runs as above (`signoff sim ... --schematic`, 2026-12-25) unless a note names a 
     0.18-0.23 V) and the cascodes M5, M6 (0.12-0.16 V) need more than the 0.31 V left above a 0.77 V output; raising
     vbcp alone (scratch: the bias cell's MD at 0.8 um) moves M5 from -115.1 to -60.5 mV at ff but puts M7 at -9.6 mV
     at tt, 1.2 V: the loads need a higher gm/ID (W/L about 12, with the replica MRL and MLR) before vbcp is re-centred.
+
+### Integration (lead): benches on the drawn core
+
+I1. **headroom gave no figure on the extracted core.** Cause: it read each device's V_DS,sat by its schematic name
+    (@n.xdut.x1.xm1...), and the extraction renumbers devices per finger. Fix: headroom is a command bench
+    (benches/headroom.py) that writes the device list from the netlist it is given (benches/core_devices.py: on the
+    extraction every finger, named with the schematic device it belongs to by its nets; dummies left out); on the
+    schematic and on the extraction it gives the same least margin (1.86 mV at tt before the redesign: signoff sim
+    headroom, tt, both netlists, 2026-12-25).
+I2. **boost_loop refused the extracted core (no `ota` subcircuit).** Fix: the bench flattens the core it is given
+    and cuts each loop at the gates that its net drives (every finger of M3 on x1_gcp). On the old core the
+    extraction gave 75.3 deg against 81.5 on the schematic (signoff sim boost_loop, tt, 2026-12-25).
+I3. **The CMFB's control stack (ctl_o -> M8 -> k -> MSF) is a new local loop with no stability bench.** Fix:
+    boost_loop measures it too, at M8's gate, with the CM loop open above 1 Hz (an inner loop is shown stable with
+    the outer one open; cm_loop measures the CM loop with the stack closed inside it). Measured with the CM loop
+    closed, its low-frequency gain is -21 dB (the CM loop holds ctl_o at DC), so the bench's sign test refused it:
+    that run is why the loop is opened. 67.8 (tt), 68.6 (ss_cold), 66.9 deg (ff_hot), schematic (signoff sim
+    boost_loop --schematic, 2026-12-25).
+I4. **The whole macro's operating point failed on the extracted core at ss (settle's trim search, then cm_track at
+    ss_cold, and cm_loop's full-scale hold case on the second-round CMFB).** Cause: ngspice's Newton iteration, gmin
+    stepping and source stepping all failed on these netlists at one code or case or another, and the transient
+    operating point stopped at "timestep too small"; a fix that helped one code moved the failure to another
+    (16-bar resistors, then .nodeset alone, then gminsteps=100: codes 6, 5, 2 and 4 failed in turn; scratch runs of
+    the failing decks, ss_cold, 2026-12-25). Fix: a start for the operating point (.nodeset: outputs at vocm, top
+    plates at vicm) and rshunt = 1 TOhm from every node to ground in the whole-macro decks (macro_env.spice,
+    benches/macro.py) and in cm_loop. rshunt draws 1 pA per volt: a floating top plate moves well under 1 uV in a
+    hold, and x's DC level in cm_loop 0.1% (under the bench's 20 mV guard). With it the failing decks converged
+    (code 6 at ss, 27 C: IDD 23.3037 uA against 23.3033 uA with .nodeset alone, where that converged), settle is met at
+    ss_cold on the extraction (0.0072 mV, settle_lowv_hot 0.0061 mV: signoff sim settle, ss_cold), cm_track at
+    ss_cold gives 5.83 mV (schematic) and cm_pm at ss_cold 75.1 deg (schematic; signoff sim, 2026-12-25).
+
+I5. **What the whole run on the extracted core (signoff run signoff/railtrim.toml in the work tree, 2026-12-25) found
+    that the schematic runs had not.** (i) cm_track_mc 4.9-21.0 mV over 8 seeds (schematic 2.82-8.58 mV) while the
+    systematic part agrees (3.66 against 3.02 mV at tt): the extraction's mismatch draws differ; not analysed yet.
+    (ii) At ss_cold the hold configuration's operating point on the extraction settles x's CM at 0.618 V (cm_loop
+    refuses, dm_loop's +full-scale case reads positive feedback); the schematic converges there. (iii) The control
+    stack's loop on the extraction read a crossing phase above its low-frequency phase (a "margin" of 430 deg, zero
+    output, tt and ff_hot); boost_loop now refuses a margin above 180 deg. (iv) headroom's worst device became MEG2,
+    the lower device of the half-tails' reference stack, which works below V_DS,sat by design (the bench judges
+    devices, not stacks). Each stays in signoff/pending with its figures.
