@@ -466,3 +466,7 @@ I5. **What the whole run on the extracted core (signoff run signoff/railtrim.tom
     output, tt and ff_hot); boost_loop now refuses a margin above 180 deg. (iv) headroom's worst device became MEG2,
     the lower device of the half-tails' reference stack, which works below V_DS,sat by design (the bench judges
     devices, not stacks). Each stays in signoff/pending with its figures.
+I6. **The layout table followed the second round (MLR as a stack of three, MEG of two, M12 at 1 um, L 2).** Three
+    devices, three inner nets (lr1, lr2, eg) and their places in the CMFB rows (MLR2 and MLR3 mirrored in the PMOS
+    row, MEG and MEG2 mirrored in the half-tail row) were added to layout/core.tcl; DRC and LVS clean, 18787 um2
+    (signoff run signoff/core.toml --only drc,lvs, 2026-12-25); docs/core-layout.png redrawn (make layout-png).
