@@ -1,6 +1,9 @@
 * gain: held-output gain error of the whole railtrim macro, before trim (nominal code)
 * Row gain_err (and gain_err_mc with mismatch): |least-squares slope of held output vs input - 1| over 5 levels of the
 * 0.6 Vpp differential full scale, each read 450 ns into its hold.
+* Time step: at most 2 ns (the step control still shortens it at every clock edge); against 0.5 ns the figure moved by
+* 3e-5 % (0.051020 against 0.051053 %) and the run took 74 s against 114 s (scratch copies of this deck, ss_cold,
+* extracted core, 2026-12-25; design notes, issue 6, integration I7).
 .include spice/railtrim.spice
 .include benches/include/macro_env.spice
 Vd vd 0 PWL(0 -0.3 995n -0.3 996n -0.15 1995n -0.15 1996n 0 2995n 0 2996n 0.15 3995n 0.15 3996n 0.3)
@@ -16,7 +19,7 @@ Bod outd 0 V = v(outp) - v(outn)
 .save v(outp) v(outn) v(outd)
 .control
 set num_threads=1
-tran 0.5n 5u
+tran 2n 5u
 meas tran ho0 FIND v(outd) AT=960n
 meas tran ho1 FIND v(outd) AT=1960n
 meas tran ho2 FIND v(outd) AT=2960n

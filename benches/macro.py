@@ -49,7 +49,21 @@ def header(temp=None, vdd=None):
 
 
 def code_bits(code):
-    return "\n".join(f"Vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
+    """The trim code's four bit sources: one code held, or a list of codes stepped every CODE_US microseconds
+    (1 ns edges), as sweep_codes reads them."""
+    codes = [code] if isinstance(code, int) else list(code)
+    lines = []
+    for bit in range(4):
+        levels = [(c >> bit) & 1 for c in codes]
+        if len(codes) == 1:
+            lines.append(f"Vt{bit} t{bit} 0 {{vdd*{levels[0]}}}")
+            continue
+        points = [f"0 {{vdd*{levels[0]}}}"]
+        for i in range(1, len(codes)):
+            edge_ns = i * CODE_US * 1000
+            points.append(f"{edge_ns}n {{vdd*{levels[i - 1]}}} {edge_ns + 1}n {{vdd*{levels[i]}}}")
+        lines.append(f"Vt{bit} t{bit} 0 PWL({' '.join(points)})")
+    return "\n".join(lines)
 
 
 def macro(clock, vd, code, extra=""):
@@ -123,26 +137,38 @@ def require(values, *names):
     return [values[name] for name in names]
 
 
+CODE_US = 3  # each code's window in a sweep: 2 us to settle, then 1 us averaged
+
+
 def sweep_codes(codes=CODES, temp=None, vdd=None):
     """Whole-macro supply current and bias current at each code, static in track: {code: (idd_ua, ibias_ua)}.
-    Each code is a transient of 3 us from the operating point; both currents are averaged over its last 1 us."""
-    found = {}
-    for code in codes:
-        deck = header(temp, vdd) + macro(static_track(), "0", code, f"""
+    One transient from the operating point at the first code, the code bits stepping every CODE_US microseconds;
+    both currents are averaged over the last 1 us of each code's window. (One run in place of a run per code: the
+    sixteen operating points were most of the time. At ss_cold on the extraction the currents agree with a fresh
+    run per code within 4 ppm, and a 10 ns print step gives the same figures as 2 ns to 7 digits: scratch runs of
+    the settle bench's decks, 2026-12-25; design notes, issue 6, integration I7.)"""
+    codes = list(codes)
+    if not codes or any(code not in CODES for code in codes):
+        raise SimulationFailed(f"sweep_codes: codes must be a non-empty list within 0..15, not {codes}")
+    meas, prints = [], []
+    for i, code in enumerate(codes):
+        start, stop = i * CODE_US + CODE_US - 1, (i + 1) * CODE_US
+        meas.append(f"meas tran iavg{i} AVG i(vdd) FROM={start}u TO={stop}u\n"
+                    f"meas tran bavg{i} AVG i(vibias) FROM={start}u TO={stop}u")
+        prints.append(f"let idd_ua{i} = -1e6*iavg{i}\nlet ibias_ua{i} = 1e6*bavg{i}\nprint idd_ua{i} ibias_ua{i}")
+    deck = header(temp, vdd) + macro(static_track(), "0", codes, f"""
 {IBIAS_PROBE}
 .save i(vdd) i(vibias)
 .control
 set num_threads=1
-tran 2n 3u
-meas tran iavg AVG i(vdd) FROM=2u TO=3u
-meas tran bavg AVG i(vibias) FROM=2u TO=3u
-let idd_ua = -1e6*iavg
-let ibias_ua = 1e6*bavg
-print idd_ua ibias_ua
+tran 10n {len(codes) * CODE_US}u
+{chr(10).join(meas)}
+{chr(10).join(prints)}
 .endc
 """)
-        found[code] = tuple(require(run(f"static_code{code}", deck), "idd_ua", "ibias_ua"))
-    return found
+    name = f"static_code{codes[0]}" if len(codes) == 1 else f"static_codes{codes[0]}_{codes[-1]}"
+    values = run(name, deck)
+    return {code: tuple(require(values, f"idd_ua{i}", f"ibias_ua{i}")) for i, code in enumerate(codes)}
 
 
 def expand_includes(path, depth=0):
