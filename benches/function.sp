@@ -17,6 +17,9 @@
 * every handover of switches that must not be on together: s_in (= s_rst) and s_bp against s_fl, both ways
 * (track -> hold and hold -> track), every period of both runs; an overlap prints
 * a negative gap. The gates are read at the sampler's pins, after the gate wires (spice/railtrim.spice).
+* Time step: at most 2 ns (the step control still shortens it at every clock edge); against 0.5 ns, max_err_mv moved by
+* under 0.0001 mV and gap_ns by 0.0014 ns (2.4808 against 2.4794 ns), and the run took 3.5 against about 7 minutes
+* (scratch copies of this deck, ss_cold, extracted core, 2026-12-25; design notes, issue 6, integration I7).
 .include spice/railtrim.spice
 .include benches/include/macro_env.spice
 * The input: 8 levels over the 0.6 Vpp differential full scale, in an order that alternates sign, so that a sample
@@ -37,7 +40,7 @@ Bod outd 0 V = v(outp) - v(outn)
 + v(xdut.xmacro.s_bp_b) v(xdut.xmacro.s_in_b) v(xdut.xmacro.s_fl_b)
 .control
 set num_threads=1
-tran 0.5n 8u
+tran 2n 8u
 meas tran ho0 FIND v(outd) AT=960n
 meas tran ho1 FIND v(outd) AT=1960n
 meas tran ho2 FIND v(outd) AT=2960n
@@ -78,7 +81,7 @@ wrdata gates.txt v(vdd) v(xdut.xmacro.s_bp) v(xdut.xmacro.s_bp_b) v(xdut.xmacro.
 alterparam hld_shift = -25n
 alterparam hld_width = 519n
 reset
-tran 0.5n 8u
+tran 2n 8u
 meas tran ho0 FIND v(outd) AT=960n
 meas tran ho1 FIND v(outd) AT=1960n
 meas tran ho2 FIND v(outd) AT=2960n
