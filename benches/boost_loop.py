@@ -13,7 +13,10 @@ Then it runs benches/boost_loop.sp in the hold configuration of benches/include/
 by core_bcut, at hs_vod = 0, +0.3, -0.3 V. Devices are found by their nets (signoff renumbers devices, not nets). It
 refuses, printing no figure and exiting non-zero, if the netlist has no `core`, if a loop's net gates no device or a
 device that is not an NMOS (on the schematic: not exactly one), or if a simulation fails.
-Figures: od_<case>_v, pm_<case>_<loop>, boost_pm_deg (the worst), ugf_mhz (the lowest), lf_gain_db (the lowest).
+Each margin is the phase distance of T from -1 at its crossing, and counts only if the closed loop also settles after a
+kick (benches/boost_loop.sp, "Margin": the circuit with a loop cut need not be stable, so T alone cannot show it).
+Figures: od_<case>_v, pm_<case>_<loop>, decay_<case>_<loop>_db, boost_pm_deg (the worst), ugf_mhz (the lowest),
+lf_gain_db (the lowest).
 """
 import re
 import sys
@@ -24,6 +27,7 @@ import core_devices  # noqa: E402
 import macro  # noqa: E402
 
 ROOT = macro.ROOT
+DECAY_MAX_DB = -40   # the closed-loop check: the kick's swing from 30 to 40 us against that from 2 to 12 us
 CASES = [("zero", 0.0), ("pos", 0.3), ("neg", -0.3)]   # hs_vod: outp - outn held by the DC loop (+-0.15 V per side)
 # loop: (label, the net that drives the cut gates, what drives it)
 LOOPS = [("p", "x1_gcp", "boost amplifier p -> cascode M3"), ("n", "x1_gcn", "boost amplifier n -> cascode M4"),
@@ -125,22 +129,31 @@ def main():
         cut = cut_netlist(text, hierarchical)
         deck_body = (ROOT / "benches" / "boost_loop.sp").read_text()
         title, rest = deck_body.split("\n", 1)
-        if len(re.findall(r"(?m)^foreach l p n c$", rest)) != 1:
-            raise macro.SimulationFailed("benches/boost_loop.sp has no single 'foreach l p n c' line")
+        if len(re.findall(r"(?m)^set loops = \( p n c \)$", rest)) != 1:
+            raise macro.SimulationFailed("benches/boost_loop.sp has no single 'set loops = ( p n c )' line")
         results = {}
         for name, vod in CASES:
             values = {}
             for run, loops, cm_open in (("", "p n", False), ("_c", "c", True)):
                 deck = (f"{title}\n" + macro.header() + f".include {netlist}\n" + cut + hold_config(vod, cm_open)
-                        + "\n" + rest.replace("foreach l p n c", f"foreach l {loops}"))
+                        + "\n" + rest.replace("set loops = ( p n c )", f"set loops = ( {loops} )"))
                 got = macro.run(f"boost_{name}{run}", deck)
                 if run:
                     got = {k: v for k, v in got.items() if k.endswith("_c")}
                 values.update(got)
             pms = macro.require(values, "od_v", *(f"pm_{label}" for label, _, _ in LOOPS))
+            decays = macro.require(values, *(f"decay_db_{label}" for label, _, _ in LOOPS))
+            # A margin read from T is one only for a loop that is stable when closed (benches/boost_loop.sp, Margin):
+            # the closed-loop kick must have died away by 40 dB.
+            for k, ((label, _, _), decay) in enumerate(zip(LOOPS, decays)):
+                if decay > DECAY_MAX_DB:
+                    print(f"boost_loop bench: case {name}, loop {label}: the closed loop does not settle after a kick "
+                          f"({decay:.1f} dB, limit {DECAY_MAX_DB} dB): not stable", file=sys.stderr)
+                    pms[1 + k] = -180.0
             results[name] = dict(od=pms[0], pm={label: pm for (label, _, _), pm in zip(LOOPS, pms[1:])},
                                  ugf=[values.get(f"ugf_mhz_{label}") for label, _, _ in LOOPS],
-                                 lf=[values.get(f"lf_db_{label}") for label, _, _ in LOOPS])
+                                 lf=[values.get(f"lf_db_{label}") for label, _, _ in LOOPS],
+                                 decay={label: decay for (label, _, _), decay in zip(LOOPS, decays)})
     except (macro.SimulationFailed, OSError) as why:
         print(f"boost_loop bench: {why}", file=sys.stderr)
         return 1
@@ -151,6 +164,8 @@ def main():
         for label, pm in r["pm"].items():
             print(f"pm_{name}_{label} = {pm:.4f}")
             pms.append(pm)
+        for label, decay in r["decay"].items():
+            print(f"decay_{name}_{label}_db = {decay:.1f}")
         ugfs += [u for u in r["ugf"] if u is not None]
         lfs += [x for x in r["lf"] if x is not None]
     if min(pms) <= -180:

@@ -33,10 +33,23 @@
 * and prints pm_<case>_<loop> for each case and loop, boost_pm_deg = the worst, ugf_mhz = the lowest unity-gain
 * frequency, lf_gain_db = the lowest |T| at 100 Hz. Unless T at 100 Hz is real-positive and above 1, the deck prints
 * pm_<loop> = -180 (the loop lacks the negative-feedback sign or gain), and so does boost_pm_deg.
-* Phase: cph(T) (continuous) from 100 Hz, where T is real-positive, so the margin is 180 + cph(T) at the first 0 dB
-* crossing and cannot be taken from a wrapped phase; a "margin" above 180 deg (the phase risen above its
-* low-frequency value at the crossing) is not one, and the deck prints -180 for it.
-.param acv_p = 0 aci_p = 0 acv_n = 0 aci_n = 0 acv_c = 0 aci_c = 0
+* Margin: the phase distance of T from -1 at its first 0 dB crossing, 180 - |ph| with ph = cph(T) wrapped into
+* (-180, 180]. It equals 180 + ph whenever that lies in 0..180; it is a margin only for a loop that is stable when
+* closed, and Nyquist's count N = -P says so only with the number P of unstable poles of the circuit with the loop
+* cut, which a loop gain alone cannot tell. The cut circuit need not be stable: for loop c on the extracted core
+* both the control stack and the CM loop are open, so k and the output CM are both high-impedance nodes, coupled
+* through k's wiring (6 fF to vbcn, 2-3 fF to the tail node, vbn and do) and the bias nets; at tt, zero output,
+* that circuit oscillates near 170 kHz (P = 2), T's phase rises by 180 deg through the pair instead of falling,
+* and the crossing reads 250 deg, which is -110 deg: a 70 deg margin, the same as at full scale, where the pair
+* sits just left of the axis (design notes, issue 6, session 3). So the deck also shows each measured loop stable
+* when closed, in the time domain: with every injection at 0, a 100 ns, 10 nA kick into the loop's node x at 2 us,
+* and the swing of v(x) from 30 to 40 us must be 40 dB below its swing from 2 to 12 us (decay_db_<loop>);
+* otherwise benches/boost_loop.py prints -180 for that loop's margin (and for boost_pm_deg).
+.param acv_p = 0 aci_p = 0 acv_n = 0 aci_n = 0 acv_c = 0 aci_c = 0 kick_p = 0 kick_n = 0 kick_c = 0
+* the kicks of the closed-loop check (0 in the operating point and the ac runs)
+Ikp 0 bx_p DC 0 PULSE(0 {kick_p} 2u 10n 10n 100n 1)
+Ikn 0 bx_n DC 0 PULSE(0 {kick_n} 2u 10n 10n 100n 1)
+Ikc 0 bx_c DC 0 PULSE(0 {kick_c} 2u 10n 10n 100n 1)
 Vzp by_p bx_p DC 0 AC {acv_p}
 Izp 0 bx_p DC 0 AC {aci_p}
 Vzn by_n bx_n DC 0 AC {acv_n}
@@ -51,8 +64,10 @@ op
 let od_v = v(outp) - v(outn)
 let x_cm_v = (v(xp) + v(xn))/2
 print od_v x_cm_v
+* the loops this run measures (benches/boost_loop.py sets them)
+set loops = ( p n c )
 * each loop: voltage injection (its plot's name kept in pv), then current injection
-foreach l p n c
+foreach l $loops
   alterparam acv_$l = 1
   reset
   ac dec 40 100 100G
@@ -75,18 +90,27 @@ foreach l p n c
   if real(t[0]) > 1
     meas ac ugf_$l WHEN tmag=0 FALL=1
     meas ac ph_$l FIND tph AT=ugf_$l
-    let pm_$l = 180 + ph_$l
+    let phw_$l = ph_$l - 360*floor((ph_$l + 180)/360)
+    let pm_$l = 180 - abs(phw_$l)
     let ugf_mhz_$l = ugf_$l/1e6
-    if pm_$l > 180
-      echo "boost_loop: loop $l: the phase at the crossing lies above the low-frequency phase: not a margin"
-      let pm_$l = -180
-    end
     print pm_$l ugf_mhz_$l
   else
     echo "boost_loop: loop $l: Re T at 100 Hz is not above 1: no negative-feedback sign or gain"
     let pm_$l = -180
     print pm_$l
   end
+end
+* the closed-loop check: every injection at 0, a kick into each measured loop's node
+foreach l $loops
+  alterparam kick_$l = 10n
+end
+reset
+tran 10n 40u 0 20n
+foreach l $loops
+  meas tran swing_early_$l PP v(bx_$l) from=2u to=12u
+  meas tran swing_late_$l PP v(bx_$l) from=30u to=40u
+  let decay_db_$l = db(swing_late_$l/swing_early_$l)
+  print decay_db_$l
 end
 .endc
 .end
