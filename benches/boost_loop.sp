@@ -42,8 +42,9 @@
 * that circuit oscillates near 170 kHz (P = 2), T's phase rises by 180 deg through the pair instead of falling,
 * and the crossing reads 250 deg, which is -110 deg: a 70 deg margin, the same as at full scale, where the pair
 * sits just left of the axis (design notes, issue 6, session 3). So the deck also shows each measured loop stable
-* when closed, in the time domain: with every injection at 0, a 100 ns, 10 nA kick into the loop's node x at 2 us,
-* and the swing of v(x) from 30 to 40 us must be 40 dB below its swing from 2 to 12 us (decay_db_<loop>);
+* when closed, in the time domain: with every injection at 0, a 100 ns, 10 nA kick into the loop's node x at 2 us;
+* the kick's response (v(x) less v(x) of a run without the kick: at ss_cold the CM-open copy's operating point drifts
+* by about 1 uV/us in both) must swing 40 dB less from 30 to 40 us than from 2 to 12 us (decay_db_<loop>);
 * otherwise benches/boost_loop.py prints -180 for that loop's margin (and for boost_pm_deg).
 .param acv_p = 0 aci_p = 0 acv_n = 0 aci_n = 0 acv_c = 0 aci_c = 0 kick_p = 0 kick_n = 0 kick_c = 0
 * the kicks of the closed-loop check (0 in the operating point and the ac runs)
@@ -100,15 +101,23 @@ foreach l $loops
     print pm_$l
   end
 end
-* the closed-loop check: every injection at 0, a kick into each measured loop's node
+* the closed-loop check: every injection at 0; a run without the kick, then one with a kick into each measured loop's
+* node; the kick's own response is their difference (both on one 10 ns grid), so that a slow drift of the operating
+* point, which both runs share, does not count
+reset
+tran 10n 40u 0 20n
+linearize
+set pk = $curplot
 foreach l $loops
   alterparam kick_$l = 10n
 end
 reset
 tran 10n 40u 0 20n
+linearize
 foreach l $loops
-  meas tran swing_early_$l PP v(bx_$l) from=2u to=12u
-  meas tran swing_late_$l PP v(bx_$l) from=30u to=40u
+  let kick_resp_$l = v(bx_$l) - {$pk}.v(bx_$l)
+  meas tran swing_early_$l PP kick_resp_$l from=2u to=12u
+  meas tran swing_late_$l PP kick_resp_$l from=30u to=40u
   let decay_db_$l = db(swing_late_$l/swing_early_$l)
   print decay_db_$l
 end
