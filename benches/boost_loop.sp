@@ -39,9 +39,9 @@
 * cut, which a loop gain alone cannot tell. The cut circuit need not be stable: for loop c on the extracted core
 * both the control stack and the CM loop are open, so k and the output CM are both high-impedance nodes, coupled
 * through k's wiring (6 fF to vbcn, 2-3 fF to the tail node, vbn and do) and the bias nets; at tt, zero output,
-* that circuit oscillates near 170 kHz (P = 2), T's phase rises by 180 deg through the pair instead of falling,
+* that circuit oscillates at about 175 kHz (P = 2), T's phase rises by 180 deg through the pair instead of falling,
 * and the crossing reads 250 deg, which is -110 deg: a 70 deg margin, the same as at full scale, where the pair
-* sits just left of the axis (design notes, issue 6, session 3). So the deck also shows each measured loop stable
+* sits just left of the axis (design notes, issue 6, session 3, B1). So the deck also shows each measured loop stable
 * when closed, in the time domain: with every injection at 0, a 100 ns, 10 nA kick into the loop's node x at 2 us;
 * the kick's response (v(x) less v(x) of a run without the kick: at ss_cold the CM-open copy's operating point drifts
 * by about 1 uV/us in both) must swing 40 dB less from 30 to 40 us than from 2 to 12 us (decay_db_<loop>);

@@ -470,3 +470,63 @@ I6. **The layout table followed the second round (MLR as a stack of three, MEG o
     devices, three inner nets (lr1, lr2, eg) and their places in the CMFB rows (MLR2 and MLR3 mirrored in the PMOS
     row, MEG and MEG2 mirrored in the half-tail row) were added to layout/core.tcl; DRC and LVS clean, 18787 um2
     (signoff run signoff/core.toml --only drc,lvs, 2026-12-25); docs/core-layout.png redrawn (make layout-png).
+
+### Local loops and hold CM loop gain on the extraction (issue 6, session 3)
+
+Runs: `signoff sim signoff/railtrim.toml BENCH --corner C --samples 0` (extracted core unless `--schematic`),
+2026-12-25; "scratch" runs are ngspice on copies of the decks that those runs wrote (same netlists and corner headers),
+in /tmp, with the change named.
+
+B1. **boost_loop refused the control stack's loop (c) on the extracted core at tt and ff_hot: a crossing phase of
+    250.4 deg above its low-frequency phase (zero output), printed as -180.** Not the cut: every one of M8's 8
+    fingers gated by ctl_o moves to by_c, the nets keep their names on the extraction (x2_k, x2_d8, ctl_o), and the
+    schematic reads the same loop with the same cut. T of loop c from 1 Hz to 1 GHz (scratch, tt, the bench's
+    zero-output and +full-scale loop-c decks, 40 points a decade): on both netlists 52.3-53.0 dB flat up to about
+    30 kHz, crossing 0 dB at 19.2 MHz (extracted) and 28.9 MHz (schematic). On the extraction T has a sharp peak,
+    66.4 dB at 158 kHz (13.6 dB above the flat gain; the schematic has a 1.4 dB bump there), through which the phase
+    rises by 180 deg at zero output and falls by 180 deg at +full scale; above 250 kHz the two cases are one curve,
+    360 deg apart, so the crossing phase 250.4 deg is -109.6 deg: a 70.4 deg distance from -1 in both. Cause: the peak
+    is a pole pair of the cut circuit, in which both the stack and (by the bench's design, ctl_i held) the CM loop are
+    open, so that k and the output CM are both high-impedance nodes. The pair involves the bias nets: holding vbp or
+    vbn with 1 uF removes it (scratch AC runs of the cut circuit); k's wiring couplings on the extraction (6.2 fF to
+    vbcn, 2.3 fF to the tail node, 1.8 fF to vbn, 2.8 fF to do) tip it into the right half-plane (with those four
+    set to zero the phase falls through it and the margin reads 68.5 deg). Transients (scratch, tt, zero output, 20
+    nA for 1 us into both outputs): with M8's gate held at its operating point (the cut circuit) the circuit
+    oscillates at 175 kHz (ctl 435 mV p-p, output CM 6.4 mV p-p, sustained from 10 to 60 us); with loop c closed
+    (the circuit the bench must show stable) the kick has died within 10 us (ctl swing under 0.1 uV after 10 us). So
+    the cut circuit has P = 2, T passes 180 deg while |T| is above 50 dB and encircles -1 twice counter-clockwise,
+    N = -2: the closed loop is stable, and the rule "a crossing phase above the low-frequency phase is not a margin"
+    held only for a stable cut circuit. Not a defect of the drawn circuit: in the whole circuit the stack holds k
+    (crossing at 19 MHz) and cm_loop measures the CM loop with the stack closed. Fix (bench): the margin is T's phase
+    distance from -1 at its crossing, 180 - |ph| with ph wrapped into (-180, 180] (equal to the old 180 + ph
+    whenever that lay within 0..180), and it counts only if the closed loop settles: every injection at 0, a 10 nA,
+    100 ns kick into the loop's node, whose response must swing 40 dB less from 30 to 40 us than from 2 to 12 us
+    (decay_<case>_<loop>_db); otherwise -180. With M8's gate held during the check (scratch, tt, zero output) the
+    response grows instead (+23.7 dB) and the loop is refused. boost_pm on the extraction: 70.42 (tt), 69.70
+    (ff_hot), 71.23 deg (ss_cold), each the control stack's loop (71.23-73.82 deg over the cases at ss_cold); the
+    boost loops p and n 72.5-84.3 deg; every kick response 95-136 dB down (boost_loop at each corner, extracted
+    core).
+B2. **The first form of that check refused loop c at ss_cold: its swing fell only 29.7 dB.** Cause: in the CM-open
+    copy at ss_cold the operating point drifts by about 1 uV/us, with or without the kick (scratch transient of
+    200 us: the kick's own response has gone within 0.5 us; the drift, 0.4 uV/us on the output CM, runs from t = 0).
+    Fix: the check reads the kick's own response, the kicked run less a run without the kick on one 10 ns grid:
+    -108.9 dB for loop c at ss_cold, zero output (scratch), pm 71.2 deg.
+B3. **cm_hold_gain (>= 20 dB) stays missed; the pending row's next step (the main tail referenced through its own
+    x-tracking stack, like M8) has a ceiling under 20 dB at tt and ss_cold.** Attempt, at the idea's bound: M9's drain
+    held at the tail node's DC level and its current copied into the tail by a controlled source, so that
+    g_ds,M9 = 0 above 0.2 nHz, which no real tracking stack can beat (scratch cm_loop runs, schematic core, the
+    same change in every copy of the core in the deck). Hold loop gain at 10 kHz, zero / full-scale output:
+
+    | corner  | as built (dB)  | g_ds,M9 = 0 (dB) | G_cm zero / full scale (uS) | cm_pm as built / bound (deg) |
+    |---------|----------------|------------------|-----------------------------|------------------------------|
+    | tt      | 15.48 / 12.38  | 21.41 / 18.31    | 22.5 / 16.3                 | 74.1 / 73.8                  |
+    | ss_cold | 13.70 / 8.90   | 19.62 / 14.79    | 20.5 / 12.6                 | 75.1 / 74.7                  |
+    | ff_hot  | 17.22 / 15.66  | 23.17 / 21.60    | 25.7 / 21.9                 | 72.5 / 72.1                  |
+
+    The main tail's g_ds is worth 5.9-6.0 dB at every corner, as note 6's T = (G_cm - beta g_ds,split) /
+    (beta (g_ds,split + g_ds,M9)) predicts with g_ds,M9 = g_ds,split; the full-scale case, which the row takes, is
+    still 1.7 (tt) and 5.2 dB (ss_cold) short, because the CMFB pairs lose G_cm at +-0.15 V per side (-2.8 dB at
+    tt, -4.2 dB at ss_cold). Not built: a real stack reaches less than the bound, costs about 1.6 uA (note 6;
+    idd 28.28 uA on the extraction against 30) and adds a local loop of its own. What the row needs besides: the
+    CMFB's G_cm held at full scale (its pairs' linear range: pairs, half-tails, degeneration, which the CMFB's
+    mismatch work owns in this session), or a smaller g_ds,split, whose gate area on ctl costs cm_pm (notes 12 a, 13).
