@@ -523,6 +523,11 @@ B3. **cm_hold_gain (>= 20 dB) stays missed; the pending row's next step (the mai
     | ss_cold | 13.70 / 8.90   | 19.62 / 14.79    | 20.5 / 12.6                 | 75.1 / 74.7                  |
     | ff_hot  | 17.22 / 15.66  | 23.17 / 21.60    | 25.7 / 21.9                 | 72.5 / 72.1                  |
 
+    On the extracted core (scratch runs of the deck that `signoff sim ... cm_loop --corner tt` wrote, the corner's
+    model and supply lines changed for ff_hot; the 16 fingers of M9 changed alike): as built 15.58 / 12.50 (tt) and
+    17.33 / 15.77 dB (ff_hot), bound 21.51 / 18.41 and 23.27 / 21.71 dB, cm_pm 71.2 -> 70.8 and 68.6 -> 68.1 deg; at
+    ss_cold the hold cases' .op leaves x's CM at 0.618 V on the extraction, with or without the change (as
+    railtrim:spec:cm_pm), so the bench gives no figure there.
     The main tail's g_ds is worth 5.9-6.0 dB at every corner, as note 6's T = (G_cm - beta g_ds,split) /
     (beta (g_ds,split + g_ds,M9)) predicts with g_ds,M9 = g_ds,split; the full-scale case, which the row takes, is
     still 1.7 (tt) and 5.2 dB (ss_cold) short, because the CMFB pairs lose G_cm at +-0.15 V per side (-2.8 dB at
