@@ -505,7 +505,8 @@ B1. **boost_loop refused the control stack's loop (c) on the extracted core at t
     response grows instead (+23.7 dB) and the loop is refused. boost_pm on the extraction: 70.42 (tt), 69.70
     (ff_hot), 71.23 deg (ss_cold), each the control stack's loop (71.23-73.82 deg over the cases at ss_cold); the
     boost loops p and n 72.5-84.3 deg; every kick response 95-136 dB down (boost_loop at each corner, extracted
-    core).
+    core). On the schematic the rule changes nothing: 67.79 (tt), 68.59 (ss_cold), 66.91 deg (ff_hot), as before
+    (boost_loop --schematic at each corner).
 B2. **The first form of that check refused loop c at ss_cold: its swing fell only 29.7 dB.** Cause: in the CM-open
     copy at ss_cold the operating point drifts by about 1 uV/us, with or without the kick (scratch transient of
     200 us: the kick's own response has gone within 0.5 us; the drift, 0.4 uV/us on the output CM, runs from t = 0).
