@@ -527,12 +527,12 @@ B3. **cm_hold_gain (>= 20 dB) stays missed; the pending row's next step (the mai
     On the extracted core (scratch runs of the deck that `signoff sim ... cm_loop --corner tt` wrote, the corner's
     model and supply lines changed for ff_hot; the 16 fingers of M9 changed alike): as built 15.58 / 12.50 (tt) and
     17.33 / 15.77 dB (ff_hot), bound 21.51 / 18.41 and 23.27 / 21.71 dB, cm_pm 71.2 -> 70.8 and 68.6 -> 68.1 deg; at
-    ss_cold the hold cases' .op leaves x's CM at 0.618 V on the extraction, with or without the change (as
-    railtrim:spec:cm_pm), so the bench gives no figure there.
+    ss_cold the bench gives no figure on the extraction: as built its hold cases' .op leaves x's CM at 0.618 V
+    (railtrim:spec:cm_pm), and with the change already the track case's .ac ran at another operating point.
     The main tail's g_ds is worth 5.9-6.0 dB at every corner, as note 6's T = (G_cm - beta g_ds,split) /
     (beta (g_ds,split + g_ds,M9)) predicts with g_ds,M9 = g_ds,split; the full-scale case, which the row takes, is
     still 1.7 (tt) and 5.2 dB (ss_cold) short, because the CMFB pairs lose G_cm at +-0.15 V per side (-2.8 dB at
     tt, -4.2 dB at ss_cold). Not built: a real stack reaches less than the bound, costs about 1.6 uA (note 6;
     idd 28.28 uA on the extraction against 30) and adds a local loop of its own. What the row needs besides: the
-    CMFB's G_cm held at full scale (its pairs' linear range: pairs, half-tails, degeneration, which the CMFB's
-    mismatch work owns in this session), or a smaller g_ds,split, whose gate area on ctl costs cm_pm (notes 12 a, 13).
+    CMFB's G_cm held at full scale (its pairs' linear range over +-0.15 V: pair current and degeneration; not
+    changed here), or a smaller g_ds,split, whose gate area on ctl costs cm_pm (notes 12 a, 13).
