@@ -505,7 +505,9 @@ B1. **boost_loop refused the control stack's loop (c) on the extracted core at t
     response grows instead (+23.7 dB) and the loop is refused. boost_pm on the extraction: 70.42 (tt), 69.70
     (ff_hot), 71.23 deg (ss_cold), each the control stack's loop (71.23-73.82 deg over the cases at ss_cold); the
     boost loops p and n 72.5-84.3 deg; every kick response 95-136 dB down (boost_loop at each corner, extracted
-    core). On the schematic the rule changes nothing: 67.79 (tt), 68.59 (ss_cold), 66.91 deg (ff_hot), as before
+    core). The CM loop's opening (ctl_i held) also takes the split tails' gate load off ctl_o; with a dummy of their
+    16 fingers on ctl_o (drains at the tail node's DC level; scratch, tt, zero output) loop c crosses at 8.3 MHz
+    instead of 19.2 and keeps 69.0 deg. On the schematic the rule changes nothing: 67.79 (tt), 68.59 (ss_cold), 66.91 deg (ff_hot), as before
     (boost_loop --schematic at each corner).
 B2. **The first form of that check refused loop c at ss_cold: its swing fell only 29.7 dB.** Cause: in the CM-open
     copy at ss_cold the operating point drifts by about 1 uV/us, with or without the kick (scratch transient of
