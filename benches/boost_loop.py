@@ -66,9 +66,34 @@ def flat_core(text):
     return ports, out
 
 
-def cut_netlist(text, hierarchical):
+def ctl_i_load(body, supplies=("vss", "vdd")):
+    """For the copy whose CM loop is open: a dummy of every MOS gated by ctl_i (the split tails), its gate on ctl_o
+    and its drain and source on nodes held at their nets' DC level, so that ctl_o keeps the split tails' gate load
+    while ctl_i is held (and their current stays out of the circuit)."""
+    lines, held = [], []
+    for line in body:
+        tok = line.split()
+        if tok[0][0] not in "xXmM":
+            continue
+        nodes = [t for t in tok[1:] if "=" not in t]
+        params = [t for t in tok[1:] if "=" in t]
+        if "mos" in nodes[-1].lower() and len(nodes) == 5 and nodes[1] == "ctl_i":
+            d, _, s, b, model = nodes
+            d, s = [n if n in supplies else f"{n}_held" for n in (d, s)]
+            held += [n for n in (nodes[0], nodes[2]) if n not in supplies and n not in held]
+            lines.append(" ".join([f"{tok[0][0]}dum_{tok[0]}", d, "ctl_o", s, b, model] + params))
+    if not lines:
+        raise macro.SimulationFailed("core: no device has its gate on ctl_i (the split tails)")
+    for n in held:
+        lines += [f"Rhold_{n} {n} {n}_lp 1G", f"Chold_{n} {n}_lp vss 1", f"Ehold_{n} {n}_held vss {n}_lp vss 1"]
+    return [f"* the split tails' gate load on ctl_o: {len(lines) - 3 * len(held)} dummies, drains held at DC"] + lines
+
+
+def cut_netlist(text, hierarchical, ctl_load=False):
     ports, body = flat_core(text)
     notes, extra = [], []
+    if ctl_load:
+        notes += ctl_i_load(body)
     for label, net, what in LOOPS:
         hits = 0
         for k, line in enumerate(body):
@@ -100,7 +125,10 @@ def cut_netlist(text, hierarchical):
 
 # The control stack (c) is an inner loop of the CM loop: it is measured with the CM loop open above 1 Hz (ctl_i held
 # at its operating point through a 1 GOhm / 1 F low-pass of ctl_o), so that its own stability is shown; the CM loop,
-# with the stack closed inside it, is cm_loop's. The boost loops (p, n) are measured with every other loop closed.
+# with the stack closed inside it, is cm_loop's. Holding ctl_i would also take the split tails' gate load off ctl_o:
+# that copy of the core carries a dummy of each split-tail device on ctl_o (ctl_i_load), so that the stack is shown
+# stable with the load that it has in the circuit whose CM loop cm_loop opens. The boost loops (p, n) are measured
+# with every other loop closed.
 CM_OPEN = """* the CM loop opened above 1 Hz for loop c: ctl_i follows ctl_o only at DC
 Rcmo ctl cmlp 1G
 Ccmo cmlp 0 1
@@ -126,7 +154,7 @@ def main():
         text = netlist.read_text()
         cells = core_devices.subckts(text)
         hierarchical = "ota" in cells or "cmfb" in cells
-        cut = cut_netlist(text, hierarchical)
+        cuts = {False: cut_netlist(text, hierarchical), True: cut_netlist(text, hierarchical, ctl_load=True)}
         deck_body = (ROOT / "benches" / "boost_loop.sp").read_text()
         title, rest = deck_body.split("\n", 1)
         if len(re.findall(r"(?m)^set loops = \( p n c \)$", rest)) != 1:
@@ -135,7 +163,7 @@ def main():
         for name, vod in CASES:
             values = {}
             for run, loops, cm_open in (("", "p n", False), ("_c", "c", True)):
-                deck = (f"{title}\n" + macro.header() + f".include {netlist}\n" + cut + hold_config(vod, cm_open)
+                deck = (f"{title}\n" + macro.header() + f".include {netlist}\n" + cuts[cm_open] + hold_config(vod, cm_open)
                         + "\n" + rest.replace("set loops = ( p n c )", f"set loops = ( {loops} )"))
                 got = macro.run(f"boost_{name}{run}", deck)
                 if run:

@@ -28,7 +28,9 @@
 * While loop p or n is measured every other loop stays closed (their injection sources at 0). Loop c is an inner
 * loop of the CM loop: benches/boost_loop.py runs it in a second copy of the deck whose CM loop is open above 1 Hz
 * (ctl_i held at its operating point), so that the stack's own stability is shown; cm_loop measures the CM loop
-* with the stack closed inside it.
+* with the stack closed inside it. That copy's core carries a dummy of each split-tail device with its gate on ctl_o
+* and its drain held at the tail node's DC level, so that ctl_o keeps the split tails' gate load that holding ctl_i
+* takes away (at tt, zero output, on the extraction loop c then crosses at 8.3 MHz instead of 19.2).
 * This deck is one case (the hold configuration's hs_vod); benches/boost_loop.py runs it at hs_vod = 0, +0.3, -0.3 V
 * and prints pm_<case>_<loop> for each case and loop, boost_pm_deg = the worst, ugf_mhz = the lowest unity-gain
 * frequency, lf_gain_db = the lowest |T| at 100 Hz. Unless T at 100 Hz is real-positive and above 1, the deck prints
