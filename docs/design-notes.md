@@ -505,9 +505,7 @@ B1. **boost_loop refused the control stack's loop (c) on the extracted core at t
     response grows instead (+23.7 dB) and the loop is refused. boost_pm on the extraction: 70.42 (tt), 69.70
     (ff_hot), 71.23 deg (ss_cold), each the control stack's loop (71.23-73.82 deg over the cases at ss_cold); the
     boost loops p and n 72.5-84.3 deg; every kick response 95-136 dB down (boost_loop at each corner, extracted
-    core). The CM loop's opening (ctl_i held) also takes the split tails' gate load off ctl_o; with a dummy of their
-    16 fingers on ctl_o (drains at the tail node's DC level; scratch, tt, zero output) loop c crosses at 8.3 MHz
-    instead of 19.2 and keeps 69.0 deg. On the schematic the rule changes nothing: 67.79 (tt), 68.59 (ss_cold), 66.91 deg (ff_hot), as before
+    core; before B4). On the schematic the rule changes nothing: 67.79 (tt), 68.59 (ss_cold), 66.91 deg (ff_hot), as before
     (boost_loop --schematic at each corner).
 B2. **The first form of that check refused loop c at ss_cold: its swing fell only 29.7 dB.** Cause: in the CM-open
     copy at ss_cold the operating point drifts by about 1 uV/us, with or without the kick (scratch transient of
@@ -538,3 +536,13 @@ B3. **cm_hold_gain (>= 20 dB) stays missed; the pending row's next step (the mai
     idd 28.28 uA on the extraction against 30) and adds a local loop of its own. What the row needs besides: the
     CMFB's G_cm held at full scale (its pairs' linear range over +-0.15 V: pair current and degeneration; not
     changed here), or a smaller g_ds,split, whose gate area on ctl costs cm_pm (notes 12 a, 13).
+B4. **Loop c's CM-open copy had lost the split tails' gate load on ctl_o.** Cause: holding ctl_i (the bench's way to
+    open the CM loop) takes the 16 split-tail fingers' gates off the stack's output, although the circuit whose
+    stability loop c must show (the one whose CM loop cm_loop cuts between ctl_o and ctl_i) keeps that load on
+    ctl_o. Fix (bench): that copy of the core carries a dummy of each device gated by ctl_i, its gate on ctl_o and
+    its drain held at its net's DC level (benches/boost_loop.py, ctl_i_load), so the load is there and the split
+    current is not. Loop c then crosses at 8.3 MHz instead of 19.2 (scratch, tt, zero output) and boost_pm on the
+    extraction is 68.98 (tt), 66.99 (ff_hot), 70.79 deg (ss_cold), each the control stack's loop (68.98-69.04,
+    66.99-67.04, 70.79-75.34 deg over the cases), the boost loops p and n unchanged at 72.5-84.3 deg, every kick
+    response 89-136 dB down (boost_loop at each corner, extracted core); on the schematic 69.57 (tt),
+    67.31 (ff_hot), 71.46 deg (ss_cold) (boost_loop --schematic at each corner).

@@ -24,7 +24,7 @@ failing case in short, the test or run that shows it in this project, and its st
 | DR13 | held CM in hold: x floats, the tail's g_ds makes a second CM path; the old hold case read its gain where x's 1 GOhm still held it | `cm_track`, `cm_track_mc`, `cm_track_lowv_hot`, `macro_start` (start_cm) at every corner; `cm_loop` reads the hold loop gain at 10 kHz and takes the hold margin above x's DC pole (project row cm_hold_gain >= 20 dB); fault cm_sign_track | cm_track met at every corner: 3.66 (tt), 6.39 (ss_cold), 2.38 mV (ff_hot); cm_track_lowv_hot 5.97, 6.19, 6.08 mV; start_cm 0.64, 3.00, 0.70 mV; cm_hold_gain missed: 12.5 (tt), 15.8 dB (ff_hot), not measured at ss_cold (pending); fault cm_sign_track: see the faults line of the same run (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25) |
 | DR14 | headroom: tail short at ss_cold, NMOS cascode short at ff_hot, PMOS stack short at 1.08 V, 85 C | `headroom` (rows headroom_margin, headroom_lowv_hot; on the extracted core, every finger), three attempts in docs/design-notes.md (issue 6: (b) notes 2-3 and 8, (a) note 16, the third note 17) | pending after three recorded attempts: -203.6 (tt), -179.0 (ss_cold), -271.4 mV (ff_hot), lowv_hot -261 to -271 mV, the worst device the lower device of the MEG reference stack; before that stack -74.6, -85.3, -112.9 mV; the OTA alone cannot close the window at ff_hot (0.569 V needed at a 0.43 V output); gain_err, settle and cm_track met at every corner and at 1.08 V, 85 C (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25) |
 | DR15 | phase order: s_fl's NMOS gate turned on 60 ps after s_in's PMOS gate turned off | each phase waits for both gates of the switch it follows, through 5 sg13g2_dlygate4sd3_1 per feedback input; `function` prints the least gap at the TG gates (rows phase_gap at every corner, phase_gap_ff_cold at ff, 0 C, 1.32 V); tests/test_function_gap.py, tests/test_gates2spice.py | phase_gap 1.78 (tt), 2.48 (ss_cold), 1.50 (ff_hot) and 1.28 ns (ff, 0 C, 1.32 V); function 0.156, 0.179, 0.402 mV (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25) |
-| DR16 | the boost loops (and any local loop) had no stability bench | `boost_loop`: Middlebrook at each loop's own node (gcp, gcn, and the CMFB control stack at M8's gate, with the CM loop open), hold load, outputs at 0 and +-full scale, every corner, on the extracted core (row boost_pm >= 60 deg); settle's 5 us reference | boost loops p, n 72.5-84.3 deg, the control stack 69.70-73.82 deg, every case at every corner on the extracted core: boost_pm 70.42 (tt), 69.70 (ff_hot), 71.23 deg (ss_cold) (signoff sim boost_loop at each corner, extracted core, 2026-12-25, after the bench's margin rule was corrected: the stack's cut circuit, with the CM loop open, oscillates at tt on the extraction, so each margin is T's distance from -1 and counts only if a kick into the closed loop dies away; design notes, issue 6 session 3, B1-B2); on the schematic 67.79 (tt), 68.59 (ss_cold), 66.91 deg (ff_hot) with the corrected rule, as before it (signoff sim boost_loop --schematic at each corner, 2026-12-25) |
+| DR16 | the boost loops (and any local loop) had no stability bench | `boost_loop`: Middlebrook at each loop's own node (gcp, gcn, and the CMFB control stack at M8's gate, with the CM loop open), hold load, outputs at 0 and +-full scale, every corner, on the extracted core (row boost_pm >= 60 deg); settle's 5 us reference | boost loops p, n 72.5-84.3 deg, the control stack 66.99-75.34 deg, every case at every corner on the extracted core: boost_pm 68.98 (tt), 66.99 (ff_hot), 70.79 deg (ss_cold); on the schematic 69.57, 67.31, 71.46 deg (signoff sim boost_loop at each corner, extracted and --schematic, 2026-12-25). The bench's margin rule was corrected: the stack's cut circuit, with the CM loop open, oscillates at tt on the extraction, so each margin is T's distance from -1 and counts only if a kick into the closed loop dies away; the CM-open copy keeps the split tails' gate load on ctl_o (design notes, issue 6 session 3, B1, B2, B4) |
 | DR17 | cm_loop and dm_loop used ideal Cs and a source on x; a "full-scale track" case would run at zero differential | both load the core with the real sampler, gates static in track and hold; full-scale cases in hold only; each case prints its output difference | built; cm_pm 71.2 (tt), 68.6 deg (ff_hot), refused at ss_cold, where the hold cases' .op on the extraction settles x's CM at 0.618 V (pending); dm_pm 86.6, 86.0 deg, refused at ss_cold for the same operating point (pending) (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25); what moved to the real sampler: design notes, issue 6, cm part note 4, and notes 24-31 |
 | DR18 | references and clocks from ideal sources | benches/include/chip_pins.spice: vocm, vicm through 1 kOhm with 10 pF, clocks through sg13g2_buf_2, in macro_env.spice and benches/macro.py (function, settle, cm_track, gain, idd, sfdr, trim) | built; what moved (design notes 24-31): function 0.1302 -> 0.1311 mV (tt), settle 0 -> 0.0001 mV (tt), cm_track 9.236 -> 9.283 mV (tt), each under 0.05 mV (signoff sim, schematic, issue 2's core, 2026-12-25) |
 | DR19 | DR8's fault (C_L doubled) cannot fail settle, and the design is not weakened to make it | one recorded run, C_L doubled in a scratch copy of benches/macro.py | settle err_mv 0.0001 -> 0.0008 mV (tt) and 0.001 -> 0.005 mV (tt process, 1.08 V, 85 C): the 5 us reference sees the slower output (signoff sim settle, tt, schematic, scratch copy of commit d44b3e7, 2026-12-25); no [[fault]] |
