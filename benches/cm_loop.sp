@@ -7,13 +7,15 @@
 *   stable CM loop: output CM up -> ctl_o up -> split tail current up -> output CM down).
 * Both injections run on one copy of the circuit, one .ac after the other (the AC magnitudes of vz and iz swapped
 * between them); each .ac starts from the case's .op, and an .op after each .ac must land on the same point (outputs
-* within 0.1 mV), so both see the same operating point. One copy, not one per injection: with two identical copies
-* of the high-gain DC loop in one netlist, gmin and source stepping failed at ss_cold on the full-scale hold case and
-* the transient .op that ngspice fell back to had not settled (x's CM 80 mV off); one copy converges (design notes,
-* issue 6, cm part 2). The three cases run one after another, one .op each; a hold case first solves its .op with
-* s_bp closed (x at vicm, the same DC point), then opens s_bp and solves again from there (ngspice starts an .op
-* from the last solution). A case whose .op did not settle the DC loop (|fb - (od - vod)| > 1 mV) or left x's CM
-* more than 20 mV from vicm fails the row.
+* within 0.1 mV), so both see the same operating point. One copy, not one per injection (design notes, issue 6, cm
+* part 2). The three cases run one after another, one .op each.
+* Operating point: the bench runs through benches/from_track.py (railtrim.toml), which first solves this circuit in
+* track (trk = 1: x held at vicm by s_bp, outputs shorted by s_rst) and gives this run every node of that state as
+* a .nodeset, so that each case's Newton iteration starts where the circuit comes from and converges on the case's
+* own point (an .op in ngspice always starts anew: an earlier .op gives the next no start; on the extracted core at
+* ss_cold gmin and source stepping failed on the hold cases and the transient op that ngspice fell back to left x's
+* CM at 0.618 V; design notes, issue 6, session 3). A case whose .op did not settle the DC loop
+* (|fb - (od - vod)| > 1 mV) or left x's CM more than 20 mV from vicm fails the row.
 * Every copy is the real neighbourhood of the core (DR17): the bias cell, the core, the real sampler cell with its
 * switch gates held static at vdd/0, 1 pF per output. Nothing drives x but the sampler and the loop's own DC path.
 *   t0  track: s_in, s_bp, s_rst closed, s_fl open. s_bp holds x at vicm, s_rst shorts outp to outn, so the
@@ -57,8 +59,8 @@ vsrst s_rst 0 {vdd*trk}
 vsrstb s_rst_b 0 {vdd*(1-trk)}
 vsfl s_fl 0 {vdd*(1-trk)}
 vsflb s_fl_b 0 {vdd*trk}
-* the output difference that the hold case's DC loop sets (vfs = 0.3 V is stepped in the .control below) (a source, so that a hold case can step it)
-vvod vodn 0 dc 0
+* the output difference that the hold case's DC loop sets (vod: 0, or vfs = 0.3 V in the full-scale case)
+vvod vodn 0 dc {vod}
 .include benches/include/trim_nominal.spice
 
 * one copy of the case: the loop is open between x (ctl_o) and y (ctl_i), closed outside. In hold x's DC path is
@@ -93,13 +95,11 @@ iz 0 cvx dc 0 ac 0
 xg vdd vss vicm vocm t0 t1 t2 t3 gp gn cmgm
 vgp gp vocm dc {vod/2} ac 1
 vgn gn vocm dc {-vod/2} ac 1
-* start each operating point near the balanced state
-.nodeset v(xcv.outp)={vocm+vod/2} v(xcv.outn)={vocm-vod/2}
-.nodeset v(xcv.xp)={vicm} v(xcv.xn)={vicm} v(xcv.fb)=0
-* and 1 TOhm from every node to ground (rshunt), as the whole-macro decks have it: the full-scale hold case's .op
-* failed at ss_cold without it (design notes, issue 6). Beside x's 1 GOhm DC path it moves x by 0.1% of its level
-* (under 1 mV, inside the guard's 20 mV) and nothing at the loop's frequencies.
-.options rshunt=1e12
+* the operating point's start (benches/include/op_start.spice: outputs at vocm -/+ vod/2, x at vicm, 1 TOhm per node;
+* beside x's 1 GOhm DC path rshunt moves x by 0.1% of its level, under 1 mV), under the track state's nodes that
+* benches/from_track.py adds
+.include benches/include/op_start.spice
+Xstart xcv.outp xcv.outn xcv.xp xcv.xn op_start od={vod}
 
 .control
 set num_threads=1
@@ -125,27 +125,6 @@ foreach k 0 1 2
   end
   reset
   save cvx cvy vz#branch vgp#branch vgn#branch xcv.outp xcv.outn xcv.fb xcv.xp xcv.xn vicm
-  if $k > 0
-*   hold: a first .op with s_bp still closed (x clamped at vicm, the hold's own DC point) gives the next .op its start;
-*   from scratch, gmin and source stepping failed at ss_cold (note in docs/design-notes.md)
-    let vddv = @vdd[dc]
-    set vddn = "$&vddv"
-    alter vvod dc = 0
-    alter vsbp dc = $vddn
-    alter vsbpb dc = 0
-    op
-    alter vsbp dc = 0
-    alter vsbpb dc = $vddn
-    if $k = 2
-*     full scale: step the DC loop's target to vfs in thirds, each .op starting from the last
-      op
-      alter vvod dc = 0.1
-      op
-      alter vvod dc = 0.2
-      op
-      alter vvod dc = 0.3
-    end
-  end
   op
   let od = v(xcv.outp) - v(xcv.outn)
   let dcerr = abs(v(xcv.fb) - (od - @vvod[dc]))

@@ -7,9 +7,12 @@
 * the loop; the bias is the real cell; 1 pF per output; x's DC path 1 GOhm to vicm.
 * Cases: held output difference 0 and full scale both ways (hs_vod = 0, +0.3, -0.3 V, +-0.15 V per side), set by
 * the hold configuration's differential DC loop; each case prints the output difference it ran at (od_<case>_v) and
-* its margin (pm_<case>); pm_deg is the worst of the three.
+* its margin (pm_<case>); pm_deg is the worst of the three. A case whose .op left x's CM more than 20 mV from vicm
+* (x_cm_v) has no margin (-180): the hold's operating point was not reached.
+* Operating point: the bench runs through benches/from_track.py (railtrim.toml), which first solves this circuit in
+* track (hs_trk = 1) and gives this run every node of that state as a .nodeset (design notes, issue 6, session 3).
 .include benches/include/hold_static.spice
-.save v(outp) v(outn) v(outp_c) v(outn_c) i(vip) i(vin) v(xp) v(xn)
+.save v(outp) v(outn) v(outp_c) v(outn_c) i(vip) i(vin) v(xp) v(xn) v(vicm)
 .control
 set num_threads=1
 * ---- case zero: outp - outn held at 0 V
@@ -22,6 +25,8 @@ let od_zero_v = v(outp) - v(outn)
 let x_cm_v = (v(xp) + v(xn))/2
 let out_cm_v = (v(outp) + v(outn))/2
 print od_zero_v x_cm_v out_cm_v
+let x_bad = abs(x_cm_v - v(vicm)) gt 0.02
+set xbad_zero = "$&x_bad"
 alterparam ac_v = 1
 reset
 ac dec 40 10k 10G
@@ -42,16 +47,22 @@ let tph = 180/pi*cph(t)
 let lf_sign = real(t[0])
 let lf_gain_db = tmag[0]
 print lf_sign lf_gain_db
-if lf_sign > 0
-  meas ac ugf WHEN tmag=0 FALL=1
-  meas ac phu FIND tph AT=ugf
-  let ugf_zero_mhz = ugf/1e6
-  let pm_zero = 180 + phu
-  print ugf_zero_mhz pm_zero
-else
-  echo "dm_loop: case zero: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
+if $xbad_zero > 0
+  echo "dm_loop: case zero: x CM is more than 20 mV from vicm: the .op did not settle, no phase margin"
   let pm_zero = -180
   print pm_zero
+else
+  if lf_sign > 0
+    meas ac ugf WHEN tmag=0 FALL=1
+    meas ac phu FIND tph AT=ugf
+    let ugf_zero_mhz = ugf/1e6
+    let pm_zero = 180 + phu
+    print ugf_zero_mhz pm_zero
+  else
+    echo "dm_loop: case zero: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
+    let pm_zero = -180
+    print pm_zero
+  end
 end
 * ---- case pos: outp - outn held at 0.3 V
 alterparam hs_vod = 0.3
@@ -63,6 +74,8 @@ let od_pos_v = v(outp) - v(outn)
 let x_cm_v = (v(xp) + v(xn))/2
 let out_cm_v = (v(outp) + v(outn))/2
 print od_pos_v x_cm_v out_cm_v
+let x_bad = abs(x_cm_v - v(vicm)) gt 0.02
+set xbad_pos = "$&x_bad"
 alterparam ac_v = 1
 reset
 ac dec 40 10k 10G
@@ -83,16 +96,22 @@ let tph = 180/pi*cph(t)
 let lf_sign = real(t[0])
 let lf_gain_db = tmag[0]
 print lf_sign lf_gain_db
-if lf_sign > 0
-  meas ac ugf WHEN tmag=0 FALL=1
-  meas ac phu FIND tph AT=ugf
-  let ugf_pos_mhz = ugf/1e6
-  let pm_pos = 180 + phu
-  print ugf_pos_mhz pm_pos
-else
-  echo "dm_loop: case pos: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
+if $xbad_pos > 0
+  echo "dm_loop: case pos: x CM is more than 20 mV from vicm: the .op did not settle, no phase margin"
   let pm_pos = -180
   print pm_pos
+else
+  if lf_sign > 0
+    meas ac ugf WHEN tmag=0 FALL=1
+    meas ac phu FIND tph AT=ugf
+    let ugf_pos_mhz = ugf/1e6
+    let pm_pos = 180 + phu
+    print ugf_pos_mhz pm_pos
+  else
+    echo "dm_loop: case pos: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
+    let pm_pos = -180
+    print pm_pos
+  end
 end
 * ---- case neg: outp - outn held at -0.3 V
 alterparam hs_vod = -0.3
@@ -104,6 +123,8 @@ let od_neg_v = v(outp) - v(outn)
 let x_cm_v = (v(xp) + v(xn))/2
 let out_cm_v = (v(outp) + v(outn))/2
 print od_neg_v x_cm_v out_cm_v
+let x_bad = abs(x_cm_v - v(vicm)) gt 0.02
+set xbad_neg = "$&x_bad"
 alterparam ac_v = 1
 reset
 ac dec 40 10k 10G
@@ -124,16 +145,22 @@ let tph = 180/pi*cph(t)
 let lf_sign = real(t[0])
 let lf_gain_db = tmag[0]
 print lf_sign lf_gain_db
-if lf_sign > 0
-  meas ac ugf WHEN tmag=0 FALL=1
-  meas ac phu FIND tph AT=ugf
-  let ugf_neg_mhz = ugf/1e6
-  let pm_neg = 180 + phu
-  print ugf_neg_mhz pm_neg
-else
-  echo "dm_loop: case neg: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
+if $xbad_neg > 0
+  echo "dm_loop: case neg: x CM is more than 20 mV from vicm: the .op did not settle, no phase margin"
   let pm_neg = -180
   print pm_neg
+else
+  if lf_sign > 0
+    meas ac ugf WHEN tmag=0 FALL=1
+    meas ac phu FIND tph AT=ugf
+    let ugf_neg_mhz = ugf/1e6
+    let pm_neg = 180 + phu
+    print ugf_neg_mhz pm_neg
+  else
+    echo "dm_loop: case neg: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
+    let pm_neg = -180
+    print pm_neg
+  end
 end
 * ---- the worst case
 setplot {$pl_zero}

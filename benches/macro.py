@@ -79,10 +79,10 @@ Xdut vdd vss inp inn outp outn trk_pin trk_e_pin hld_pin vocm vicm t0 t1 t2 t3 r
 Clp outp 0 1p
 Cln outn 0 1p
 Bod outd 0 V = v(outp) - v(outn)
-* The operating point, as benches/include/macro_env.spice finds it: a start (outputs at vocm, top plates at vicm)
-* and 1 TOhm from every node to ground (design notes, issue 6).
-.nodeset v(outp)={{vocm}} v(outn)={{vocm}} v(xdut.xmacro.xp)={{vicm}} v(xdut.xmacro.xn)={{vicm}}
-.options rshunt=1e12
+* The operating point, as benches/include/macro_env.spice finds it: the start of benches/include/op_start.spice
+* (outputs at vocm, top plates at vicm; 1 TOhm from every node to ground).
+.include {ROOT}/benches/include/op_start.spice
+Xstart outp outn xdut.xmacro.xp xdut.xmacro.xn op_start
 {extra}
 """
 

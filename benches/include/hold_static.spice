@@ -13,14 +13,17 @@ Vss vss 0 0
 Vocm vocm 0 {vocm}
 Vicm vicm 0 {vicm}
 .include benches/include/trim_nominal.spice
-Vsfl s_fl 0 {vdd}
-Vsflb s_fl_b 0 0
-Vsin s_in 0 0
-Vsinb s_in_b 0 {vdd}
-Vsbp s_bp 0 0
-Vsbpb s_bp_b 0 {vdd}
-Vsrst s_rst 0 0
-Vsrstb s_rst_b 0 {vdd}
+* Switch levels: hold (hs_trk = 0). hs_trk = 1 gives the track levels (s_in, s_bp, s_rst closed, s_fl open), the state
+* that benches/from_track.py solves first, so that a hold bench starts from where the circuit comes from.
+.param hs_trk = 0
+Vsfl s_fl 0 {vdd*(1-hs_trk)}
+Vsflb s_fl_b 0 {vdd*hs_trk}
+Vsin s_in 0 {vdd*hs_trk}
+Vsinb s_in_b 0 {vdd*(1-hs_trk)}
+Vsbp s_bp 0 {vdd*hs_trk}
+Vsbpb s_bp_b 0 {vdd*(1-hs_trk)}
+Vsrst s_rst 0 {vdd*hs_trk}
+Vsrstb s_rst_b 0 {vdd*(1-hs_trk)}
 Rinp vicm inp 1k
 Rinn vicm inn 1k
 Xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
@@ -35,7 +38,9 @@ Exrp xrefp vicm fb 0 0.5
 Exrn xrefn vicm fb 0 -0.5
 Rxp xp xrefp 1G noisy=0
 Rxn xn xrefn 1G noisy=0
-.nodeset v(xp)={vicm} v(xn)={vicm} v(outp)={vocm} v(outn)={vocm}
+* The operating point's start (benches/include/op_start.spice): outputs at vocm, x at vicm; 1 TOhm per node.
+.include benches/include/op_start.spice
+Xstart outp outn xp xn op_start
 Clp outp 0 1p
 Cln outn 0 1p
 .param ac_v = 0 ac_i = 0

@@ -31,9 +31,7 @@ Vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 Vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 Vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-* The operating point (the macro starts in track): a start, outputs at vocm and the top plates at vicm, and 1 TOhm
-* from every node to ground (rshunt: 1 pA per volt, which moves a floating top plate by well under 1 uV in a hold).
-* The whole macro's .op on the extracted core failed at ss without them (gmin and source stepping, then the
-* transient op, at one trim code or another; design notes, layout L8 and issue 6).
-.nodeset v(outp)={vocm} v(outn)={vocm} v(xdut.xmacro.xp)={vicm} v(xdut.xmacro.xn)={vicm}
-.options rshunt=1e12
+* The operating point (the macro starts in track): the start of benches/include/op_start.spice (outputs at vocm, top
+* plates at vicm; 1 TOhm from every node to ground).
+.include benches/include/op_start.spice
+Xstart outp outn xdut.xmacro.xp xdut.xmacro.xn op_start

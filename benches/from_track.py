@@ -1,0 +1,96 @@
+"""Runs a bench of the hold configuration (cm_loop, dm_loop) from the state that the circuit reaches the hold from: track.
+
+    python3 benches/from_track.py DECK PARAM=VALUE [PARAM=VALUE ...]
+
+In hold the sampler's top plates x float on Cs; a hold bench gives them only a huge DC path (1 GOhm to vicm), so
+its .op is a high-gain, nearly floating problem. On the extracted core at ss_cold ngspice's Newton iteration, gmin
+and source stepping all failed on it, and the transient op that ngspice then falls back to starts from whatever
+the failed stepping left and cannot settle a 1 GOhm path in its 10 us: it left x's CM at 0.615-0.618 V, a state
+that the circuit never has (design notes, issue 6, session 3). An .op in ngspice always starts anew (its first
+iteration initialises the devices' junctions), so neither an earlier .op nor one with x clamped gives the next its
+start.
+
+This bench therefore solves in two runs of the same deck (its circuit, everything before '.control'):
+1. the track state (the PARAM=VALUE given, e.g. trk=1): s_bp holds x at vicm and s_rst shorts the outputs, a state
+   without a floating node that ngspice solves at every corner; every circuit node's voltage is kept;
+2. the deck itself, with every one of those voltages as a .nodeset: Newton starts each case from the track state
+   and converges on the case's own operating point (a .nodeset is released once the iteration has converged with
+   it, so it moves no solution: the DC path still sets x). The deck's own guards (x's CM at vicm, the DC loop
+   settled, the operating point unchanged by each .ac) judge the result; a figure is printed only from run 2.
+
+Run through signoff (a command bench): the corner's header ($SIGNOFF_HEADER) and the cells ($SIGNOFF_NETLIST).
+Exits non-zero, printing no figure, when either run fails.
+"""
+import re
+import sys
+from pathlib import Path
+
+import macro
+
+ROOT = Path(__file__).resolve().parents[1]
+# ngspice's 'print all' after an .op: one 'name = value' line per vector; device-internal nodes and branch currents
+# carry a '#', and are not circuit nodes.
+_VALUE = re.compile(r"(?m)^([A-Za-z_][\w.]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+_FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$")
+
+
+def split_deck(path):
+    """The deck's title, its circuit (includes inlined, up to '.control') and its control part."""
+    text = macro.expand_includes(path)
+    title, body = text.split("\n", 1)
+    parts = re.split(r"(?im)^\.control\s*$", body, maxsplit=1)
+    if len(parts) != 2:
+        raise macro.SimulationFailed(f"{path} has no .control section")
+    return title, parts[0], ".control\n" + parts[1]
+
+
+def main():
+    if len(sys.argv) < 3 or not all("=" in a for a in sys.argv[2:]):
+        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        return 2
+    try:
+        deck = ROOT / sys.argv[1]
+        name = deck.stem
+        folder = Path(macro.env("SIGNOFF_DIR"))
+        netlist = macro.env("SIGNOFF_NETLIST")
+        title, circuit, control = split_deck(deck)
+        head = f"{title}\n" + macro.header() + f".include {netlist}\n" + circuit
+        # run 1: the track state
+        track = "\n".join(f"alterparam {a.split('=', 1)[0].strip()} = {a.split('=', 1)[1].strip()}"
+                          for a in sys.argv[2:])
+        start_out = folder / f"{name}_track_op.txt"
+        if start_out.exists():
+            start_out.unlink()
+        macro.run(f"{name}_track", head + f"""
+.control
+set num_threads=1
+{track}
+reset
+save all
+op
+print all > {start_out.name}
+.endc
+.end
+""")
+        if not start_out.exists():
+            raise macro.SimulationFailed(f"the track run wrote no operating point ({start_out})")
+        nodes = [(n, v) for n, v in _VALUE.findall(start_out.read_text()) if "#" not in n]
+        if len(nodes) < 10:
+            raise macro.SimulationFailed(f"the track run's operating point has {len(nodes)} nodes")
+        start = folder / f"{name}_track_nodeset.spice"
+        start.write_text(f"* every circuit node of {name}'s track state ({' '.join(sys.argv[2:])}), written by "
+                         "benches/from_track.py\n" + "".join(f".nodeset v({n})={v}\n" for n, v in nodes))
+        # run 2: the deck, each case started from the track state
+        macro.run(name, head + f".include {start}\n" + control)
+        log = (folder / f"{name}.log").read_text()
+        for line in log.splitlines():
+            if _FIGURE.match(line) or line.startswith(f"{name}:"):
+                print(line.strip())
+        return 0
+    except macro.SimulationFailed as err:
+        print(f"{Path(sys.argv[1]).stem}: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
