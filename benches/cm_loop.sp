@@ -96,8 +96,8 @@ xg vdd vss vicm vocm t0 t1 t2 t3 gp gn cmgm
 vgp gp vocm dc {vod/2} ac 1
 vgn gn vocm dc {-vod/2} ac 1
 * the operating point's start (benches/include/op_start.spice: outputs at vocm -/+ vod/2, x at vicm, 1 TOhm per node;
-* beside x's 1 GOhm DC path rshunt moves x by 0.1% of its level, under 1 mV), under the track state's nodes that
-* benches/from_track.py adds
+* with rshunt x's CM sits 3.1 mV under vicm at ss_cold, design notes, issue 6, session 3, S2), under the track state's
+* nodes that benches/from_track.py adds
 .include benches/include/op_start.spice
 Xstart xcv.outp xcv.outn xcv.xp xcv.xn op_start od={vod}
 

@@ -470,3 +470,61 @@ I6. **The layout table followed the second round (MLR as a stack of three, MEG o
     devices, three inner nets (lr1, lr2, eg) and their places in the CMFB rows (MLR2 and MLR3 mirrored in the PMOS
     row, MEG and MEG2 mirrored in the half-tail row) were added to layout/core.tcl; DRC and LVS clean, 18787 um2
     (signoff run signoff/core.toml --only drc,lvs, 2026-12-25); docs/core-layout.png redrawn (make layout-png).
+
+### Hold operating point on the extraction (issue 6, session 3)
+
+Runs: `signoff sim signoff/railtrim.toml BENCH --corner C --samples 0` on the extracted core unless a note says
+`--schematic` or names a scratch run (a copy of the bench's deck and netlist from build/signoff, run by ngspice in
+/tmp), 2026-12-25.
+
+S1. **At ss_cold the hold cases of cm_loop and dm_loop sat at x CM 0.618 and 0.615 V on the extracted core (I5 ii).**
+    Reproduced before the fix (cm_loop and dm_loop, ss_cold): every .op of both decks, the track case's too, failed
+    Newton's iteration, dynamic and true gmin stepping and source stepping, and ended in ngspice's transient op; cm_loop
+    h0 read x CM 0.618093 V with its DC loop 1.57 mV off and was refused, hf ran at 15.3 mV instead of 0.3 V
+    (pm_deg -180); dm_loop's zero case read x_cm_v 0.6154 V. Cause, three ngspice facts (scratch runs, ss_cold):
+    (a) an .op always starts anew: its first iteration initialises every device's junctions and ignores the last
+    solution (a second .op of the converged bias cell alone ran gmin and source stepping again), so the bench's
+    "first .op with s_bp closed gives the next its start" never did, nor the thirds of the full-scale step;
+    (b) ngspice 45's transient-op defaults (optran 1 1 1 100n 10u) override `.options gminsteps/srcsteps`, so the
+    tries of note 11 (gminsteps=100) ran the same steps; (c) the transient op starts from what the failed source
+    stepping left and runs 10 us, while x's DC path (1 GOhm on about 1 pF) needs about 1 ms: x keeps the junk.
+    Not a second state of the circuit: Newton started from the transient op's hold state (x CM 0.6158 V, every node
+    as .nodeset) converged at once to x CM 0.69994 V in the deck without rshunt, and to 0.696816 V, the point that
+    the track start reaches, in the deck with it. The schematic's .op converged by source stepping, which on these
+    netlists converges or not with small changes (the extracted hold case converged once by it in a copy without
+    the G_cm copy, and failed in the next case of the same run). Node by node at the hold point h0, ss_cold, after
+    the fix: schematic against extraction x CM 0.697505 / 0.696816 V, od 0.739 / 0.737 mV, the same bias (the bias
+    cell is schematic in both); cm_pm t0 75.11 / 72.38 deg, h0 87.78 / 85.00, hf 104.44 / 104.02 deg.
+    Fix: the hold benches start from the state the circuit reaches the hold from. benches/from_track.py (cm_loop and
+    dm_loop are command benches now) runs the deck's circuit once in track (trk = 1; dm_loop's hold_static.spice has
+    hs_trk = 1 for it: x held at vicm by s_bp, outputs shorted, no floating node; solved at every corner) and gives
+    the deck every circuit node of that state as a .nodeset; each case's Newton iteration then converges from it
+    (no stepping, no transient op at ss_cold; a .nodeset is released once the iteration converged, and x's DC path
+    still sets x). cm_loop drops its dead s_bp-closed .op and the thirds; dm_loop refuses a margin (-180) when a
+    case's x CM is more than 20 mV from vicm, as cm_loop does. Faults: cm_sign_pm still fails cm_pm on the sign
+    (Re T at 10 Hz -0.0006, -0.0033, -0.0011 at tt, ss_cold, ff_hot; signoff run --only faults).
+S2. **rshunt moves x more than I4 said.** With 1 TOhm per node the hold point's x CM is 0.696816 V at ss_cold, against
+    0.69994 V in the same deck without rshunt (scratch runs): 3.1 mV, not "0.1%, under 1 mV", and the held od at
+    h0 0.737 against 0.040 mV; 0.697085 V at tt. At ff_hot x CM is 0.713386 V, 13.4 mV above vicm: at 85 C the
+    switches' junction leakage into x (pA) flows through the bench's 1 GOhm DC path, 6.6 mV inside the 20 mV guard.
+    In a real hold of 480 ns, 13 pA moves 1 pF by about 6 uV; the bench's DC path, not the circuit, turns it into
+    mV. Kept: the loop figures do not move with it (cm_pm on the extraction at ss_cold is 72.38 deg from either
+    start). DR7's "x CM 0.700 V +- 1 mV" in dm_loop no longer holds as written (0.697 V at tt).
+S3. **The operating point's start was written three times (macro_env.spice, benches/macro.py, cm_loop.sp) and
+    hold_static.spice had a fourth without rshunt.** Fix: benches/include/op_start.spice (rshunt and a subcircuit
+    op_start that holds the .nodeset of outputs at vocm -/+ od/2 and top plates at vicm, connected to each bench's
+    own nets); all four use it. hold_static.spice thereby gains rshunt (dm_loop, noise, boost_loop). Check: settle
+    0.0066 mV at ss_cold and settle_lowv_hot 0.0058 mV (signoff sim settle --corner ss_cold; code 3), converged.
+S4. **Figures on the extracted core after S1 (signoff sim, --samples 0):**
+
+    | bench | tt | ss_cold | ff_hot |
+    |---|---|---|---|
+    | cm_loop pm_deg (worst case, t0) | 71.23 | 72.38 | 68.61 deg |
+    | cm_loop pm h0 / hf | 81.54 / 93.43 | 85.00 / 104.02 | 77.39 / 84.08 deg |
+    | cm_loop hold_gain_db (hf) | 12.50 | 8.94 | 15.77 dB |
+    | cm_loop p2_ratio | 1.88 | 1.98 | 1.69 |
+    | dm_loop pm_deg (zero / pos / neg) | 86.67 / 86.79 / 86.77 | 86.15 / 86.68 / 86.66 | 86.01 / 88.27 / 88.04 deg |
+
+    cm_pm and dm_pm are met at every corner on the extraction. cm_hold_gain stays missed (now measured at ss_cold).
+    p2_ratio on the extraction is under DR22's 2.2 at every corner (2.37 on the schematic at ss_cold): not a row,
+    and not analysed in this session.
