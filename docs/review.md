@@ -12,7 +12,7 @@ failing case in short, the test or run that shows it in this project, and its st
 | DR4 | TGs at ss_cold, 1.08 V barely conduct: slow track, s_fl pole costs dm_pm | `tg_ron` (project row tg_in_tau) at every corner; dm_pm and settle at ss_cold | tg_in_tau 5.4 ns at ss_cold (limit 49); s_fl pole 295 MHz at ss_cold; dm_pm 87 deg, settle met at every corner |
 | DR5 | s_in's R_on peaks at mid-rail: HD3 under the 60 dB SFDR row | `tg_ron` (project row tg_in_ron_var) at tt; `sfdr` | 151.5 Ohm at tt (limit 300); SFDR 78.5 dB at tt (stretch row) |
 | DR6 | bias equation without n: R sized so that the top code can't reach 2 uA at ss/wcs | `bias_code` (project row bias_code_nominal) at tt; code sweep brackets 2 uA at every corner; the trim rows | 2.0018 uA at the nominal code (tt); the code sweep brackets 2 uA at every corner with a code to spare (codes 1-2 at ss_cold, 13-14 at ff_hot; signoff sim bias_code, 2026-12-25); bias_trim met |
-| DR7 | a 1 GOhm out-to-in loop puts x at 0.6 V, so the printed gain belongs to another bias point | `ota_ac`, `dm_loop`, `noise` hold x at vicm and print x_cm_v | x at 0.7000 V in ota_ac and 0.7004 V in dm_loop (tt); tail V_DS 0.1385 V in ota_ac against 0.1392 V in the hold transient |
+| DR7 | a 1 GOhm out-to-in loop puts x at 0.6 V, so the printed gain belongs to another bias point | `ota_ac`, `dm_loop`, `noise` hold x at vicm and print x_cm_v | x at 0.7000 V in ota_ac and 0.7004 V in dm_loop (tt); tail V_DS 0.1385 V in ota_ac against 0.1392 V in the hold transient. Since issue 6, session 3 (hold_static with rshunt, extracted core): dm_loop x_cm_v 0.6971 (tt), 0.6968 (ss_cold), 0.7134 V (ff_hot), outside the +-1 mV first stated, inside dm_loop's new 20 mV guard (design notes, issue 6, session 3, S2) |
 | DR8 | settle read against a reference 30 ns later, passing a slow circuit | `settle` reads each step against a second run of the same sample with a 5 us hold | built; err_mv 0.0067 (tt), 0.0066 (ss_cold), 0.0069 mV (ff_hot) on the extracted core (signoff run at 4916217, 2026-12-25); DR8's C_L check is DR19's recorded run (no [[fault]]) |
 | DR9 | cm_pm can't run on the extracted core: the control node is inside it | core ports ctl_o and ctl_i apart, joined only in `spice/railtrim.spice` | built: ports ctl_o and ctl_i drawn apart (layout/core.tcl), LVS of the core with both pins (signoff/core.toml); cm_loop runs on the extracted core (DR17 line) |
 | DR10 | trim procedure passes a part 11% off at its end code | tests/cases/trim: beyond code 0 and beyond code 15 refused, in-range parts accepted (pytest) | passes; the refusal rule was changed by issue 4, case 3 (below) |
