@@ -508,8 +508,12 @@ S2. **rshunt moves x more than I4 said.** With 1 TOhm per node the hold point's 
     h0 0.737 against 0.040 mV; 0.697085 V at tt. At ff_hot x CM is 0.713386 V, 13.4 mV above vicm: at 85 C the
     switches' junction leakage into x (pA) flows through the bench's 1 GOhm DC path, 6.6 mV inside the 20 mV guard.
     In a real hold of 480 ns, 13 pA moves 1 pF by about 6 uV; the bench's DC path, not the circuit, turns it into
-    mV. Kept: the loop figures do not move with it (cm_pm on the extraction at ss_cold is 72.38 deg from either
-    start). DR7's "x CM 0.700 V +- 1 mV" in dm_loop no longer holds as written (0.697 V at tt).
+    mV. What rshunt moves in cm_loop at ss_cold (the same deck and track start without it, scratch runs): pm_deg
+    72.38 with and without (t0), h0 85.00 against 84.61 deg, hf 104.02 against 103.14 deg, hold_gain_db 8.94 against
+    9.27 dB, x CM 0.696816 against 0.699944 V; without rshunt every case still converged by Newton from the track
+    start. Kept for now (one include for every bench, task of this session); next: leave rshunt out of the hold
+    benches once they converge without it at tt and ff_hot too (not run). DR7's "x CM 0.700 V +- 1 mV" in dm_loop
+    no longer holds as written (0.697 V at tt).
 S3. **The operating point's start was written three times (macro_env.spice, benches/macro.py, cm_loop.sp) and
     hold_static.spice had a fourth without rshunt.** Fix: benches/include/op_start.spice (rshunt and a subcircuit
     op_start that holds the .nodeset of outputs at vocm -/+ od/2 and top plates at vicm, connected to each bench's
