@@ -491,8 +491,8 @@ S1. **At ss_cold the hold cases of cm_loop and dm_loop sat at x CM 0.618 and 0.6
     Not a second state of the circuit: Newton started from the transient op's hold state (x CM 0.6158 V, every node
     as .nodeset) converged at once to x CM 0.69994 V in the deck without rshunt, and to 0.696816 V, the point that
     the track start reaches, in the deck with it. The schematic's .op converged by source stepping, which on these
-    netlists converges or not with small changes (the extracted hold case converged once by it in a copy without
-    the G_cm copy, and failed in the next case of the same run). Node by node at the hold point h0, ss_cold, after
+    netlists converges or not with small changes (in a copy without the G_cm copy and with `optran 0 20 1 100n 10u 0`
+    it converged on the extracted t0 and hf cases and failed on h0). Node by node at the hold point h0, ss_cold, after
     the fix: schematic against extraction x CM 0.697505 / 0.696816 V, od 0.739 / 0.737 mV, the same bias (the bias
     cell is schematic in both); cm_pm t0 75.11 / 72.38 deg, h0 87.78 / 85.00, hf 104.44 / 104.02 deg.
     Fix: the hold benches start from the state the circuit reaches the hold from. benches/from_track.py (cm_loop and
@@ -501,8 +501,10 @@ S1. **At ss_cold the hold cases of cm_loop and dm_loop sat at x CM 0.618 and 0.6
     the deck every circuit node of that state as a .nodeset; each case's Newton iteration then converges from it
     (no stepping, no transient op at ss_cold; a .nodeset is released once the iteration converged, and x's DC path
     still sets x). cm_loop drops its dead s_bp-closed .op and the thirds; dm_loop refuses a margin (-180) when a
-    case's x CM is more than 20 mV from vicm, as cm_loop does. Faults: cm_sign_pm still fails cm_pm on the sign
-    (Re T at 10 Hz -0.0006, -0.0033, -0.0011 at tt, ss_cold, ff_hot; signoff run --only faults).
+    case's x CM is more than 20 mV from vicm, as cm_loop does. Fault: the copy with cm_sign_pm fails cm_pm on the
+    sign at every corner (-180 deg; Re T at 10 Hz -0.0006, -0.0033, -0.0011 at tt, ss_cold, ff_hot; signoff run
+    --only faults), but that run's faults check errored: its clean baseline, every spec row on the clean tree, had
+    not finished after 60 minutes (3705 s), so signoff gave no verdict (signoff/pending).
 S2. **rshunt moves x more than I4 said.** With 1 TOhm per node the hold point's x CM is 0.696816 V at ss_cold, against
     0.69994 V in the same deck without rshunt (scratch runs): 3.1 mV, not "0.1%, under 1 mV", and the held od at
     h0 0.737 against 0.040 mV; 0.697085 V at tt. At ff_hot x CM is 0.713386 V, 13.4 mV above vicm: at 85 C the
