@@ -520,7 +520,10 @@ S3. **The operating point's start was written three times (macro_env.spice, benc
     hold_static.spice had a fourth without rshunt.** Fix: benches/include/op_start.spice (rshunt and a subcircuit
     op_start that holds the .nodeset of outputs at vocm -/+ od/2 and top plates at vicm, connected to each bench's
     own nets); all four use it. hold_static.spice thereby gains rshunt (dm_loop, noise, boost_loop). Check: settle
-    0.0066 mV at ss_cold and settle_lowv_hot 0.0058 mV (signoff sim settle --corner ss_cold; code 3), converged.
+    0.0066 mV at ss_cold and settle_lowv_hot 0.0058 mV (signoff sim settle --corner ss_cold; code 3), converged;
+    after the change at tt: noise 216.34 uVrms (x_cm_v 0.69709 V; 217.0 in signoff/pending before), boost_loop p
+    75.5-76.8, n 72.5-74.0, c 70.4 deg with the zero case's c still refused (-180, railtrim:spec:boost_pm); function
+    max_err_mv 0.1557 mV at tt (the faults run's clean baseline).
 S4. **Figures on the extracted core after S1 (signoff sim, --samples 0):**
 
     | bench | tt | ss_cold | ff_hot |
