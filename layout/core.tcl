@@ -41,19 +41,19 @@ array set dev {
     M4  {nmos 32   0.5  16}
     M5  {pmos 12   0.5  8}
     M6  {pmos 12   0.5  8}
-    M7  {pmos 6    2    8}
-    M8  {pmos 6    2    8}
-    M9  {nmos 16   4    16}
+    M7  {pmos 12   4    8}
+    M8  {pmos 12   4    8}
+    M9  {nmos 16   8    16}
     M10 {nmos 8    4    8}
     M11 {nmos 8    4    8}
     M12 {nmos 1    2    1}
-    M13 {nmos 1    4    1}
-    M14 {pmos 0.38 2    1}
+    M13 {nmos 1    8    1}
+    M14 {pmos 0.75 4    1}
     M15 {pmos 2    0.5  2}
     M16 {pmos 2    0.5  2}
     M17 {nmos 1    1    1}
     M18 {nmos 1    1    1}
-    M19 {pmos 0.38 2    1}
+    M19 {pmos 0.75 4    1}
     M20 {pmos 2    0.5  2}
     M21 {pmos 2    0.5  2}
     M22 {nmos 1    1    1}
@@ -69,9 +69,9 @@ array set dev {
     cM3b {nmos 0.5  16   1}
     cM4a {nmos 0.5  16   1}
     cM4b {nmos 0.5  16   1}
-    cMLR  {pmos 2.25 2   3}
-    cMLR2 {pmos 2.25 2   3}
-    cMLR3 {pmos 2.25 2   3}
+    cMLR  {pmos 4.5  4   3}
+    cMLR2 {pmos 4.5  4   3}
+    cMLR3 {pmos 4.5  4   3}
     cMLRC {pmos 1.5  0.5 1}
     cMEP  {nmos 2    2   2}
     cMEG  {nmos 1    16  2}

@@ -293,12 +293,12 @@ C {lab_pin.sym} 20 2630 2 0 {name=l162 lab=sa}
 C {lab_pin.sym} -20 2600 0 0 {name=l163 lab=vicm}
 C {lab_pin.sym} 20 2600 2 0 {name=l164 lab=vss}
 T {MA1: copy of one finger of the OTA input pair (at its current per finger), gate at vicm: sa sits at the tail's V_S (the core's reference)} 90 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MA2 l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MA2 l=8u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2720 2 0 {name=l165 lab=sa}
 C {lab_pin.sym} 20 2780 2 0 {name=l166 lab=vss}
 C {lab_pin.sym} -20 2750 0 0 {name=l167 lab=vbn}
 C {lab_pin.sym} 20 2750 2 0 {name=l168 lab=vss}
-T {MA2: ten fingers of the OTA main tail (1 x 4 um), carries legs A + B (the core's reference)} 90 2720 0 0 0.15 0.15 {}
+T {MA2: ten fingers of the OTA main tail (1 x 8 um since issue 6 session 3, was 1 x 4: follows M9), carries legs A + B (the core's reference)} 90 2720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2300 0 0 {name=MPLB l=8u w=3.41u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2270 2 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1020 2330 2 0 {name=l170 lab=plb}
@@ -369,12 +369,12 @@ C {lab_pin.sym} 3020 2750 2 0 {name=l212 lab=vss}
 T {MNR: NMOS reference of the sinks: gm/ID 10 at u needs W/L = 0.1; 20 um long for} 3090 2720 0 0 0.15 0.15 {}
 T {the area (40 um2) a 0.5 uA NMOS can have in strong inversion} 3090 2734 0 0 0.15 0.15 {}
 T {Replica half-circuit of the OTA (DR23; replaces leg C): vbp is the gate at which one OTA half carries the main tail's current} 4000 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2300 0 0 {name=MRL l=2u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2300 0 0 {name=MRL l=4u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 2330 0 0 {name=lMRL_d lab=rp}
 C {lab_pin.sym} 3980 2300 0 1 {name=lMRL_g lab=vbp}
 C {lab_pin.sym} 4020 2270 0 0 {name=lMRL_s lab=vdd}
 C {lab_pin.sym} 4020 2300 0 0 {name=lMRL_b lab=vdd}
-T {MRL: replica of the PMOS load M7 (8 x 0.75 x 2 um), diode through MRPC: vbp is its gate, so the loads carry what MRT carries at the core's V_S} 3940 2350 0 0 0.15 0.15 {}
+T {MRL: replica of the PMOS load M7 (8 x 1.5 x 4 um since issue 6 session 3, was 8 x 0.75 x 2: follows M7), diode through MRPC: vbp is its gate, so the loads carry what MRT carries at the core's V_S} 3940 2350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2450 0 0 {name=MRPC l=0.5u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 2480 0 0 {name=lMRPC_d lab=vbp}
 C {lab_pin.sym} 3980 2450 0 1 {name=lMRPC_g lab=vbcp}
@@ -393,12 +393,12 @@ C {lab_pin.sym} 3980 2750 0 1 {name=lMRI_g lab=vicm}
 C {lab_pin.sym} 4020 2780 0 0 {name=lMRI_s lab=rs}
 C {lab_pin.sym} 4020 2750 0 0 {name=lMRI_b lab=vss}
 T {MRI: replica of the input device M1 (2 x 0.4 x 0.2 um) at vicm: rs = vicm - V_GS(in) = the core's tail node in track (cm_track prints both)} 3940 2800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2900 0 0 {name=MRT l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2900 0 0 {name=MRT l=8u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 2870 0 0 {name=lMRT_d lab=rs}
 C {lab_pin.sym} 3980 2900 0 1 {name=lMRT_g lab=vbn}
 C {lab_pin.sym} 4020 2930 0 0 {name=lMRT_s lab=vss}
 C {lab_pin.sym} 4020 2900 0 0 {name=lMRT_b lab=vss}
-T {MRT: replica of the main tail M9 with its area (16 x 1 x 4 um, gate vbn): 8u = 4.25 uA at tt, each replica device at the core's current per finger (DR23, not one finger each)} 3940 2950 0 0 0.15 0.15 {}
+T {MRT: replica of the main tail M9 with its area (16 x 1 x 8 um since issue 6 session 3, was 1 x 4: follows M9; gate vbn): 8u = 4.25 uA at tt, each replica device at the core's current per finger (DR23, not one finger each)} 3940 2950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 2300 0 0 {name=MD l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 2270 2 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 5020 2330 2 0 {name=l230 lab=vbcp}

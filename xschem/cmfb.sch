@@ -89,18 +89,18 @@ C {lab_pin.sym} 1180 -50 0 1 {name=lM4b_g lab=vbl}
 C {lab_pin.sym} 1220 -20 0 0 {name=lM4b_s lab=vss}
 C {lab_pin.sym} 1220 -50 0 0 {name=lM4b_b lab=vss}
 T {M4b: half-tail, as M3a || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0, gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.285 V} 1140 0 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=MLR l=2u w=2.25u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=MLR l=4u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -670 0 0 {name=lMLR_d lab=lr1}
 C {lab_pin.sym} 1580 -700 0 1 {name=lMLR_g lab=vbp}
 C {lab_pin.sym} 1620 -730 0 0 {name=lMLR_s lab=vdd}
 C {lab_pin.sym} 1620 -700 0 0 {name=lMLR_b lab=vdd}
-T {MLR, MLR2, MLR3: a stack of three, each 3 fingers of the OTA's PMOS load (0.75 x 2 um, gate vbp, common bulk vdd): 9 load fingers, 13.5 um2, at one finger's W/L (a series stack with a common bulk is one long channel), so that the stack carries one finger's current. Issue 6 cm part 2: one finger (1.5 um2) was the largest mismatch term of cm_track_mc, 3.4 mV per sigma of its V_T (scratch .op sensitivity, hold, tt, 2026-12-25); the op figures beside it are from the single finger. One load finger the load's current per finger, I_M9 / 8 = u, because vbp comes from the replica half-circuit in bias (DR23). The CMFB's currents then follow the tail, so the balance I_split = 2 I_load - I_M9 holds at any absolute tail current || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 10.2, gm/gds 43, |V_DS| 0.228 V, |V_DS,sat| 0.182 V} 1540 -650 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -700 0 0 {name=MLR2 l=2u w=2.25u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MLR, MLR2, MLR3: a stack of three, each 3 fingers of the OTA's PMOS load (1.5 x 4 um since issue 6 session 3, was 0.75 x 2 um: the load's finger, so MLR follows M7; gate vbp, common bulk vdd): 9 load fingers, 54 um2, at one finger's W/L (a series stack with a common bulk is one long channel), so that the stack carries one finger's current. Issue 6 cm part 2: one finger (1.5 um2) was the largest mismatch term of cm_track_mc, 3.4 mV per sigma of its V_T (scratch .op sensitivity, hold, tt, 2026-12-25); the op figures beside it are from the single finger of that round. Issue 6 session 3: the stack's three devices were 1.03, 0.59 and 0.48 mV of held-CM sigma (issue 6 session 3 budget: scratch sensitivity of the output CM to each device's V_T, W and L on the extracted core, tt, 2026-12-25; design notes S1), about half with the new finger. One load finger the load's current per finger, I_M9 / 8 = u, because vbp comes from the replica half-circuit in bias (DR23). The CMFB's currents then follow the tail, so the balance I_split = 2 I_load - I_M9 holds at any absolute tail current || op (tt, track state of the cm_track deck with the bias cell at the nominal code; scratch operating-point run on the schematic, issue 6 session 3, 2026-12-25), the stack's upper device MLR3 (in the stack MLR and MLR2 work at V_DS 31 and 43 mV by design): ID 0.54 uA, gm/ID 15.1, gm/gds 40, |V_DS| 0.155 V, |V_DS,sat| 0.140 V} 1540 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -700 0 0 {name=MLR2 l=4u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1870 -670 0 0 {name=lMLR2_d lab=lr2}
 C {lab_pin.sym} 1830 -700 0 1 {name=lMLR2_g lab=vbp}
 C {lab_pin.sym} 1870 -730 0 0 {name=lMLR2_s lab=lr1}
 C {lab_pin.sym} 1870 -700 0 0 {name=lMLR2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MLR3 l=2u w=2.25u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MLR3 l=4u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -670 0 0 {name=lMLR3_d lab=lr}
 C {lab_pin.sym} 2080 -700 0 1 {name=lMLR3_g lab=vbp}
 C {lab_pin.sym} 2120 -730 0 0 {name=lMLR3_s lab=lr2}

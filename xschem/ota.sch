@@ -15,18 +15,18 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=vbcn}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=vbcp}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=vbp}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=ctl_i}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=M7 l=2u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=M7 l=4u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 0 {name=l1 lab=pp}
 C {lab_pin.sym} -20 -700 0 1 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -730 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -700 0 0 {name=l4 lab=vdd}
-T {M7 PMOS load (p): 8 x 0.75 um, L 2: gm/ID about 10 (strong-ish inversion: less noise and mirror mismatch than weak inversion); 8 fingers = 8 x the vbp reference finger || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 10.2, gm/gds 43, |V_DS| 0.228 V, |V_DS,sat| 0.182 V} -60 -650 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=M8 l=2u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M7 PMOS load (p): 8 x 1.5 um, L 4 (was 8 x 0.75 um, L 2): the same W/L, current and gm/ID about 10 (strong-ish inversion: less noise and mirror mismatch than weak inversion) on four times the gate area, because each load against its replica MRL (bias) was 1.26 mV of held-CM sigma (issue 6 session 3 budget: scratch sensitivity of the output CM to each device's V_T, W and L on the extracted core, tt, 2026-12-25; design notes S1), about 0.63 mV now; 8 fingers = 8 x the vbp reference finger (MRL in bias, the CMFB's MLR stack and the boost tails M14, M19 copy the same finger) || op (tt, track state of the cm_track deck with the bias cell at the nominal code; scratch operating-point run on the schematic, issue 6 session 3, 2026-12-25): ID 4.26 uA, gm/ID 10.0, gm/gds 52, |V_DS| 0.228 V, |V_DS,sat| 0.185 V} -60 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=M8 l=4u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -670 0 0 {name=l5 lab=pn}
 C {lab_pin.sym} 580 -700 0 1 {name=l6 lab=vbp}
 C {lab_pin.sym} 620 -730 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 620 -700 0 0 {name=l8 lab=vdd}
-T {M8 PMOS load (n): as M7 || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 10.2, gm/gds 43, |V_DS| 0.228 V, |V_DS,sat| 0.182 V} 540 -650 0 0 0.18 0.18 {}
+T {M8 PMOS load (n): as M7 || op (tt, track state of the cm_track deck with the bias cell at the nominal code; scratch operating-point run on the schematic, issue 6 session 3, 2026-12-25): ID 4.26 uA, gm/ID 10.0, gm/gds 52, |V_DS| 0.228 V, |V_DS,sat| 0.185 V} 540 -650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=M5 l=0.5u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -420 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -20 -450 0 1 {name=l10 lab=vbcp}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 580 50 0 1 {name=l30 lab=xn}
 C {lab_pin.sym} 620 80 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 620 50 0 0 {name=l32 lab=vss}
 T {M2 input (gate xn, drain to outn): as M1 || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 14.3, gm/gds 10, |V_DS| 0.172 V, |V_DS,sat| 0.153 V} 540 100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=8u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l34 lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-T {M9 main tail: 16 x 1 um, L 4 (was L 1): L 8 with its copies (M13; MA2, MRT in bias) gave cm_hold_gain 13.6 dB at tt (scratch cm_loop run) but gain_err 1.11% at ff_hot (signoff sim gain, ff_hot, schematic, 2026-12-25), so L 4 stays; weak inversion, so its V_DS,sat fits under V_S; L 4 cuts g_ds (the hold loop gain at 10 kHz, cm_loop) (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -60 350 0 0 0.18 0.18 {}
+T {M9 main tail: 16 x 1 um, L 8 (was L 4, and L 1 before that): W kept, so each split tail device stays at half its width; L 8 with its copies (M13; MA2, MRT in bias) doubles the area and lowers gm/ID (14.3, was 17.8), so M9's current mismatch against the replica tail MRT falls from 0.85% to about 0.5% sigma (M9 and MRT were 1.6 mV of held-CM sigma each, issue 6 session 3 budget: scratch sensitivity of the output CM to each device's V_T, W and L on the extracted core, tt, 2026-12-25; design notes S1). gain_err 0.154% at ff_hot with it (signoff sim gain --corner ff_hot --schematic, 2026-12-25; an earlier round's 1.11% at L 8 was on a core whose dref follower M12 has changed since). Moderate inversion, V_DS,sat about 0.15 V under V_S; long L keeps g_ds low (the hold's second CM path, DR13); 16 fingers = 16/10 of the vbn reference MA2 (bias), the replica's tail MRT has the same 16 fingers || op (tt, track state of the cm_track deck with the bias cell at the nominal code; scratch operating-point run on the schematic, issue 6 session 3, 2026-12-25): ID 4.26 uA, gm/ID 14.3, gm/gds 38, |V_DS| 0.200 V, |V_DS,sat| 0.150 V} -60 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 380 300 0 1 {name=l38 lab=ctl_i}
@@ -87,18 +87,18 @@ C {lab_pin.sym} -520 -200 0 1 {name=l46 lab=vbcn}
 C {lab_pin.sym} -480 -170 0 0 {name=l47 lab=dref}
 C {lab_pin.sym} -480 -200 0 0 {name=l48 lab=vss}
 T {M12 dref follower (1 um, L 2; was one finger of M3, 2 um, L 0.5), gate vbcn: dref = vbcn - V_GS(M12). At 0.58 uA/sq (M3: 0.07) V_GS is higher and falls less with temperature, so dref sits 32 mV (tt, ff_hot) and 19 mV (ss_cold) under the level vbcn alone put on M3's source: the input's drain is placed to share the stack's shortfall with the cascode at the 0.43 V output (design-notes, issue 6, headroom note 13; the bias replica's MRC still sits at the old level) || op (tt, hold at vocm 0.58 V, outp 0.43 V; scratch operating-point run of the headroom deck, 2026-12-25): ID 0.29 uA, |V_DS| 0.843 V, |V_DS,sat| 0.118 V} -560 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 50 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 50 0 0 {name=M13 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 20 0 0 {name=l49 lab=dref}
 C {lab_pin.sym} -520 50 0 1 {name=l50 lab=vbn}
 C {lab_pin.sym} -480 80 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -480 50 0 0 {name=l52 lab=vss}
-T {M13 sink of M12: one finger of the main tail M9 (1 um, L 4, gate vbn), about M3's current per finger || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.29 uA, gm/ID 17.4, gm/gds 42, |V_DS| 0.390 V, |V_DS,sat| 0.132 V} -560 100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -700 0 0 {name=M14 l=2u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M13 sink of M12: one finger of the main tail M9 (1 um, L 8, gate vbn), about M3's current per finger || op (tt, track state of the cm_track deck with the bias cell at the nominal code; scratch operating-point run on the schematic, issue 6 session 3, 2026-12-25): ID 0.28 uA, gm/ID 14.1, gm/gds 49, |V_DS| 0.364 V, |V_DS,sat| 0.150 V} -560 100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -700 0 0 {name=M14 l=4u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 -670 0 0 {name=l53 lab=sap}
 C {lab_pin.sym} -1320 -700 0 1 {name=l54 lab=vbp}
 C {lab_pin.sym} -1280 -730 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} -1280 -700 0 0 {name=l56 lab=vdd}
-T {M14 tail of boost amplifier p: half a finger of the PMOS load (0.38 um, L 2, gate vbp), about 0.27 uA: its loop stays well above the GBW || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.30 uA, gm/ID 10.3, gm/gds 182, |V_DS| 0.422 V, |V_DS,sat| 0.182 V} -1360 -650 0 0 0.18 0.18 {}
+T {M14 tail of boost amplifier p: half a finger of the PMOS load (0.75 um, L 4, gate vbp; follows the load's finger, issue 6 session 3), about 0.28 uA: its loop stays well above the GBW || op (tt, track state of the cm_track deck with the bias cell at the nominal code; scratch operating-point run on the schematic, issue 6 session 3, 2026-12-25): ID 0.29 uA, gm/ID 10.0, gm/gds 261, |V_DS| 0.444 V, |V_DS,sat| 0.185 V} -1360 -650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -450 0 0 {name=M15 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 -420 0 0 {name=l57 lab=gcp}
 C {lab_pin.sym} -1320 -450 0 1 {name=l58 lab=dp}
@@ -123,12 +123,12 @@ C {lab_pin.sym} -1320 -200 0 1 {name=l70 lab=dmp}
 C {lab_pin.sym} -1280 -170 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} -1280 -200 0 0 {name=l72 lab=vss}
 T {M18 boost p, NMOS mirror output into gcp: as M17 || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.18 uA, gm/ID 26.7, gm/gds 41, |V_DS| 0.648 V, |V_DS,sat| 0.111 V} -1360 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=M19 l=2u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=M19 l=4u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -670 0 0 {name=l73 lab=san}
 C {lab_pin.sym} 1480 -700 0 1 {name=l74 lab=vbp}
 C {lab_pin.sym} 1520 -730 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1520 -700 0 0 {name=l76 lab=vdd}
-T {M19 tail of boost amplifier n: as M14 || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point run of the ota_ac deck, 2026-12-25): ID 0.30 uA, gm/ID 10.3, gm/gds 182, |V_DS| 0.422 V, |V_DS,sat| 0.182 V} 1440 -650 0 0 0.18 0.18 {}
+T {M19 tail of boost amplifier n: as M14 || op (tt, track state of the cm_track deck with the bias cell at the nominal code; scratch operating-point run on the schematic, issue 6 session 3, 2026-12-25): ID 0.29 uA, gm/ID 10.0, gm/gds 261, |V_DS| 0.444 V, |V_DS,sat| 0.185 V} 1440 -650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -450 0 0 {name=M20 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -420 0 0 {name=l77 lab=gcn}
 C {lab_pin.sym} 1480 -450 0 1 {name=l78 lab=dn}
