@@ -470,3 +470,85 @@ I6. **The layout table followed the second round (MLR as a stack of three, MEG o
     devices, three inner nets (lr1, lr2, eg) and their places in the CMFB rows (MLR2 and MLR3 mirrored in the PMOS
     row, MEG and MEG2 mirrored in the half-tail row) were added to layout/core.tcl; DRC and LVS clean, 18787 um2
     (signoff run signoff/core.toml --only drc,lvs, 2026-12-25); docs/core-layout.png redrawn (make layout-png).
+
+### Held CM under mismatch on the extraction (issue 6, session 3)
+
+Runs are `signoff sim signoff/railtrim.toml BENCH --corner C` on the extracted core, 2026-12-25, unless a note says
+`--schematic` or names a scratch run. Scratch runs: ngspice on the decks and cells that those signoff runs wrote, with
+a copy of the kit's nominal MOS wrapper (sg13g2_moslv_mod.lib) that adds per-instance offsets of V_T (delvto), W and L,
+zero unless set; nothing of the kit or of the project was changed.
+
+S1. **cm_track_mc 4.9-21.0 mV over the 8 seeds at tt on the extracted core, 5 of 8 over 10 mV (2.82-8.58 mV on the
+    schematic).** Analysis (scratch): the output CM of the whole macro in the track state (the .op of cm_track's deck:
+    s_rst shorts the outputs, x at vicm), started from a nodeset of the nominal solution, with each device's fingers
+    on the extraction shifted together by 1 mV of V_T, 4 nm of W or 2 nm of L, one at a time, for every core device
+    and every bias-cell device (98 groups). Checks: (i) linear and complete: the draws of seed 8, read finger by
+    finger from its deck (delvto, w, l), predict a 14.11 mV shift of the track-state CM, and the deck gives 14.13 mV;
+    (ii) from track to hold: the same shifts in cm_track's transient (vocm 0.60 V) move the held CM by 0.93 times
+    the track figure at zero output and by 1.17-1.31 times at full scale (G_cm falls with swing), except the CMFB pair
+    devices (0.92) and the half tails (1.5-2.5 at full scale). Budget, 1 sigma of CM in mV, track state, tt
+    (V_T by the area law; W and L per device on the schematic, per finger on the extraction, as the kit draws them):
+
+    | group (device, cell) | dCM/dV_T | V_T | W (extr. / sch.) | L (extr. / sch.) | total |
+    |---|---|---|---|---|---|
+    | M8 control device (cmfb), 8 x 1 x 4 um | -3.26 | 2.25 | 0.27 / 0.09 | 0.02 / 0.06 | 2.27 |
+    | split tail M10 + M11 (ota) | 3.31 | 1.61 | 0.19 / 0.07 | 0.01 / 0.04 | 1.63 |
+    | main tail M9 (ota) | 3.26 | 1.59 | 0.19 / 0.05 | 0.01 / 0.06 | 1.60 |
+    | replica tail MRT (bias) | -3.26 | 1.59 | 0.05 | 0.06 | 1.59 |
+    | diode M5 (cmfb), 2 x 1 x 4 um | -1.61 | 1.25 | 0.47 / 0.33 | 0.06 / 0.09 | 1.34 |
+    | loads M7, M8 (ota), each | -1.93 | 1.22 | 0.31 / 0.11 | 0.06 / 0.17 | 1.26 |
+    | replica load MRL (bias) | 1.91 | 1.21 | 0.11 | 0.17 | 1.23 |
+    | MC8 (cmfb), 0.4 x 0.2 um | -0.08 | 1.09 | 0.05 | 0.10 | 1.10 |
+    | MLR, MLR2, MLR3 (cmfb) | 0.98, 0.55, 0.43 | 1.02, 0.57, 0.44 | 0.17 / 0.10 each | 0.03 / 0.06 | 1.28 (RSS) |
+    | pairs M1a, M2a, M1b, M2b (cmfb), each | +-0.49 | 0.94-0.97 | 0.07 / 0.05 | 0.01 | 1.92 (RSS) |
+    | mirror M7 (cmfb), 4 x 1 x 4 um | 1.66 | 0.91 | 0.34 / 0.17 | 0.05 / 0.09 | 0.97 |
+    | MEG, MEG2 (cmfb) | -0.76, -0.37 | 0.74, 0.36 | 0.50 / 0.35, 0.51 / 0.36 | 0.01 | 1.09 (RSS) |
+    | half tails M3a, M4a / M3b, M4b (cmfb), each | 0.42 / 0.15 | 0.58 / 0.20 | 0.54 / 0.19 | 0.01 | 1.18 (RSS) |
+    | MRI (bias); input devices M1, M2 (ota), each | -0.08; 0.08 | 0.77; 0.75 | 0.03 | 0.10 | 1.31 (RSS) |
+    | **all 98 groups (RSS)** | | **5.40** | **1.40 / 1.07** | **0.28 / 0.41** | **5.59 (schematic 5.52)** |
+
+    Cause: the per-finger draws of W and L do not explain the spread (W and L together are 1.43 mV of 5.59; on the
+    schematic 1.15 of 5.52): the two netlists have the same budget. They differ in the draws: a seed hands its random
+    numbers to the devices in the order ngspice expands them, and the extraction has other instances in another
+    order, so every device of the macro (core, bias, sampler, logic) draws another value. The schematic's eight seeds
+    fell low: their track-state CM (scratch op of each seed's deck with the schematic core) spans -5.85 to +3.39 mV,
+    RMS 3.2 mV against a sigma of 5.5; the extraction's eight held values at zero output had an RMS of 8.1 mV against
+    5.2. With sigma about 7 mV in hold at full scale and up to 3.7 mV of systematic error, the row (every one of 8
+    samples <= 10 mV) failed on either netlist in expectation. What sets sigma: V_d = I_split / G_cm (0.18 V at zero
+    output, about 0.24 V at full scale) times the sigma of three ratio chains: (a) the control mirror (cmfb M8 against
+    the split tail, the CMFB's M5 : M7, M8's replica MC8): 3.4 mV; (b) the replica path (M9 against MRT, the OTA loads
+    against MRL): 3.1 mV; (c) the CMFB's reference and pairs (MLR, MEG, half tails, pairs): 2.9 mV. The devices of
+    (a) gate the CM loop's inner nodes (ctl: M8 and the split tail; do: M5, M7): four times their area would put those
+    poles at a quarter of their frequency, below the 2.2 f_u,CM that the loop needs. (b) and most of (c) have static
+    gates (vbn, vbp, vbl).
+S2. **Redesign: the static-gate devices of (b) and (c) at four or two times their area, each at its old W/L and
+    current.** (i) The OTA's load finger 1.5 x 4 um (was 0.75 x 2 um): M7, M8 (8 fingers), the replica load MRL (bias),
+    the MLR stack (cmfb, 3 x 3 fingers) and the boost tails M14, M19 (half a finger, 0.75 x 4 um). (ii) The main tail
+    M9 at L 8 (16 x 1 um, W kept, so each split tail device stays at half its width), with its copies M13 (ota), MA2
+    and MRT (bias): twice the area and a lower gm/ID (14.3, was 17.8; V_DS,sat 0.150 V at tt, scratch op on the
+    schematic). (iii) Tried and not kept: the CMFB pairs and MEP at 2 x 2 x 4 um (was 2 x 1 x 2), the same W/L: the
+    pairs' RSS would fall from 1.92 to about 1 mV, but cm_track at 1.08 V, 85 C rose at full scale from 5.77 to
+    9.24 mV (tt process, schematic; a scratch copy of the same deck with the old pairs gave 5.77) and to 9.33 mV on the
+    extraction (row cm_track_lowv_hot, signoff sim cm_track --corner tt, extracted): too close to the limit.
+    An earlier round's note (12 b) had M9 at L 8 failing gain_err at ff_hot (1.11%); on today's core it gives 0.154%
+    (signoff sim gain --corner ff_hot --schematic; gain_err_lowv_hot 0.294%).
+    Layout: the table of layout/core.tcl (M7, M8, M9, M13, M14, M19, cMLR, cMLR2, cMLR3); DRC and LVS clean, 22685 um2
+    (was 18787; the tail array at L 8 sets the width) (`make layout && signoff run signoff/core.toml --only drc,lvs`).
+S3. **Runs on the redesigned core (extracted unless said, 2026-12-25).** The budget of S1 rerun on it (scratch, same
+    method): 4.72 mV (schematic draws 4.65), V_T 4.53, W 1.31, L 0.20; M9 and MRT 0.90 mV each (were 1.60, 1.59),
+    the loads M7, M8 0.62 each and MRL 0.60 (were 1.26, 1.26, 1.23), the MLR stack 0.60 RSS (was 1.28), the input
+    devices 0.65 each and MRI 0.54 (were 0.76, 0.77: less of M9's g_ds). What is left is (a), 3.4 mV (cmfb M8 2.26,
+    split tail 1.62, cmfb M5 1.33, MC8 1.10, cmfb M7 0.97), and the CMFB's pairs, MEG and half tails (2.6 mV RSS).
+    - cm_track_mc 2.153-7.760 mV over the 8 seeds, all within 10 (signoff sim cm_track --corner tt; samples 2 and 3
+      the largest, -7.76 and -6.28 mV at full scale, vocm 0.62 V); cm_track 2.47 mV and cm_track_lowv_hot 5.79 mV at
+      tt (same run). Margin: with sigma about 4.4 mV in hold at zero output and about 5.8 mV at full scale (budget
+      times the factors of S1), these eight draws are on the low side (RMS 3.3 mV at zero output, vocm 0.60 V): another
+      set of seeds can still put a sample over 10 mV. The row is met as the specification runs it, not with 3 sigma.
+    - cm_track 6.21 (ss_cold), 3.05 mV (ff_hot); cm_track_lowv_hot 6.68 (ss), 5.04 mV (ff) (signoff sim cm_track
+      --corner ss_cold / ff_hot --samples 0).
+    - cm_loop at tt: cm_pm 71.16 deg, f_u,CM 1.80 MHz, p2 3.42 MHz (p2_ratio 1.92), hold_gain_db 13.83 (was 12.5 with
+      M9 at L 4), G_cm 22.6 / 16.4 uS at zero / full-scale output (signoff sim cm_loop --corner tt).
+    - ota_ac at tt: dc_gain 67.60 dB, GBW 7.54 MHz (7.80 MHz on the first drawn core, integration notes: the loads'
+      wider fingers add drain capacitance at pp, pn), tail V_DS 0.200 V (signoff sim ota_ac --corner tt).
+    - gain_err 0.036% and gain_err_lowv_hot 0.102% at ss_cold (signoff sim gain --corner ss_cold); 0.154% and 0.294% at
+      ff_hot on the schematic (S2).
