@@ -511,13 +511,15 @@ S1. **cm_track_mc 4.9-21.0 mV over the 8 seeds at tt on the extracted core, 5 of
     schematic 1.15 of 5.52): the two netlists have the same budget. They differ in the draws: a seed hands its random
     numbers to the devices in the order ngspice expands them, and the extraction has other instances in another
     order, so every device of the macro (core, bias, sampler, logic) draws another value. The schematic's eight seeds
-    fell low: their track-state CM (scratch op of each seed's deck with the schematic core) spans -5.85 to +3.39 mV,
+    fell low: their track-state CM (scratch op of each seed's deck with the schematic core in place of the extraction; that it
+    draws as signoff's own schematic run does was not checked) spans -5.85 to +3.39 mV,
     RMS 3.2 mV against a sigma of 5.5; the extraction's eight held values at zero output had an RMS of 8.1 mV against
     5.2. With sigma about 7 mV in hold at full scale and up to 3.7 mV of systematic error, the row (every one of 8
     samples <= 10 mV) failed on either netlist in expectation. What sets sigma: V_d = I_split / G_cm (0.18 V at zero
     output, about 0.24 V at full scale) times the sigma of three ratio chains: (a) the control mirror (cmfb M8 against
     the split tail, the CMFB's M5 : M7, M8's replica MC8): 3.4 mV; (b) the replica path (M9 against MRT, the OTA loads
-    against MRL): 3.1 mV; (c) the CMFB's reference and pairs (MLR, MEG, half tails, pairs): 2.9 mV. The devices of
+    against MRL): 3.1 mV; (c) the CMFB's reference and pairs (MLR, MEG, half tails, pairs): 2.8 mV; the rest (mostly V_S through MRI, M1,
+    M2 and the tails' g_ds) 1.3 mV. The devices of
     (a) gate the CM loop's inner nodes (ctl: M8 and the split tail; do: M5, M7): four times their area would put those
     poles at a quarter of their frequency, below the 2.2 f_u,CM that the loop needs. (b) and most of (c) have static
     gates (vbn, vbp, vbl).
@@ -538,7 +540,7 @@ S3. **Runs on the redesigned core (extracted unless said, 2026-12-25).** The bud
     method): 4.72 mV (schematic draws 4.65), V_T 4.53, W 1.31, L 0.20; M9 and MRT 0.90 mV each (were 1.60, 1.59),
     the loads M7, M8 0.62 each and MRL 0.60 (were 1.26, 1.26, 1.23), the MLR stack 0.60 RSS (was 1.28), the input
     devices 0.65 each and MRI 0.54 (were 0.76, 0.77: less of M9's g_ds). What is left is (a), 3.4 mV (cmfb M8 2.26,
-    split tail 1.62, cmfb M5 1.33, MC8 1.10, cmfb M7 0.97), and the CMFB's pairs, MEG and half tails (2.6 mV RSS).
+    split tail 1.62, cmfb M5 1.33, MC8 1.10, cmfb M7 0.97), and the CMFB's pairs, MEG and half tails (2.5 mV RSS).
     - cm_track_mc 2.153-7.760 mV over the 8 seeds, all within 10 (signoff sim cm_track --corner tt; samples 2 and 3
       the largest, -7.76 and -6.28 mV at full scale, vocm 0.62 V); cm_track 2.47 mV and cm_track_lowv_hot 5.79 mV at
       tt (same run). Margin: with sigma about 4.4 mV in hold at zero output and about 5.8 mV at full scale (budget
@@ -552,3 +554,20 @@ S3. **Runs on the redesigned core (extracted unless said, 2026-12-25).** The bud
       wider fingers add drain capacitance at pp, pn), tail V_DS 0.200 V (signoff sim ota_ac --corner tt).
     - gain_err 0.036% and gain_err_lowv_hot 0.102% at ss_cold (signoff sim gain --corner ss_cold); 0.154% and 0.294% at
       ff_hot on the schematic (S2).
+    - settle 0.0068 mV at ss_cold (code 3) and settle_lowv_hot 0.006 mV (signoff sim settle --corner ss_cold).
+    - trim/mirror_ratio.json regenerated (make ratio: 13.503-13.557 over the codes, about 0.2% under the old one);
+      make ratio-check passes (0.000% from a fresh one).
+    - Not rerun: headroom (M9's V_DS,sat is 0.150 V at tt against 0.132 V at L 4; cm_track at ss_cold, where the
+      tail is shortest, is met at 6.21 mV), dm_pm, boost_loop, noise, function, idd, the trim rows, gain at ff_hot on
+      the extraction (0.154% on the schematic).
+S4. **The margin of cm_track_mc: other seeds fail.** Scratch runs of the same deck (cm_track's sample deck on the
+    redesigned extraction, only its .option seed changed; ngspice, one run a seed, 2026-12-25), seeds 9-17 and 19:
+    err_mv 4.70, 8.28, 5.00, 10.47, 5.55, 3.85, 8.36, 5.03, 17.87 and 2.74 mV: 2 of 10 over 10 mV (seeds 12 and 17,
+    both at full scale, vocm 0.58 V). Over the 8 signoff seeds and
+    these, the held CM at zero output (vocm 0.60 V) has a standard deviation of 4.5 mV over the 18 draws, as the budget
+    (4.72 x 0.93 = 4.4 mV) predicts. So the row is met on its eight seeds, with no design margin: at full scale sigma is about 5.8 mV, and
+    3 sigma plus the systematic part would need sigma <= 2 mV. What is left is the control mirror of (a), 3.4 mV, bound
+    by the CM loop's inner poles (ctl, do), and the CMFB pairs (1.9 mV RSS), whose larger area cost cm_track at 1.08 V,
+    85 C (S2 iii). Next steps, not built: more G_cm per split current (a smaller V_d) with the CM loop re-compensated,
+    or the control mirror's area with the ctl pole moved by the control stack (the other part's CC and MSF), then the
+    pairs at a geometry that keeps their V_GS.
