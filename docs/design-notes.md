@@ -557,9 +557,11 @@ S3. **Runs on the redesigned core (extracted unless said, 2026-12-25).** The bud
     - settle 0.0068 mV at ss_cold (code 3) and settle_lowv_hot 0.006 mV (signoff sim settle --corner ss_cold).
     - trim/mirror_ratio.json regenerated (make ratio: 13.503-13.557 over the codes, about 0.2% under the old one);
       make ratio-check passes (0.000% from a fresh one).
+    - gain_err 0.145% and gain_err_lowv_hot 0.270% at ff_hot (signoff sim gain --corner ff_hot); idd 28.19 uA at tt
+      (signoff sim idd --corner tt; 28.27 before); cm_loop at ff_hot: cm_pm 68.72 deg, p2_ratio 1.73, hold_gain_db
+      16.69 (was 15.8) (signoff sim cm_loop --corner ff_hot).
     - Not rerun: headroom (M9's V_DS,sat is 0.150 V at tt against 0.132 V at L 4; cm_track at ss_cold, where the
-      tail is shortest, is met at 6.21 mV), dm_pm, boost_loop, noise, function, idd, the trim rows, gain at ff_hot on
-      the extraction (0.154% on the schematic).
+      tail is shortest, is met at 6.21 mV), cm_loop at ss_cold, dm_pm, boost_loop, noise, function, the trim rows.
 S4. **The margin of cm_track_mc: other seeds fail.** Scratch runs of the same deck (cm_track's sample deck on the
     redesigned extraction, only its .option seed changed; ngspice, one run a seed, 2026-12-25), seeds 9-17 and 19:
     err_mv 4.70, 8.28, 5.00, 10.47, 5.55, 3.85, 8.36, 5.03, 17.87 and 2.74 mV: 2 of 10 over 10 mV (seeds 12 and 17,
