@@ -470,6 +470,25 @@ I6. **The layout table followed the second round (MLR as a stack of three, MEG o
     devices, three inner nets (lr1, lr2, eg) and their places in the CMFB rows (MLR2 and MLR3 mirrored in the PMOS
     row, MEG and MEG2 mirrored in the half-tail row) were added to layout/core.tcl; DRC and LVS clean, 18787 um2
     (signoff run signoff/core.toml --only drc,lvs, 2026-12-25); docs/core-layout.png redrawn (make layout-png).
+I7. **CI took 55 minutes on 8 cores against the 30-minute aim** (the clean-clone CI after stop 8: 3322 s). Timed
+    one bench at a time at ss_cold on the extracted core (signoff sim ... --corner ss_cold --samples 0, 2026-12-25,
+    the machine shared with three helpers' runs): function 419 s, cm_loop 298 s, dm_loop 303 s, settle 578 s, gain
+    121 s, trim 80 s (after the change below), cm_track 149 s, sfdr 1368 s (run at ss_cold; its row holds tt only). Of a whole-macro code run
+    (one code of a trim search), the operating point took 8.9 s and its 3 us transient the rest of about 20 s
+    (`rusage`, a scratch copy of the settle bench's code-0 deck, ss_cold). Cause: every trim search (trim, settle,
+    settle_lowv_hot, make ratio; 3 + 8 + 6 + 1 searches a run) ran sixteen decks, each with its own operating point
+    and a transient at a 2 ns step. Fix: benches/macro.py's sweep_codes runs one transient from one operating point
+    with the code bits stepping every 3 us (each code averaged over the last 1 us of its window, as before), at a
+    10 ns step. At ss_cold the currents agree with the sixteen fresh runs within 4 ppm (idd 21.42298 against
+    21.42304 uA at code 8), a 2 ns step gives the same figures to 7 digits, and the search takes 62 s in place of
+    about 320 s (scratch runs of the same deck, ss_cold, 2026-12-25); trim at ss_cold then ran in 80 s and picked
+    code 3, bias_err_pct 0.514 % (signoff sim trim, ss_cold).
+    The whole-macro transients of function, gain and sfdr ran at a 0.5 ns maximum step; at 2 ns (the step control
+    still shortens it at every clock edge) gain's figure moved by 3e-5 % (0.051020 against 0.051053 %; 74 s against
+    114 s), function's gap_ns by 0.0014 ns and max_err_mv by under 0.0001 mV (3.5 against about 7 minutes), and sfdr's
+    sfdr_db by 0.014 dB (58.286 against 58.272 dB; 845 s against 1368 s): scratch copies of each deck at ss_cold on the
+    extracted core, 2026-12-25. Those three benches now step at 2 ns. settle keeps 0.5 ns: it is the row that reads
+    microvolts (err_mv 0.0066 mV at 0.5 ns, 0.0067 mV at 2 ns, same scratch runs), and its saving was not clear.
 
 ### Local loops and hold CM loop gain on the extraction (issue 6, session 3)
 
