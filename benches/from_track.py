@@ -1,6 +1,7 @@
 """Runs a bench of the hold configuration (cm_loop, dm_loop) from the state that the circuit reaches the hold from: track.
 
     python3 benches/from_track.py DECK PARAM=VALUE [PARAM=VALUE ...]
+    python3 benches/from_track.py DECK          (no PARAM: run 1 is the deck's own circuit; ota_ac)
 
 In hold the sampler's top plates x float on Cs; a hold bench gives them only a huge DC path (1 GOhm to vicm), so
 its .op is a high-gain, nearly floating problem. On the extracted core at ss_cold ngspice's Newton iteration, gmin
@@ -18,6 +19,11 @@ This bench therefore solves in two runs of the same deck (its circuit, everythin
    it, so it moves no solution: the DC path still sets x). The deck's own guards (x's CM at vicm, the DC loop
    settled, the operating point unchanged by each .ac) judge the result; a figure is printed only from run 2.
 
+ota_ac (no PARAM) has no floating node but a DC loop through 1 GOhm and 1 F; at ss_cold on the extracted core its
+.op, too, reached only ngspice's transient fallback, which left that loop unsettled (the output difference -4.1 mV
+where the loop holds it near zero; a scratch run of CI's deck, 2026-12-25). Run 2 then solves it by Newton.
+
+Run 2 must converge by Newton at every .op: a log that shows ngspice's transient fallback there fails the bench.
 Run through signoff (a command bench): the corner's header ($SIGNOFF_HEADER) and the cells ($SIGNOFF_NETLIST).
 Exits non-zero, printing no figure, when either run fails.
 """
@@ -45,7 +51,7 @@ def split_deck(path):
 
 
 def main():
-    if len(sys.argv) < 3 or not all("=" in a for a in sys.argv[2:]):
+    if len(sys.argv) < 2 or not all("=" in a for a in sys.argv[2:]):
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     try:
@@ -54,6 +60,10 @@ def main():
         folder = Path(macro.env("SIGNOFF_DIR"))
         netlist = macro.env("SIGNOFF_NETLIST")
         title, circuit, control = split_deck(deck)
+        if not re.search(r"(?im)^\.subckt\s+ota\b", Path(netlist).read_text()):
+            # the extracted core is flat: an inner net that the deck probes as in the schematic, xdut.x1.tail, is
+            # xdut.x1_tail there (signoff renames a deck bench's probes so; a command bench does it itself)
+            circuit, control = (re.sub(r"\bxdut\.(x[12])\.(\w+)", r"xdut.\1_\2", part) for part in (circuit, control))
         head = f"{title}\n" + macro.header() + f".include {netlist}\n" + circuit
         # run 1: the track state
         track = "\n".join(f"alterparam {a.split('=', 1)[0].strip()} = {a.split('=', 1)[1].strip()}"
@@ -83,6 +93,9 @@ print all > {start_out.name}
         # run 2: the deck, each case started from the track state
         macro.run(name, head + f".include {start}\n" + control)
         log = (folder / f"{name}.log").read_text()
+        if "Transient op started" in log:
+            raise macro.SimulationFailed(f"an operating point of {name}'s own run reached only ngspice's transient "
+                                         "fallback, although it started from every node of run 1")
         for line in log.splitlines():
             if _FIGURE.match(line) or line.startswith(f"{name}:"):
                 print(line.strip())

@@ -4,7 +4,7 @@
 * xp - xn is negative feedback; it sets the DC point only (its pole is at 0.16 nHz) and is open at every AC frequency.
 * Load per side: 1 pF plus the sampler's estimated load Cs (1 - beta) = 0.1 pF (Cs = 1 pF, beta = 0.9).
 * Figures: dc_gain_db (at 1 Hz), gbw_mhz (0 dB crossing of the differential gain), x_cm_v (x common mode, must be
-* 0.700 V +- 1 mV) and tail_vds_v (V_DS of the OTA's tail, the node xdut.x1.tail).
+* 0.700 V +- 1 mV) and tail_vds_v (V_DS of the OTA's tail, the node xdut.x1.tail; on the flat extraction benches/from_track.py reads it as xdut.x1_tail).
 vdd vdd 0 {vdd}
 vss vss 0 0
 vvicm vicm 0 {vicm}

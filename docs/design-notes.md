@@ -489,6 +489,14 @@ I7. **CI took 55 minutes on 8 cores against the 30-minute aim** (the clean-clone
     sfdr_db by 0.014 dB (58.286 against 58.272 dB; 845 s against 1368 s): scratch copies of each deck at ss_cold on the
     extracted core, 2026-12-25. Those three benches now step at 2 ns. settle keeps 0.5 ns: it is the row that reads
     microvolts (err_mv 0.0066 mV at 0.5 ns, 0.0067 mV at 2 ns, same scratch runs), and its saving was not clear.
+I8. **dc_gain at ss_cold on the extracted core came from ngspice's transient fallback** (signoff's note "an operating
+    point converged only by ngspice's transient fallback" on ota_ac in the clean-clone CI at 1a95918). Cause: Newton,
+    gmin and source stepping failed on the deck's .op there, and the 10 us transient op left its 1 GOhm / 1 F DC loop
+    unsettled (fb at 0.39 uV while the output difference was -4.1 mV; a scratch copy of CI's deck with `save all`).
+    Fix: ota_ac runs through benches/from_track.py as cm_loop and dm_loop do (run 1 the deck's own circuit, run 2 from
+    every node of it), which now fails a run 2 that still needs the fallback, and reads the deck's schematic probe
+    xdut.x1.tail as the flat extraction's xdut.x1_tail. Run 2 converged by Newton at every corner; the figures did not
+    move: 67.601 (tt), 67.987 (ss_cold), 63.143 dB (ff_hot), as in CI (signoff sim ota_ac at each corner, 2026-12-25).
 
 ### Local loops and hold CM loop gain on the extraction (issue 6, session 3)
 
