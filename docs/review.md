@@ -21,16 +21,16 @@ failing case in short, the test or run that shows it in this project, and its st
 | issue 4, case 1 | PMOS headroom is worst at 1.08 V and 85 C, a pair no locked corner holds | project rows headroom_lowv_hot, gain_err_lowv_hot, settle_lowv_hot (at 1.08 V, 85 C under every process) | held: headroom -92.7 to -115.7 mV there (pending, step 2); gain error 0.12-0.29% and settle 0.0001-0.0087 mV met |
 | issue 4, case 2 | a start-up bench that takes its reference from the end of the same ramp passes a bias that never starts | `startup` takes its reference from the conducting operating point at the corner and code (checked within 10% of 2 uA), reports the last time outside 2%, and prints no figure if the current never settles | held for the plan; built so: with the start-up devices removed (scratch copy, tt) it printed no t_us; startup met, 0.88-1.15 us |
 | issue 4, case 3 | the procedure refuses good parts between two codes (2.4% each way > 2.2%), and the budget sums to 4.2% | tests/cases/trim/good_between_codes.csv (rppd 8.4% high) accepted at 2.38%; out of range only when 2 uA lies outside the measured codes' span; a step coarser than the 4% limit still refuses (refuse_step_too_coarse.csv) | held for the plan (the bias cell's steps are 4.7-6.0% in current, half-steps 2.3-2.6% on the needed codes); fixed in trim/trim.py; budget re-split as the case proposes (half step 2.4%, mismatch of IDD/I_bias 0.6%) |
-| DR13 | held CM in hold: x floats, the tail's g_ds makes a second CM path; the old hold case read its gain where x's 1 GOhm still held it | `cm_track`, `cm_track_mc`, `cm_track_lowv_hot`, `macro_start` (start_cm) at every corner; `cm_loop` reads the hold loop gain at 10 kHz and takes the hold margin above x's DC pole (project row cm_hold_gain >= 20 dB); fault cm_sign_track | cm_track met at every corner: 3.66 (tt), 6.39 (ss_cold), 2.38 mV (ff_hot); cm_track_lowv_hot 5.97, 6.19, 6.08 mV; start_cm 0.64, 3.00, 0.70 mV; cm_hold_gain missed: 12.5 (tt), 15.8 dB (ff_hot), not measured at ss_cold (pending); fault cm_sign_track: see the faults line of the same run (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25) |
-| DR14 | headroom: tail short at ss_cold, NMOS cascode short at ff_hot, PMOS stack short at 1.08 V, 85 C | `headroom` (rows headroom_margin, headroom_lowv_hot; on the extracted core, every finger), three attempts in docs/design-notes.md (issue 6: (b) notes 2-3 and 8, (a) note 16, the third note 17) | pending after three recorded attempts: -203.6 (tt), -179.0 (ss_cold), -271.4 mV (ff_hot), lowv_hot -261 to -271 mV, the worst device the lower device of the MEG reference stack; before that stack -74.6, -85.3, -112.9 mV; the OTA alone cannot close the window at ff_hot (0.569 V needed at a 0.43 V output); gain_err, settle and cm_track met at every corner and at 1.08 V, 85 C (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25) |
+| DR13 | held CM in hold: x floats, the tail's g_ds makes a second CM path; the old hold case read its gain where x's 1 GOhm still held it | `cm_track`, `cm_track_mc`, `cm_track_lowv_hot`, `macro_start` (start_cm) at every corner; `cm_loop` reads the hold loop gain at 10 kHz and takes the hold margin above x's DC pole (project row cm_hold_gain >= 20 dB); fault cm_sign_track | cm_track met at every corner: 2.47 (tt), 6.21 (ss_cold), 3.05 mV (ff_hot); cm_track_lowv_hot 5.79, 6.68, 5.04 mV; start_cm 0.06, 2.58, 1.71 mV; fault cm_sign_track caught; cm_hold_gain missed: 13.8 (tt), 8.7 (ss_cold), 16.7 dB (ff_hot), pending, its attempts in design notes (cm part, notes 6 and 13; session 3, S2 and B3) (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25) |
+| DR14 | headroom: tail short at ss_cold, NMOS cascode short at ff_hot, PMOS stack short at 1.08 V, 85 C | `headroom` (rows headroom_margin, headroom_lowv_hot; on the extracted core, every finger), three attempts in docs/design-notes.md (issue 6: (b) notes 2-3 and 8, (a) note 16, the third note 17) | pending after three recorded attempts: -203.4 (tt), -179.2 (ss_cold), -268.8 mV (ff_hot), lowv_hot -261.3 to -268.6 mV, the worst device the lower device of the MEG reference stack (the bench judges devices, not stacks); before that stack -74.6, -85.3, -112.9 mV; the OTA alone cannot close the window at ff_hot (0.569 V needed at a 0.43 V output); gain_err, settle and cm_track met at every corner and at 1.08 V, 85 C (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25) |
 | DR15 | phase order: s_fl's NMOS gate turned on 60 ps after s_in's PMOS gate turned off | each phase waits for both gates of the switch it follows, through 5 sg13g2_dlygate4sd3_1 per feedback input; `function` prints the least gap at the TG gates (rows phase_gap at every corner, phase_gap_ff_cold at ff, 0 C, 1.32 V); tests/test_function_gap.py, tests/test_gates2spice.py | phase_gap 1.78 (tt), 2.48 (ss_cold), 1.50 (ff_hot) and 1.28 ns (ff, 0 C, 1.32 V); function 0.156, 0.179, 0.402 mV (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25) |
-| DR16 | the boost loops (and any local loop) had no stability bench | `boost_loop`: Middlebrook at each loop's own node (gcp, gcn, and the CMFB control stack at M8's gate, with the CM loop open), hold load, outputs at 0 and +-full scale, every corner, on the extracted core (row boost_pm >= 60 deg); settle's 5 us reference | boost loops p, n 72.5-84.3 deg, the control stack 66.99-75.34 deg, every case at every corner on the extracted core: boost_pm 68.98 (tt), 66.99 (ff_hot), 70.79 deg (ss_cold); on the schematic 69.57, 67.31, 71.46 deg (signoff sim boost_loop at each corner, extracted and --schematic, 2026-12-25). The bench's margin rule was corrected: the stack's cut circuit, with the CM loop open, oscillates at tt on the extraction, so each margin is T's distance from -1 and counts only if a kick into the closed loop dies away; the CM-open copy keeps the split tails' gate load on ctl_o (design notes, issue 6 session 3, B1, B2, B4) |
-| DR17 | cm_loop and dm_loop used ideal Cs and a source on x; a "full-scale track" case would run at zero differential | both load the core with the real sampler, gates static in track and hold; full-scale cases in hold only; each case prints its output difference | built; cm_pm 71.2 (tt), 68.6 deg (ff_hot), refused at ss_cold, where the hold cases' .op on the extraction settles x's CM at 0.618 V (pending); dm_pm 86.6, 86.0 deg, refused at ss_cold for the same operating point (pending) (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25); what moved to the real sampler: design notes, issue 6, cm part note 4, and notes 24-31 |
+| DR16 | the boost loops (and any local loop) had no stability bench | `boost_loop`: Middlebrook at each loop's own node (gcp, gcn, and the CMFB control stack at M8's gate, with the CM loop open), hold load, outputs at 0 and +-full scale, every corner, on the extracted core (row boost_pm >= 60 deg); settle's 5 us reference | boost loops p, n 72.5-84.3 deg, the control stack 66.99-75.34 deg, every case at every corner on the extracted core: boost_pm 68.98 (tt), 66.99 (ff_hot), 70.79 deg (ss_cold); on the schematic 69.57, 67.31, 71.46 deg (signoff sim boost_loop at each corner, extracted and --schematic, 2026-12-25). The bench's margin rule was corrected: the stack's cut circuit, with the CM loop open, oscillates at tt on the extraction, so each margin is T's distance from -1 and counts only if a kick into the closed loop dies away; the CM-open copy keeps the split tails' gate load on ctl_o (design notes, issue 6 session 3, B1, B2, B4); after the held-CM redesign of the same session: boost_pm 68.47 (tt), 70.30 (ss_cold), 66.42 deg (ff_hot) (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25) |
+| DR17 | cm_loop and dm_loop used ideal Cs and a source on x; a "full-scale track" case would run at zero differential | both load the core with the real sampler, gates static in track and hold; full-scale cases in hold only; each case prints its output difference | built; cm_pm 71.2 (tt), 72.3 (ss_cold), 68.7 deg (ff_hot); dm_pm 86.6, 86.1, 86.4 deg; at ss_cold the hold cases start from the track state (benches/from_track.py; design notes, issue 6, session 3, hold operating point) (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25); what moved to the real sampler: design notes, issue 6, cm part note 4, and notes 24-31 |
 | DR18 | references and clocks from ideal sources | benches/include/chip_pins.spice: vocm, vicm through 1 kOhm with 10 pF, clocks through sg13g2_buf_2, in macro_env.spice and benches/macro.py (function, settle, cm_track, gain, idd, sfdr, trim) | built; what moved (design notes 24-31): function 0.1302 -> 0.1311 mV (tt), settle 0 -> 0.0001 mV (tt), cm_track 9.236 -> 9.283 mV (tt), each under 0.05 mV (signoff sim, schematic, issue 2's core, 2026-12-25) |
 | DR19 | DR8's fault (C_L doubled) cannot fail settle, and the design is not weakened to make it | one recorded run, C_L doubled in a scratch copy of benches/macro.py | settle err_mv 0.0001 -> 0.0008 mV (tt) and 0.001 -> 0.005 mV (tt process, 1.08 V, 85 C): the 5 us reference sees the slower output (signoff sim settle, tt, schematic, scratch copy of commit d44b3e7, 2026-12-25); no [[fault]] |
 | DR20 | G_cm was asked >= 80 uS; it is I_split / V_d, about 16 uS | `cm_loop` prints G_cm (dI_split/dV_ocm) at zero and full-scale output | printed: 22.5 / 16.3 uS (tt), 20.5 / 12.6 (ss_cold), 25.6 / 21.9 (ff_hot) (signoff sim cm_loop, schematic, first-round CMFB, 2026-12-25); each ratio in the CM path now a copy at the same density and V_DS |
 | DR21 | control diode M8 at V_DS = V_GS, split tail at V_S: +-10% of split current | M8 held at the tail node's V_DS by a copy of the input device and of the cascode (cmfb MC8, MC8B); `cm_ratio` (design bench, schematic) prints both V_DS and the split-to-M8 current ratio | M8's V_DS within 0.49 mV of the tail node, ratio within 0.025% of 2 (signoff sim cm_ratio, tt, schematic, 2026-12-25); cm_track met at ss_cold and ff_hot (6.39 mV at ss_cold, 2.38 mV at ff_hot, extracted core, same run) |
-| DR22 | M8 at 1.8 um2 gives about 18 mV sigma of held CM; area alone puts its pole below f_u,CM | M8 at 2.1 uA (8 fingers of the split tail's finger, ratio 2), MLR and MEG stacks for the references' area; `cm_loop` prints p2_ratio; `cm_track_mc`; `idd` | cm_track_mc 4.9-21.0 mV over 8 seeds on the extracted core, 5 of 8 over 10 (pending; 2.82-8.58 mV on the schematic); p2_ratio 2.24 (tt), 2.01 (ff_hot) against the 2.2 aimed at (a lower bound: f_135 / f_u; signoff sim cm_loop, schematic, 2026-12-25); idd 28.28 uA at tt (limit 30; signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25) |
+| DR22 | M8 at 1.8 um2 gives about 18 mV sigma of held CM; area alone puts its pole below f_u,CM | M8 at 2.1 uA (8 fingers of the split tail's finger, ratio 2), MLR and MEG stacks for the references' area; `cm_loop` prints p2_ratio; `cm_track_mc`; `idd` | cm_track_mc met: 2.15-7.76 mV over 8 seeds, with little margin (sigma about 4.5 mV at zero output, 5.8 mV at full scale from the sensitivity budget; 2 of 10 further seeds over 10 mV in scratch runs; design notes, issue 6, session 3, S1-S4); p2_ratio 1.92 (tt), 2.01 (ss_cold), 1.73 (ff_hot) against the 2.2 aimed at (a lower bound: f_135 / f_u); idd 28.19 uA at tt (limit 30) (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25) |
 | DR23 | a "one finger each" replica starves the loads; body bias pushes ff_hot the wrong way | vbp from a replica half-circuit in bias with the main tail's 16 fingers (MRL, MRPC, MRC, MRI, MRT), leg C removed; no p-well; `cm_ratio` prints the replica's V_S against the core's tail node | replica V_S within 0.14 mV of the tail node (signoff sim cm_ratio, tt, schematic, 2026-12-25; limit 5 mV); headroom rows as DR14 |
 
 Figures come from `signoff run signoff/railtrim.toml` on the schematic (2026-12-25) unless the line names another run.
