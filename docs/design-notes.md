@@ -497,6 +497,17 @@ I8. **dc_gain at ss_cold on the extracted core came from ngspice's transient fal
     every node of it), which now fails a run 2 that still needs the fallback, and reads the deck's schematic probe
     xdut.x1.tail as the flat extraction's xdut.x1_tail. Run 2 converged by Newton at every corner; the figures did not
     move: 67.601 (tt), 67.987 (ss_cold), 63.143 dB (ff_hot), as in CI (signoff sim ota_ac at each corner, 2026-12-25).
+I9. **cm_hold_gain after three recorded attempts: 13.8 (tt), 8.7 (ss_cold), 16.7 dB (ff_hot) against 20** (the
+    clean-clone .ci/run at commit 1a95918, extracted core). The attempts: (1) longer tails, M9 and its copies at L 8,
+    then M8, M10 and M11 too (cm part, note 13: 13.6-18.0 dB, but gain_err at ff_hot or cm_pm failed); (2) the main
+    tail referenced through its own x-tracking stack, at the idea's bound g_ds,M9 = 0 (session 3, B3: 18.4 (tt),
+    21.7 dB (ff_hot) at full scale on the extraction, 14.8 dB at ss_cold on the schematic); (3) the main tail at L 8
+    with M13, MA2 and MRT, kept for mismatch (session 3, S2: the figures above). Analysis: in hold
+    T = (G_cm - beta g_ds,split) / (beta (g_ds,split + g_ds,M9)), and at full scale the CMFB pairs lose 2.8 (tt) to
+    4.2 dB (ss_cold) of G_cm; so even a perfect main-tail reference leaves tt and ss_cold short, and the split tail's
+    g_ds stays in both terms (its L gates the ctl pole). What would reach 20 dB at every corner is both a G_cm that
+    holds at full scale (a wider linear range of the CMFB pairs) and a tail g_ds well below today's (a cascoded tail,
+    whose headroom is already short: DR14). Not built; the row stays in signoff/pending with this figure.
 
 ### Local loops and hold CM loop gain on the extraction (issue 6, session 3)
 
