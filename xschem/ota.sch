@@ -37,10 +37,10 @@ C {lab_pin.sym} 1220 -700 0 1 {name=l6 lab=vbp}
 C {lab_pin.sym} 1140 -760 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 1100 -700 0 0 {name=l8 lab=vdd}
 T {M8 PMOS load (n): as M7 || op (tt, track state of the cm_track
-deck with the bias cell at the nominal code; scratch operating-
-point run on the schematic, issue 6 session 3, 2026-12-25): ID
-4.26 uA, gm/ID 10.0, gm/gds 52, |V_DS| 0.228 V, |V_DS,sat| 0.185
-V} 607 -745 0 0 0.18 0.18 {}
+deck with the bias cell at the nominal code; scratch
+operating-point run on the schematic, issue 6 session 3,
+2026-12-25): ID 4.26 uA, gm/ID 10.0, gm/gds 52, |V_DS| 0.228 V,
+|V_DS,sat| 0.185 V} 607 -745 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=M5 l=0.5u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 -450 0 0 {name=l10 lab=vbcp}
 C {lab_pin.sym} 60 -450 0 1 {name=l12 lab=vdd}
@@ -91,9 +91,9 @@ the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID 14.3, gm/gds 10,
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 50 0 1 {name=M2 l=0.2u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 50 0 0 {name=l32 lab=vss}
 T {M2 input (gate xn, drain to outn): as M1 || op (tt, ota_ac DC
-state with the bias cell at the nominal code; scratch operating-
-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA, gm/ID
-14.3, gm/gds 10, |V_DS| 0.172 V, |V_DS,sat| 0.153 V} 607 5 0 0 0.18 0.18 {}
+state with the bias cell at the nominal code; scratch
+operating-point run of the ota_ac deck, 2026-12-25): ID 4.28 uA,
+gm/ID 14.3, gm/gds 10, |V_DS| 0.172 V, |V_DS,sat| 0.153 V} 607 5 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 300 0 0 {name=M9 l=8u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 300 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 580 360 0 0 {name=l35 lab=vss}
@@ -194,9 +194,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -500 -120 0 1 {name=M17 l=1u w=1u ng=1 m=1 model=
 C {lab_pin.sym} -520 -60 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} -560 -120 0 0 {name=l68 lab=vss}
 T {M17 boost p, NMOS mirror diode: 1 um, L 1 || op (tt, ota_ac DC
-state with the bias cell at the nominal code; scratch operating-
-point run of the ota_ac deck, 2026-12-25): ID 0.12 uA, gm/ID
-27.5, gm/gds 24, |V_DS| 0.219 V, |V_DS,sat| 0.111 V} -1380 -168 0 0 0.18 0.18 {}
+state with the bias cell at the nominal code; scratch
+operating-point run of the ota_ac deck, 2026-12-25): ID 0.12 uA,
+gm/ID 27.5, gm/gds 24, |V_DS| 0.219 V, |V_DS,sat| 0.111 V} -1380 -168 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 -120 0 0 {name=M18 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 -60 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} -280 -120 0 1 {name=l72 lab=vss}
@@ -216,9 +216,9 @@ scratch operating-point run on the schematic, issue 6 session 3,
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -450 0 0 {name=M20 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -450 0 1 {name=l80 lab=vdd}
 T {M20 boost n, sense input (gate dn): as M15 || op (tt, ota_ac DC
-state with the bias cell at the nominal code; scratch operating-
-point run of the ota_ac deck, 2026-12-25): ID 0.18 uA, gm/ID
-26.6, gm/gds 49, |V_DS| 0.130 V, |V_DS,sat| 0.111 V} 2117 -508 0 0 0.18 0.18 {}
+state with the bias cell at the nominal code; scratch
+operating-point run of the ota_ac deck, 2026-12-25): ID 0.18 uA,
+gm/ID 26.6, gm/gds 49, |V_DS| 0.130 V, |V_DS,sat| 0.111 V} 2117 -508 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -450 0 1 {name=M21 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 -450 0 1 {name=l82 lab=dref}
 C {lab_pin.sym} 1640 -450 0 0 {name=l84 lab=vdd}
@@ -230,9 +230,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -120 0 0 {name=M22 l=1u w=1u ng=1 m=1 model=
 C {lab_pin.sym} 1680 -60 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1720 -120 0 1 {name=l88 lab=vss}
 T {M22 boost n, NMOS mirror diode: as M17 || op (tt, ota_ac DC
-state with the bias cell at the nominal code; scratch operating-
-point run of the ota_ac deck, 2026-12-25): ID 0.12 uA, gm/ID
-27.5, gm/gds 24, |V_DS| 0.219 V, |V_DS,sat| 0.111 V} 2117 -168 0 0 0.18 0.18 {}
+state with the bias cell at the nominal code; scratch
+operating-point run of the ota_ac deck, 2026-12-25): ID 0.12 uA,
+gm/ID 27.5, gm/gds 24, |V_DS| 0.219 V, |V_DS,sat| 0.111 V} 2117 -168 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -120 0 1 {name=M23 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -60 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1440 -120 0 0 {name=l92 lab=vss}
