@@ -42,7 +42,7 @@ so the differential output equals the sampled differential input. Figures are re
 
 | file | what |
 |---|---|
-| `xschem/` | leaf cells: `core` (children `ota`, `cmfb`; ports `ctl_o`, `ctl_i` apart), `bias`, `sampler`; text schematics whose first versions were placed by a throwaway script from each designer's device list, kept and edited as schematics since |
+| `xschem/` | leaf cells: `core` (children `ota`, `cmfb`; ports `ctl_o`, `ctl_i` apart), `bias`, `sampler`; text schematics whose first versions were placed by a throwaway script from each designer's device list, kept and edited as schematics since; the signal paths of `ota`, `core`, `cmfb` and `sampler` are drawn with wires (supplies, biases, phases and ports as labels; `bias` still placed with labels only) |
 | `spice/railtrim.spice` | the hand-written top level (`railtrim`, and `railtrim_open` with the CM loop open) |
 | `rtl/phase_logic.sv` | the switch-phase logic; `tools/synth_logic.sh` maps it onto sg13g2 cells, `tools/gates2spice.py` writes SPICE |
 | `benches/` | one plain ngspice deck per row (command benches in Python where a row needs a trim search; the hold loop benches cm_loop and dm_loop, and ota_ac, run their deck through `benches/from_track.py`, which starts each case's operating point from a first run (for the hold cases: the track state)) |
