@@ -1,7 +1,7 @@
 """Runs a bench of the hold configuration (cm_loop, dm_loop) from the state that the circuit reaches the hold from: track.
 
     python3 benches/from_track.py DECK PARAM=VALUE [PARAM=VALUE ...]
-    python3 benches/from_track.py DECK          (no PARAM: run 1 is the deck's own circuit; ota_ac)
+    python3 benches/from_track.py --newton DECK (no PARAM: run 1 is the deck's own circuit; ota_ac)
 
 In hold the sampler's top plates x float on Cs; a hold bench gives them only a huge DC path (1 GOhm to vicm), so
 its .op is a high-gain, nearly floating problem. On the extracted core at ss_cold ngspice's Newton iteration, gmin
@@ -23,7 +23,10 @@ ota_ac (no PARAM) has no floating node but a DC loop through 1 GOhm and 1 F; at 
 .op, too, reached only ngspice's transient fallback, which left that loop unsettled (the output difference -4.1 mV
 where the loop holds it near zero; a scratch run of CI's deck, 2026-12-25). Run 2 then solves it by Newton.
 
-Run 2 must converge by Newton at every .op: a log that shows ngspice's transient fallback there fails the bench.
+With --newton, run 2 must converge by Newton at every .op: a log that shows ngspice's transient fallback there fails
+the bench (ota_ac, whose deck has no guard of its own on the DC loop). cm_loop and dm_loop judge their operating point
+with their own guards (x's CM at vicm, the DC loop settled, the .op unchanged by each .ac), which also hold where the
+planted wrong-sign fault leaves Newton no solution and cm_loop must print its refusal (-180) rather than fail to run.
 Run through signoff (a command bench): the corner's header ($SIGNOFF_HEADER) and the cells ($SIGNOFF_NETLIST).
 Exits non-zero, printing no figure, when either run fails.
 """
@@ -51,6 +54,9 @@ def split_deck(path):
 
 
 def main():
+    newton = "--newton" in sys.argv[1:]
+    if newton:
+        sys.argv.remove("--newton")
     if len(sys.argv) < 2 or not all("=" in a for a in sys.argv[2:]):
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
@@ -93,7 +99,7 @@ print all > {start_out.name}
         # run 2: the deck, each case started from the track state
         macro.run(name, head + f".include {start}\n" + control)
         log = (folder / f"{name}.log").read_text()
-        if "Transient op started" in log:
+        if newton and "Transient op started" in log:
             raise macro.SimulationFailed(f"an operating point of {name}'s own run reached only ngspice's transient "
                                          "fallback, although it started from every node of run 1")
         for line in log.splitlines():
