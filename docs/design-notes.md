@@ -494,8 +494,8 @@ I8. **dc_gain at ss_cold on the extracted core came from ngspice's transient fal
     gmin and source stepping failed on the deck's .op there, and the 10 us transient op left its 1 GOhm / 1 F DC loop
     unsettled (fb at 0.39 uV while the output difference was -4.1 mV; a scratch copy of CI's deck with `save all`).
     Fix: ota_ac runs through benches/from_track.py as cm_loop and dm_loop do (run 1 the deck's own circuit, run 2 from
-    every node of it), which now fails a run 2 that still needs the fallback, and reads the deck's schematic probe
-    xdut.x1.tail as the flat extraction's xdut.x1_tail. Run 2 converged by Newton at every corner; the figures did not
+    every node of it; with --newton, which ota_ac alone uses, a run 2 that still needs the fallback fails), and
+    reads the deck's schematic probe xdut.x1.tail as the flat extraction's xdut.x1_tail. Run 2 converged by Newton at every corner; the figures did not
     move: 67.601 (tt), 67.987 (ss_cold), 63.143 dB (ff_hot), as in CI (signoff sim ota_ac at each corner, 2026-12-25).
 I9. **cm_hold_gain after three recorded attempts: 13.8 (tt), 8.7 (ss_cold), 16.7 dB (ff_hot) against 20** (the
     clean-clone .ci/run at commit 1a95918, extracted core). The attempts: (1) longer tails, M9 and its copies at L 8,
@@ -508,6 +508,15 @@ I9. **cm_hold_gain after three recorded attempts: 13.8 (tt), 8.7 (ss_cold), 16.7
     g_ds stays in both terms (its L gates the ctl pole). What would reach 20 dB at every corner is both a G_cm that
     holds at full scale (a wider linear range of the CMFB pairs) and a tail g_ds well below today's (a cascoded tail,
     whose headroom is already short: DR14). Not built; the row stays in signoff/pending with this figure.
+I10. **Two clean-clone CIs after the merges failed on the faults check, each for a cause of this session.** (i) At
+    abdee50 both cm_sign faults errored: the patch's cmfb.sch hunk no longer applied to the schematic redrawn with
+    wires. Fix: the hunk now replaces the wire from M7's gate to the do bus with a dr label; the patched core netlist
+    equals the one that CI caught at 1a95918 (paths aside; a scratch worktree of each commit with the patch applied).
+    (ii) At 43d9595 cm_sign_pm caught nothing: the Newton-only rule of note I8 then held for cm_loop too, and on the
+    faulted (wrong-sign) circuit at ss_cold Newton found no hold operating point, so cm_loop exited without a figure,
+    which is no catch. Fix: the rule is from_track.py's --newton, used by ota_ac only; cm_loop and dm_loop keep their
+    own guards. The faulted cm_loop at ss_cold then printed pm_deg -180 (a scratch worktree with the patch, signoff sim
+    cm_loop --corner ss_cold, 2026-12-25).
 
 ### Local loops and hold CM loop gain on the extraction (issue 6, session 3)
 
