@@ -66,7 +66,9 @@ netlists: never the core); the last column says what was simulated. The last row
 (design-review findings and issue 4's cases). dc_gain's bench has since been made to start its operating point
 from a first run (design notes, issue 6, integration I8); its figures did not move. The drawn core alone
 (`signoff run signoff/core.toml`, same run): SIGNOFF PASS (DRC, LVS, dc_gain on the extraction, the layout fault
-caught).
+caught). The clean-clone `.ci/run` at commit d49cdbf (1677 s; exit 0): core SIGNOFF PASS, railtrim SIGNOFF OPEN
+(both cm_sign faults caught, only pending rows failing), every figure as in the table but dc_gain at ss_cold, 67.987
+dB (Newton-converged operating point).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status (signoff) | Simulated |
 |---|---|---|---|---|---|---|---|---|
