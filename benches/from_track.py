@@ -34,6 +34,7 @@ import re
 import sys
 from pathlib import Path
 
+import core_devices
 import macro
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,7 +67,8 @@ def main():
         folder = Path(macro.env("SIGNOFF_DIR"))
         netlist = macro.env("SIGNOFF_NETLIST")
         title, circuit, control = split_deck(deck)
-        if not re.search(r"(?im)^\.subckt\s+ota\b", Path(netlist).read_text()):
+        cells = core_devices.subckts(Path(netlist).read_text())
+        if "ota" not in cells and "cmfb" not in cells:
             # the extracted core is flat: an inner net that the deck probes as in the schematic, xdut.x1.tail, is
             # xdut.x1_tail there (signoff renames a deck bench's probes so; a command bench does it itself)
             circuit, control = (re.sub(r"\bxdut\.(x[12])\.(\w+)", r"xdut.\1_\2", part) for part in (circuit, control))
