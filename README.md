@@ -11,7 +11,7 @@ extraction; the held output common mode has its ratio-matched control path (vbp 
 tail's V_DS); the phase logic keeps a non-overlap of at least 1 ns; every local loop has a stability bench. Every
 locked transistor row is met at every corner on the extracted core, with mismatch where the row has samples, and
 both planted CM faults and the layout fault are caught. Not met: the project's hold CM loop gain (cm_hold_gain, 8.7
-to 16.7 dB against 20) and the headroom rows (after three recorded attempts); cm_track_mc holds its 8 seeds with
+to 16.7 dB against 20 in the clean-clone CI at 1a95918 and at d49cdbf) and the headroom rows (after three recorded attempts); cm_track_mc holds its 8 seeds with
 little margin (design notes, issue 6, session 3, S1-S4). The behavioural model, the logic's own bench, reset test
 and flow, and the datasheet come next (issue 7). What is not met yet is listed in `signoff/pending`, which
 `make test` prints.
