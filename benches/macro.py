@@ -180,8 +180,13 @@ def expand_includes(path, depth=0):
     for line in Path(path).read_text().splitlines():
         m = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
         if m and not m.group(1).startswith("/"):
+            # as ngspice resolves it from the project's root: the path as given, else beside the including file
+            # (spice/railtrim.spice includes ../build/rtl/phase_logic.spice)
+            found = [p for p in (ROOT / m.group(1), Path(path).parent / m.group(1)) if p.is_file()]
+            if not found:
+                raise SimulationFailed(f"{path} includes {m.group(1)}, which is not there")
             out.append(f"* {line.strip()}")
-            out.append(expand_includes(ROOT / m.group(1), depth + 1))
+            out.append(expand_includes(found[0], depth + 1))
         else:
             out.append(line)
     return "\n".join(out)
