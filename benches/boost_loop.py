@@ -36,34 +36,15 @@ LOOPS = [("p", "x1_gcp", "boost amplifier p -> cascode M3"), ("n", "x1_gcn", "bo
 
 def flat_core(text):
     """(ports, element lines) of `core` with every subcircuit of the netlist inlined; nets inside instance xI are
-    named xI_net, as the extraction names them."""
+    named xI_net, as the extraction names them (core_devices.leaves)."""
     cells = core_devices.subckts(text)
     if "core" not in cells:
         raise macro.SimulationFailed("the netlist has no subcircuit core")
     out = []
-
-    def walk(name, prefix, netmap):
-        for line in cells[name][1]:
-            tok = line.split()
-            if tok[0][0] in "*.":
-                continue
-            nodes = [t for t in tok[1:] if "=" not in t]
-            params = [t for t in tok[1:] if "=" in t]
-            if tok[0][0] in "xX":
-                nodes, model = nodes[:-1], nodes[-1]
-            else:
-                model = None
-            nets = [netmap.get(n, f"{prefix}{n}") for n in nodes]
-            if model is not None and model.lower() in cells:
-                sub = cells[model.lower()]
-                walk(model.lower(), f"{prefix}{tok[0].lower()}_", dict(zip(sub[0], nets)))
-            else:
-                name_out = f"{tok[0][0]}{prefix}{tok[0]}" if prefix else tok[0]
-                out.append(" ".join([name_out] + nets + ([model] if model else []) + params))
-
-    ports = cells["core"][0]
-    walk("core", "", {p: p for p in ports})
-    return ports, out
+    for prefix, element, nets, model, params in core_devices.leaves(cells, "core"):
+        name_out = f"{element[0]}{prefix}{element}" if prefix else element
+        out.append(" ".join([name_out] + nets + ([model] if model else []) + params))
+    return cells["core"][0], out
 
 
 def ctl_i_load(body, supplies=("vss", "vdd")):

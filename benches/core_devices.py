@@ -52,20 +52,30 @@ def _instance(tok):
     return plain[:-1], plain[-1].lower()
 
 
-def _flatten(cells, name, prefix, netmap, out):
-    """MOS devices of subckt `name`, nets renamed as the extraction names them (x1/tail -> x1_tail)."""
-    ports, body = cells[name]
-    for line in body:
+def leaves(cells, name, prefix="", netmap=None):
+    """Every element of subckt `name` with its subcircuits inlined, as (prefix, element name, nets, model, params):
+    a net inside instance xI is named xI_net, as the extraction names it (x1/tail -> x1_tail); prefix is the path of
+    instances above the element (x1_), model is None for an element that has none (R, C)."""
+    netmap = {p: p for p in cells[name][0]} if netmap is None else netmap
+    for line in cells[name][1]:
         tok = line.split()
-        if tok[0][0] not in "xXmM":
+        if tok[0][0] in "*.":
             continue
-        nodes, model = _instance(tok)
+        plain = [t for t in tok[1:] if "=" not in t]
+        params = [t for t in tok[1:] if "=" in t]
+        nodes, model = (plain[:-1], plain[-1].lower()) if tok[0][0] in "xXmM" else (plain, None)
         nets = [netmap.get(n, f"{prefix}{n}") for n in nodes]
         if model in cells:
-            inner = dict(zip(cells[model][0], nets))
-            _flatten(cells, model, f"{prefix}{tok[0].lower()}_", inner, out)
-        elif "mos" in model:
-            out.append({"path": f"{prefix.replace('_', '.')}{tok[0].lower()}", "model": model,
+            yield from leaves(cells, model, f"{prefix}{tok[0].lower()}_", dict(zip(cells[model][0], nets)))
+        else:
+            yield prefix, tok[0], nets, model, params
+
+
+def _flatten(cells, name, prefix, netmap, out):
+    """MOS devices of subckt `name`, nets renamed as the extraction names them (x1/tail -> x1_tail)."""
+    for pre, element, nets, model, _ in leaves(cells, name, prefix, netmap):
+        if model is not None and "mos" in model:
+            out.append({"path": f"{pre.replace('_', '.')}{element.lower()}", "model": model,
                         "d": nets[0], "g": nets[1], "s": nets[2]})
 
 
