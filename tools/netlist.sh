@@ -16,7 +16,10 @@ XSCHEM_USER_LIBRARY_PATH=$(cd "$(dirname "$0")/../xschem" && pwd)
 export XSCHEM_USER_LIBRARY_PATH
 HOME="$work/home" xschem -n -s -q -x --rcfile "$(dirname "$0")/../xschem/xschemrc" \
     --tcl 'set undo_type memory' -o "$work" -N "$name.spice" "$sch" >"$work/log" 2>&1 || {
-    cat "$work/log" >&2; echo "netlist: xschem failed on $sch" >&2; exit 1; }
+    code=$?; cat "$work/log" >&2
+    # xschem has been seen to exit 10 with nothing on stdout or stderr: say so, rather than a bare "failed"
+    [ -s "$work/log" ] || echo "netlist: xschem printed nothing" >&2
+    echo "netlist: xschem failed on $sch (exit code $code)" >&2; exit 1; }
 [ -s "$work/$name.spice" ] || { cat "$work/log" >&2; echo "netlist: xschem wrote no netlist for $sch" >&2; exit 1; }
 grep -q '^\*\*\.subckt' "$work/$name.spice" || { echo "netlist: $sch has no ports (no .subckt line)" >&2; exit 1; }
 grep -q "IS MISSING" "$work/$name.spice" && { grep "IS MISSING" "$work/$name.spice" >&2; echo "netlist: $sch has a missing symbol" >&2; exit 1; }

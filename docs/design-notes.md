@@ -452,7 +452,8 @@ I4. **The whole macro's operating point failed on the extracted core at ss (sett
     the failing decks, ss_cold, 2026-12-25). Fix: a start for the operating point (.nodeset: outputs at vocm, top
     plates at vicm) and rshunt = 1 TOhm from every node to ground in the whole-macro decks (macro_env.spice,
     benches/macro.py) and in cm_loop. rshunt draws 1 pA per volt: a floating top plate moves well under 1 uV in a
-    hold, and x's DC level in cm_loop 0.1% (under the bench's 20 mV guard). With it the failing decks converged
+    hold, and x's DC level in cm_loop 0.1% (under the bench's 20 mV guard; measured later at 3.1 mV at ss_cold, not
+    0.1%: note S2 of "Hold operating point on the extraction"). With it the failing decks converged
     (code 6 at ss, 27 C: IDD 23.3037 uA against 23.3033 uA with .nodeset alone, where that converged), settle is met at
     ss_cold on the extraction (0.0072 mV, settle_lowv_hot 0.0061 mV: signoff sim settle, ss_cold), cm_track at
     ss_cold gives 5.83 mV (schematic) and cm_pm at ss_cold 75.1 deg (schematic; signoff sim, 2026-12-25).
