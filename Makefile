@@ -7,6 +7,9 @@
 #   make corners  every row's bench at every corner through signoff sim (recorded in build/corners.log)
 #   make layout   the drawn core: build/layout/core.gds from layout/core.tcl (Magic, then EXTBlock over the rppd)
 #   make layout-png  docs/core-layout.png from that GDS (KLayout; commit the result)
+#   make logic-tb    the phase logic's self-checking bench (Icarus, typ/slow/fast Liberty delays), in build/logic_tb
+#   make logic-reset the phase logic's reset test (Icarus, gate netlist from unknown inputs), in build/logic_reset
+#   make flow        the phase logic through the kit's stock OpenROAD flow and its slack, in build/flow (about 45 s)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -19,7 +22,8 @@ CELLS := core bias sampler
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/rtl/phase_logic.spice
 
-.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png clean
+.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png clean \
+        logic-tb logic-reset flow
 .DELETE_ON_ERROR:
 
 all: netlists logic layout macro
@@ -35,6 +39,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym tools/netlist.sh
 logic: $(LOGIC)
 $(LOGIC): rtl/phase_logic.sv tools/synth_logic.sh tools/gates2spice.py
 	tools/synth_logic.sh
+
+# The phase logic's own checks, outside signoff (signoff runs the same scripts as the command benches logic_tb,
+# logic_reset and flow, in its own run folders).
+logic-tb: $(LOGIC)
+	bash benches/logic_tb.sh
+logic-reset: $(LOGIC)
+	bash benches/logic_reset.sh
+flow: $(LOGIC)
+	bash flow/run.sh
 
 # The whole macro at typical: its figures, as signoff sim prints them.
 macro: netlists logic layout
