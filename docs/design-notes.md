@@ -763,3 +763,66 @@ S4. **The margin of cm_track_mc: other seeds fail.** Scratch runs of the same de
     85 C (S2 iii). Next steps, not built: more G_cm per split current (a smaller V_d) with the CM loop re-compensated,
     or the control mirror's area with the ctl pole moved by the control stack (the other part's CC and MSF), then the
     pairs at a geometry that keeps their V_GS.
+
+## Issue 7: model, phase logic checks and flow, faults, datasheet
+
+### Phase logic: bench, reset test and flow (issue 7)
+
+What was built: `benches/logic_tb.sv` with its runner `benches/logic_tb.sh` (Icarus; OpenSTA writes the cells' SDF at
+the typical, slow and fast std-cell Liberty, `benches/logic_sdf.tcl`, split per cell by `benches/logic_sdf.py`),
+`benches/logic_reset.sv` with `benches/logic_reset.sh`, `flow/` (run.sh, config.mk, constraint.sdc, sta.tcl, keep.tcl,
+make_tracks.tcl, fastroute.tcl) around the kit's stock ORFS flow, `tools/cell_models.py` (run-time copy of the kit
+cells' Verilog models), the fault `tests/faults/logic_no_s_in_fb.patch`; command benches logic_tb, logic_reset, flow
+and the [[fault]] logic_no_s_in_fb in signoff/railtrim.toml; make logic-tb, logic-reset, flow.
+
+Figures (each `signoff sim signoff/railtrim.toml BENCH`, no corners, in the work tree at 9f0d44d, 2026-12-26):
+- logic_tb: failures 0, checks 8601 (typ 2887, slow 2683, fast 3031); least gap between a switch opening and its
+  conflicting switch closing, in the cell models with the SDC's loads: 2.23 (typ), 3.51 (slow), 1.52 ns (fast
+  Liberty, 1.32 V, -40 C). 2.2 s. The 20 ps glitches on each phase move no switch gate at any corner (a scratch copy
+  of the bench printing every switch event, typ and fast SDF): the cells' inertial delays swallow them.
+- logic_reset: unknowns 0 of 560 output checks (ten power-ups from x, five clock states, at once and one input at
+  a time). 0.9 s. A scratch copy that leaves one copy's inputs unknown at power-up counts 8, so the count works.
+- flow: route_violations 0, slack_slow_ns 1.167 (setup: trk_e -> s_bp, 0.83 ns against its 2 ns; hold 2.03),
+  slack_fast_ns 0.331 (hold: the handover's feedback paths, 1.33 ns against their 1 ns minimum; setup 1.63), every
+  one of the 37 netlist cells in the routed block with its master. 45 s on 2 threads (the stock flow 44 s of it).
+- The fault logic_no_s_in_fb: logic_tb gives failures 234 (signoff sim logic_tb in a scratch copy of 9f0d44d with
+  the patch applied by patch -p1 and make logic, 2026-12-26): s_fl conducts with s_in and s_rst, and the model flags
+  the illegal phase state, in the cases "hld rises 5 ns before trk_e falls" and "hld rises 200 ns into the track",
+  at all three Liberty corners. Not run: `signoff run` with the fault (CI runs it).
+
+Notes (design and bench failures, cause, fix):
+L1. **Icarus cannot compile the kit's cell models as shipped.** `sg13g2_stdcell.v` holds edge-sensitive specify paths
+    with ifnone in some cells (a21o and others), which Icarus 13 refuses ("sorry: ifnone with an edge-sensitive path
+    is not supported"), with or without -gspecify. Fix: `tools/cell_models.py` copies, verbatim and at run time, the
+    models of the cells that the logic uses (none of which has such a path) into the run's folder.
+L2. **The kit's cell models have no delays.** Every specify path of the ten cells is (0.0, 0.0): a bench on them alone
+    orders events only by delta cycles, and its "gap" would read 0. Fix: OpenSTA writes SDF from the Liberty at each
+    std-cell corner, with flow/constraint.sdc's loads (the TG gates from the sampler's sizes and the 10 fF wires of
+    spice/railtrim.spice) and no derate; Icarus annotates it (-gspecify).
+L3. **Icarus does not annotate into a generate scope.** With OpenSTA's SDF, 20 of the 37 cells (the delay cells, in
+    g_dly[k]) were not found: Icarus reads the escaped '.' of `g_dly\[0\]\.u_in` as a divider, and cannot find the
+    scope g_dly[0] when it is written plainly either. Fix: one SDF file per cell with an empty INSTANCE and one
+    $sdf_annotate per cell on its hierarchical name (`benches/logic_sdf.py` writes both); the runner fails on any SDF
+    message and when the number of annotated cells differs from the netlist's.
+L4. **Verilator was not used.** It has no SDF annotation and ignores specify delays, so the gap checks would have
+    nothing to measure; Icarus runs the model's real numbers and the annotated cells.
+L5. **Bench error: s_bp's "phase ended" time.** The first run gave 81 failures "s_bp opens 990 ns after its phase
+    ended": the check took the earlier of the last trk and trk_e falls, one of which was the previous period's. Fix:
+    the first fall since both rose (benches/logic_tb.sh, 2026-12-26: 0 failures).
+L6. **Bench error: a gap read across an overlap.** In the fault's copy the least gap still read 1.55 ns while s_fl
+    overlapped s_in: the gap at s_fl's turn-on was taken from the last time s_in had opened, a period earlier,
+    although s_in was on. Fix: a turn-on gap counts only with the conflicting switches open (else it is a failure).
+L7. **Flow: unclocked paths have no worst slack.** The first flow run printed 0.0000 ns at both corners: OpenSTA's
+    worst slack leaves out unclocked path-delay checks (set_max_delay / set_min_delay, the only constraints of this
+    combinational block). Fix: flow/sta.tcl takes the least slack over find_timing_paths, and the runner requires
+    the eight switch outputs and a nonzero number of paths.
+L8. **Flow: kept cells looked missing.** OpenDB keeps the escapes in instance names (`g_dly\[0\].u_fl`), so the first
+    check reported the 20 delay cells missing; compared with the escapes removed, all 37 are there. They are kept by
+    set_dont_touch before the floorplan's repairs (flow/keep.tcl) and no port buffers (DONT_BUFFER_PORTS), so the
+    routed block holds the same netlist as the SPICE.
+
+Constraints (flow/constraint.sdc): every phase-to-switch delay <= 5 ns, trk_e -> s_bp, s_bp_b <= 2 ns (its path is the
+shortest: 0.83 ns at slow after routing, one inverter and one gate), and, as a hold-type check, each feedback path of
+the s_in <-> s_fl handover >= 1 ns. That last check is the logic's own share of the non-overlap at the Liberty
+corners; the >= 1 ns gap at the TG gates is the transistor-level row phase_gap (1.28 ns at ff, 0 C, 1.32 V). At the
+fast Liberty (1.32 V, -40 C, faster than any locked corner) it has 0.33 ns of slack with the 5% derate.

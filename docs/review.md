@@ -16,14 +16,14 @@ failing case in short, the test or run that shows it in this project, and its st
 | DR8 | settle read against a reference 30 ns later, passing a slow circuit | `settle` reads each step against a second run of the same sample with a 5 us hold | built; err_mv 0.0067 (tt), 0.0066 (ss_cold), 0.0069 mV (ff_hot) on the extracted core (signoff run at 4916217, 2026-12-25); DR8's C_L check is DR19's recorded run (no [[fault]]) |
 | DR9 | cm_pm can't run on the extracted core: the control node is inside it | core ports ctl_o and ctl_i apart, joined only in `spice/railtrim.spice` | built: ports ctl_o and ctl_i drawn apart (layout/core.tcl), LVS of the core with both pins (signoff/core.toml); cm_loop runs on the extracted core (DR17 line) |
 | DR10 | trim procedure passes a part 11% off at its end code | tests/cases/trim: beyond code 0 and beyond code 15 refused, in-range parts accepted (pytest) | passes; the refusal rule was changed by issue 4, case 3 (below) |
-| DR11 | phase order: s_bp and s_in opened by one edge; aliased nets leave TG gates floating | `function` also runs with hld rising 5 ns before trk_e falls and prints s_bp's lead; tests/test_gates2spice.py: every TG gate net has exactly one driver | s_bp falls 10.1 ns before s_in in both runs, held error unchanged (0.97 mV both, tt); driver test passes |
+| DR11 | phase order: s_bp and s_in opened by one edge; aliased nets leave TG gates floating | `function` also runs with hld rising 5 ns before trk_e falls and prints s_bp's lead; tests/test_gates2spice.py: every TG gate net has exactly one driver; `logic_tb` (rows logic_bench, logic_checks) checks at every sampling edge, on the kit's cell models with typ/slow/fast Liberty delays, that s_bp opens before s_in and s_rst, over 16 skew, overlap and glitch cases | s_bp falls 10.1 ns before s_in in both runs, held error unchanged (0.97 mV both, tt); driver test passes; logic_tb: 0 failures in 8601 checks (signoff sim signoff/railtrim.toml logic_tb, 2026-12-26) |
 | DR12 | mirror mismatch moves IDD/I_bias by about 1%; tester state undefined; bias-cell-only IDD misses the OTA | `trim` (bias_trim, bias_trim_mc): whole-macro IDD, static track, mirror ratio from the same state (make ratio) | bias_trim 0.23% (tt), 0.51% (ss_cold), 2.32% (ff_hot); bias_trim_mc 0.23-0.85% over 8 seeds (signoff sim trim, 2026-12-25) |
 | issue 4, case 1 | PMOS headroom is worst at 1.08 V and 85 C, a pair no locked corner holds | project rows headroom_lowv_hot, gain_err_lowv_hot, settle_lowv_hot (at 1.08 V, 85 C under every process) | held: headroom -92.7 to -115.7 mV there (pending, step 2); gain error 0.12-0.29% and settle 0.0001-0.0087 mV met |
 | issue 4, case 2 | a start-up bench that takes its reference from the end of the same ramp passes a bias that never starts | `startup` takes its reference from the conducting operating point at the corner and code (checked within 10% of 2 uA), reports the last time outside 2%, and prints no figure if the current never settles | held for the plan; built so: with the start-up devices removed (scratch copy, tt) it printed no t_us; startup met, 0.88-1.15 us |
 | issue 4, case 3 | the procedure refuses good parts between two codes (2.4% each way > 2.2%), and the budget sums to 4.2% | tests/cases/trim/good_between_codes.csv (rppd 8.4% high) accepted at 2.38%; out of range only when 2 uA lies outside the measured codes' span; a step coarser than the 4% limit still refuses (refuse_step_too_coarse.csv) | held for the plan (the bias cell's steps are 4.7-6.0% in current, half-steps 2.3-2.6% on the needed codes); fixed in trim/trim.py; budget re-split as the case proposes (half step 2.4%, mismatch of IDD/I_bias 0.6%) |
 | DR13 | held CM in hold: x floats, the tail's g_ds makes a second CM path; the old hold case read its gain where x's 1 GOhm still held it | `cm_track`, `cm_track_mc`, `cm_track_lowv_hot`, `macro_start` (start_cm) at every corner; `cm_loop` reads the hold loop gain at 10 kHz and takes the hold margin above x's DC pole (project row cm_hold_gain >= 20 dB); fault cm_sign_track | cm_track met at every corner: 2.47 (tt), 6.21 (ss_cold), 3.05 mV (ff_hot); cm_track_lowv_hot 5.79, 6.68, 5.04 mV; start_cm 0.06, 2.58, 1.71 mV; fault cm_sign_track caught; cm_hold_gain missed: 13.8 (tt), 8.7 (ss_cold), 16.7 dB (ff_hot), pending, its attempts in design notes (cm part, notes 6 and 13; session 3, S2 and B3) (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25) |
 | DR14 | headroom: tail short at ss_cold, NMOS cascode short at ff_hot, PMOS stack short at 1.08 V, 85 C | `headroom` (rows headroom_margin, headroom_lowv_hot; on the extracted core, every finger), three attempts in docs/design-notes.md (issue 6: (b) notes 2-3 and 8, (a) note 16, the third note 17) | pending after three recorded attempts: -203.4 (tt), -179.2 (ss_cold), -268.8 mV (ff_hot), lowv_hot -261.3 to -268.6 mV, the worst device the lower device of the MEG reference stack (the bench judges devices, not stacks); before that stack -74.6, -85.3, -112.9 mV; the OTA alone cannot close the window at ff_hot (0.569 V needed at a 0.43 V output); gain_err, settle and cm_track met at every corner and at 1.08 V, 85 C (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25) |
-| DR15 | phase order: s_fl's NMOS gate turned on 60 ps after s_in's PMOS gate turned off | each phase waits for both gates of the switch it follows, through 5 sg13g2_dlygate4sd3_1 per feedback input; `function` prints the least gap at the TG gates (rows phase_gap at every corner, phase_gap_ff_cold at ff, 0 C, 1.32 V); tests/test_function_gap.py, tests/test_gates2spice.py | phase_gap 1.78 (tt), 2.48 (ss_cold), 1.50 (ff_hot) and 1.28 ns (ff, 0 C, 1.32 V); function 0.156, 0.179, 0.402 mV (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25) |
+| DR15 | phase order: s_fl's NMOS gate turned on 60 ps after s_in's PMOS gate turned off | each phase waits for both gates of the switch it follows, through 5 sg13g2_dlygate4sd3_1 per feedback input; `function` prints the least gap at the TG gates (rows phase_gap at every corner, phase_gap_ff_cold at ff, 0 C, 1.32 V); tests/test_function_gap.py, tests/test_gates2spice.py; the logic bench's overlap cases (`logic_tb`: no overlap of s_fl with s_in, s_rst or s_bp, either gate, and a positive gap at each turn-on) and its planted fault `logic_no_s_in_fb.patch` (s_fl without its s_in term), which must fail logic_bench; the flow's min-delay check of the handover's feedback paths (>= 1 ns, 5% derate, row flow_slack_fast) | phase_gap 1.78 (tt), 2.48 (ss_cold), 1.50 (ff_hot) and 1.28 ns (ff, 0 C, 1.32 V); function 0.156, 0.179, 0.402 mV (signoff run signoff/railtrim.toml in the work tree at 4916217, extracted core, 2026-12-25); logic_tb 0 failures, least gap in the cell models 2.23 (typ), 3.51 (slow), 1.52 ns (fast Liberty) (signoff sim signoff/railtrim.toml logic_tb, 2026-12-26); the fault gives 234 failures (signoff sim logic_tb in a scratch copy with the patch applied, 2026-12-26); flow: the handover's feedback paths take 1.33 ns at the fast Liberty, slack 0.331 ns (signoff sim signoff/railtrim.toml flow, 2026-12-26) |
 | DR16 | the boost loops (and any local loop) had no stability bench | `boost_loop`: Middlebrook at each loop's own node (gcp, gcn, and the CMFB control stack at M8's gate, with the CM loop open), hold load, outputs at 0 and +-full scale, every corner, on the extracted core (row boost_pm >= 60 deg); settle's 5 us reference | boost loops p, n 72.5-84.3 deg, the control stack 66.99-75.34 deg, every case at every corner on the extracted core: boost_pm 68.98 (tt), 66.99 (ff_hot), 70.79 deg (ss_cold); on the schematic 69.57, 67.31, 71.46 deg (signoff sim boost_loop at each corner, extracted and --schematic, 2026-12-25). The bench's margin rule was corrected: the stack's cut circuit, with the CM loop open, oscillates at tt on the extraction, so each margin is T's distance from -1 and counts only if a kick into the closed loop dies away; the CM-open copy keeps the split tails' gate load on ctl_o (design notes, issue 6 session 3, B1, B2, B4); after the held-CM redesign of the same session: boost_pm 68.47 (tt), 70.30 (ss_cold), 66.42 deg (ff_hot) (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25) |
 | DR17 | cm_loop and dm_loop used ideal Cs and a source on x; a "full-scale track" case would run at zero differential | both load the core with the real sampler, gates static in track and hold; full-scale cases in hold only; each case prints its output difference | built; cm_pm 71.2 (tt), 72.3 (ss_cold), 68.7 deg (ff_hot); dm_pm 86.6, 86.1, 86.4 deg; at ss_cold the hold cases start from the track state (benches/from_track.py; design notes, issue 6, session 3, hold operating point) (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25); what moved to the real sampler: design notes, issue 6, cm part note 4, and notes 24-31 |
 | DR18 | references and clocks from ideal sources | benches/include/chip_pins.spice: vocm, vicm through 1 kOhm with 10 pF, clocks through sg13g2_buf_2, in macro_env.spice and benches/macro.py (function, settle, cm_track, gain, idd, sfdr, trim) | built; what moved (design notes 24-31): function 0.1302 -> 0.1311 mV (tt), settle 0 -> 0.0001 mV (tt), cm_track 9.236 -> 9.283 mV (tt), each under 0.05 mV (signoff sim, schematic, issue 2's core, 2026-12-25) |
