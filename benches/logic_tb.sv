@@ -17,9 +17,10 @@
 //   - latency:   each switch turns on within 10 ns of the last phase edge that allows it;
 //   - levels:    all eight gates at their track and hold levels mid-phase (true and complement), none unknown;
 //   - model:     the held output 450 ns into the hold equals the input sampled at s_bp's fall, through the model's
-//                gain: |dout - vin_sampled| <= 0.5% of |vin_sampled| + 0.6 mV (the gain_err and settle rows' limits;
-//                the model's default GAIN 0.999 uses a fifth of it), the input changing 3 ns after the sampling
-//                edge so that a late sample shows; and the model flags no illegal phase state.
+//                gain: |dout - (GAIN vin_sampled + OFFSET + CM_DM_GAIN CM_ERR)| <= 0.6 mV (settle's limit; the
+//                model's parameters read from the instance, so the check follows them), the input moving 3 ns after
+//                the sampling edge by 31 mV or more, so that a late sample shows; and the model flags no illegal
+//                phase state.
 // Cases, each one 1000 ns period (the standard clock shifted by 10 ns: hld falls at 0, trk and trk_e rise at 10,
 // trk_e falls at 500, trk at 510, hld rises at 520), each with three input values: the standard clock; hld
 // rising 5 ns before trk_e falls, 210 ns before, and between the trk_e and trk falls; trk_e falling late (after
@@ -177,7 +178,7 @@ module logic_tb;
 
   // ---- one period from time T: edges relative to T (ns); gl_* = a 20 ps glitch on that phase at that time (0: none)
   localparam real GLITCH_NS = 0.02;
-  localparam real TOL_REL = 0.005, TOL_ABS_V = 0.6e-3;
+  localparam real TOL_V = 0.6e-3;   // settle's limit: the held output 450 ns into hold, against its final value
 
   task automatic period(input string name, input real hf, tr, ter, tef, tf, hr, input int gl_phase, input real gl_at,
                         input real v_a, input real v_b);
@@ -214,12 +215,14 @@ module logic_tb;
         t_read = ((hr > tf) ? hr : tf);
         if (tef > t_read) t_read = tef;
         #(t_read + 450.0);
-        v_exp = v_a;
+        // the model's own target (its parameters, as model/railtrim_th.sv's equations write it)
+        v_exp = model.GAIN * v_a + model.OFFSET_MV * 1.0e-3 + model.CM_DM_GAIN * model.CM_ERR_MV * 1.0e-3;
         v_out = $itor($signed(dout)) * 1.0e-6;
-        tol = TOL_REL * (v_exp < 0 ? -v_exp : v_exp) + TOL_ABS_V;
+        tol = TOL_V;
         check($signed(dout) != -24'sd8388608, "the model flags an illegal phase state (dout = CONFLICT_CODE)");
         check((v_out - v_exp <= tol) && (v_exp - v_out <= tol),
-              $sformatf("held output %0.6f V against sampled %0.6f V (tolerance %0.6f V)", v_out, v_exp, tol));
+              $sformatf("held output %0.6f V against %0.6f V, the model's target for the sampled %0.6f V (tolerance %0.6f V)",
+                        v_out, v_exp, v_a, tol));
       end
     join
     #(1000.0 - ($realtime - t0));

@@ -3,8 +3,10 @@
 # (flow/run.sh) and by the logic bench's SDF writer (benches/logic_tb.sh), so both see the same loads.
 #
 # Every phase-to-switch delay <= 5 ns (the track and hold phases start and end within 5 ns of their clock edge).
-# trk_e -> s_bp / s_bp_b is the sampling edge: its path is the shortest (one gate after trk_e's inverter for
-# s_bp, one gate for s_bp_b) and is held to 2 ns, so the sampling instant follows trk_e closely.
+# trk_e falling -> s_bp falling / s_bp_b rising is the sampling edge: it is the shortest path (one gate after
+# trk_e's inverter for s_bp, one gate for s_bp_b) and is held to 1 ns, a tenth of the 10 ns by which trk_e leads
+# trk, so the sampling instant follows trk_e closely at every corner and s_bp opens well before s_in. trk_e's
+# rising edge (s_bp closing at the start of the track) is held to the common 5 ns.
 # The feedback inputs (s_*_fb) close loops at the top level; their paths set the non-overlap, which is a
 # minimum, not a maximum: the handover's feedback paths (through the delay cells) must take >= 1 ns, checked as
 # a min-delay (hold-type) check. The >= 1 ns gap at the TG gates is the transistor-level row phase_gap; this is
@@ -15,7 +17,7 @@ set phases   [get_ports {trk trk_e hld}]
 set switches [get_ports {s_bp s_bp_b s_in s_in_b s_fl s_fl_b s_rst s_rst_b}]
 
 set_max_delay 5.0 -from $phases -to $switches
-set_max_delay 2.0 -from [get_ports trk_e] -to [get_ports {s_bp s_bp_b}]
+set_max_delay 1.0 -fall_from [get_ports trk_e] -to [get_ports {s_bp s_bp_b}]
 
 # handover feedback: s_in's gates -> s_fl's gates, s_fl's gates -> s_in's and s_bp's gates
 set_min_delay 1.0 -from [get_ports {s_in_fb s_in_b_fb}] -to [get_ports {s_fl s_fl_b}]

@@ -9,7 +9,7 @@
 #   slack_slow_ns    = X   worst setup or hold slack, slow Liberty (1.08 V, 125 C), one corner loaded, 5% derate
 #   slack_fast_ns    = X   likewise at the fast Liberty (1.32 V, -40 C)
 #   kept_cells_missing = N the netlist's cells (rtl/phase_logic.sv keeps each) not in the routed block
-# Constraints: flow/constraint.sdc. Threads: 2 (flow/config.mk). Run time: about 2 minutes (see docs/design-notes.md).
+# Constraints: flow/constraint.sdc. Threads: 2 (flow/config.mk). Run time: 41-45 s (signoff sim flow, 2026-12-26).
 # It exits non-zero, printing no figure, when any step fails or a report is missing.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -775,16 +775,18 @@ make_tracks.tcl, fastroute.tcl) around the kit's stock ORFS flow, `tools/cell_mo
 cells' Verilog models), the fault `tests/faults/logic_no_s_in_fb.patch`; command benches logic_tb, logic_reset, flow
 and the [[fault]] logic_no_s_in_fb in signoff/railtrim.toml; make logic-tb, logic-reset, flow.
 
-Figures (each `signoff sim signoff/railtrim.toml BENCH`, no corners, in the work tree at 9f0d44d, 2026-12-26):
+Figures (each `signoff sim signoff/railtrim.toml BENCH`, no corners, in the work tree at 67125cb with the
+sampling-edge constraint and the model-target check below, 2026-12-26):
 - logic_tb: failures 0, checks 8601 (typ 2887, slow 2683, fast 3031); least gap between a switch opening and its
   conflicting switch closing, in the cell models with the SDC's loads: 2.23 (typ), 3.51 (slow), 1.52 ns (fast
   Liberty, 1.32 V, -40 C). 2.2 s. The 20 ps glitches on each phase move no switch gate at any corner (a scratch copy
   of the bench printing every switch event, typ and fast SDF): the cells' inertial delays swallow them.
 - logic_reset: unknowns 0 of 560 output checks (ten power-ups from x, five clock states, at once and one input at
   a time). 0.9 s. A scratch copy that leaves one copy's inputs unknown at power-up counts 8, so the count works.
-- flow: route_violations 0, slack_slow_ns 1.167 (setup: trk_e -> s_bp, 0.83 ns against its 2 ns; hold 2.03),
-  slack_fast_ns 0.331 (hold: the handover's feedback paths, 1.33 ns against their 1 ns minimum; setup 1.63), every
-  one of the 37 netlist cells in the routed block with its master. 45 s on 2 threads (the stock flow 44 s of it).
+- flow: route_violations 0, slack_slow_ns 0.597 (setup: the sampling edge, trk_e falling -> s_bp / s_bp_b, 0.40 ns
+  against its 1 ns; hold 2.03), slack_fast_ns 0.331 (hold: the handover's feedback paths, 1.33 ns against their
+  1 ns minimum; setup 0.80), every one of the 37 netlist cells in the routed block with its master. 41-45 s on 2
+  threads, nearly all of it the stock flow.
 - The fault logic_no_s_in_fb: logic_tb gives failures 234 (signoff sim logic_tb in a scratch copy of 9f0d44d with
   the patch applied by patch -p1 and make logic, 2026-12-26): s_fl conducts with s_in and s_rst, and the model flags
   the illegal phase state, in the cases "hld rises 5 ns before trk_e falls" and "hld rises 200 ns into the track",
@@ -821,8 +823,18 @@ L8. **Flow: kept cells looked missing.** OpenDB keeps the escapes in instance na
     set_dont_touch before the floorplan's repairs (flow/keep.tcl) and no port buffers (DONT_BUFFER_PORTS), so the
     routed block holds the same netlist as the SPICE.
 
-Constraints (flow/constraint.sdc): every phase-to-switch delay <= 5 ns, trk_e -> s_bp, s_bp_b <= 2 ns (its path is the
-shortest: 0.83 ns at slow after routing, one inverter and one gate), and, as a hold-type check, each feedback path of
+L9. **The first sampling-edge constraint held the wrong edge.** It held trk_e -> s_bp, s_bp_b to 2 ns on both edges;
+    its worst path (0.83 ns at slow) was trk_e rising -> s_bp rising, s_bp closing at the start of the track, while
+    the sampling edge (trk_e falling) took 0.40 ns, and trk -> s_in took 0.68-0.93 ns: "trk_e -> s_bp the shortest
+    path" held only for the falling edge. Fix: the falling edge alone, held to 1 ns; the rising edge under the
+    common 5 ns (flow run 1: slack_slow 1.167 ns; now 0.597 ns on the sampling edge).
+L10. **The held-output check first compared with the input, 0.5% + 0.6 mV wide.** It now compares with the model's
+    own target for the sampled input (its GAIN, OFFSET_MV, CM_DM_GAIN, CM_ERR_MV read from the instance) within
+    settle's 0.6 mV. A scratch copy of the bench that moves the input 3 ns before the sampling edge instead of after
+    fails every held-output check (typ SDF, 2026-12-26), so the check sees a late sample.
+
+Constraints (flow/constraint.sdc): every phase-to-switch delay <= 5 ns, the sampling edge trk_e falling -> s_bp,
+s_bp_b <= 1 ns (the shortest path: one inverter and one gate), and, as a hold-type check, each feedback path of
 the s_in <-> s_fl handover >= 1 ns. That last check is the logic's own share of the non-overlap at the Liberty
 corners; the >= 1 ns gap at the TG gates is the transistor-level row phase_gap (1.28 ns at ff, 0 C, 1.32 V). At the
 fast Liberty (1.32 V, -40 C, faster than any locked corner) it has 0.33 ns of slack with the 5% derate.
