@@ -775,8 +775,8 @@ make_tracks.tcl, fastroute.tcl) around the kit's stock ORFS flow, `tools/cell_mo
 cells' Verilog models), the fault `tests/faults/logic_no_s_in_fb.patch`; command benches logic_tb, logic_reset, flow
 and the [[fault]] logic_no_s_in_fb in signoff/railtrim.toml; make logic-tb, logic-reset, flow.
 
-Figures (each `signoff sim signoff/railtrim.toml BENCH`, no corners, in the work tree at 67125cb with the
-sampling-edge constraint and the model-target check below, 2026-12-26):
+Figures (each `signoff sim signoff/railtrim.toml BENCH`, no corners, 2026-12-26; logic_tb and flow on the content of
+95bd729, logic_reset on 9f0d44d's, unchanged since):
 - logic_tb: failures 0, checks 8601 (typ 2887, slow 2683, fast 3031); least gap between a switch opening and its
   conflicting switch closing, in the cell models with the SDC's loads: 2.23 (typ), 3.51 (slow), 1.52 ns (fast
   Liberty, 1.32 V, -40 C). 2.2 s. The 20 ps glitches on each phase move no switch gate at any corner (a scratch copy
@@ -787,8 +787,8 @@ sampling-edge constraint and the model-target check below, 2026-12-26):
   against its 1 ns; hold 2.03), slack_fast_ns 0.331 (hold: the handover's feedback paths, 1.33 ns against their
   1 ns minimum; setup 0.80), every one of the 37 netlist cells in the routed block with its master. 41-45 s on 2
   threads, nearly all of it the stock flow.
-- The fault logic_no_s_in_fb: logic_tb gives failures 234 (signoff sim logic_tb in a scratch copy of 9f0d44d with
-  the patch applied by patch -p1 and make logic, 2026-12-26): s_fl conducts with s_in and s_rst, and the model flags
+- The fault logic_no_s_in_fb: logic_tb gives failures 234 (signoff sim logic_tb in a scratch copy of 9f0d44d, and
+  again of 95bd729, with the patch applied by patch -p1 and make logic, 2026-12-26): s_fl conducts with s_in and s_rst, and the model flags
   the illegal phase state, in the cases "hld rises 5 ns before trk_e falls" and "hld rises 200 ns into the track",
   at all three Liberty corners. Not run: `signoff run` with the fault (CI runs it).
 
