@@ -11,7 +11,7 @@ for tool in iverilog vvp python3; do command -v $tool >/dev/null || { echo "logi
 models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 netlist=$root/build/rtl/phase_logic.v
 for f in "$netlist" "$root/benches/logic_reset.sv" "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v"; do
-    [ -f "$f" ] || { echo "logic_reset: missing $f" >&2; exit 2; }
+    [ -f "$f" ] || { echo "logic_reset: missing $f$([ "$f" = "$netlist" ] && echo ' (run make logic)')" >&2; exit 2; }
 done
 work=${SIGNOFF_DIR:-$root/build/logic_reset}
 mkdir -p "$work"

@@ -20,7 +20,7 @@ model=$root/model/railtrim_th.sv
 netlist=$root/build/rtl/phase_logic.v
 for f in "$rtl" "$model" "$netlist" "$root/benches/logic_tb.sv" "$root/flow/constraint.sdc" \
          "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v"; do
-    [ -f "$f" ] || { echo "logic_tb: missing $f${f/*build*/ (run make logic)}" >&2; exit 2; }
+    [ -f "$f" ] || { echo "logic_tb: missing $f$([ "$f" = "$netlist" ] && echo ' (run make logic)')" >&2; exit 2; }
 done
 work=${SIGNOFF_DIR:-$root/build/logic_tb}
 mkdir -p "$work"
