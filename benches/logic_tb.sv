@@ -29,7 +29,7 @@
 // Prints per case only what failed, then "failures = N", "checks = N", "gap_min_ns = X" and "logic_tb: done".
 // Icarus (iverilog -g2012 -gspecify): it runs the kit's cell models with their specify paths, annotated from SDF,
 // and the model's real numbers; Verilator has no SDF annotation and would drop the cell delays that the gap
-// checks need.
+// checks need. The machine holds Icarus 13 (/usr/local/bin) and 12 (/usr/bin): both give the same figures.
 `timescale 1ns / 1ps
 module logic_tb;
   // ---- phases in, switches out; the feedback tied as the top level ties it
@@ -229,7 +229,7 @@ module logic_tb;
     check(model.conflicts == conflicts0, "the model counted an illegal phase state in this period");
   endtask
 
-  real vals[3] = '{0.2957, -0.3, 0.0123};
+  real vals[3];   // the input values, set in the initial block (Icarus 12 takes no array assignment pattern)
 
   // one case: a period at each input value (the input after the sampling edge: -0.5 v + 0.05 V)
   task automatic run_case(input string name, input real hf, tr, ter, tef, tf, hr, input int gl_phase = 0,
@@ -245,6 +245,9 @@ module logic_tb;
     end
     // one SDF per cell, written by benches/logic_sdf.py (Icarus cannot annotate into a generate scope otherwise)
     `include "sdf_calls.svh"
+    vals[0] = 0.2957;
+    vals[1] = -0.3;
+    vals[2] = 0.0123;
     // settle from the initial hold state, then arm the checks at a period boundary
     #(100.0);
     armed = 1'b1;
