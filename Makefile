@@ -7,6 +7,9 @@
 #   make corners  every row's bench at every corner through signoff sim (recorded in build/corners.log)
 #   make layout   the drawn core: build/layout/core.gds from layout/core.tcl (Magic, then EXTBlock over the rppd)
 #   make layout-png  docs/core-layout.png from that GDS (KLayout; commit the result)
+#   make datasheet RUN="..." [BUILD=build/signoff]   docs/*.png (tools/plots.py) and the generated parts of
+#                 docs/datasheet.md and README.md (tools/datasheet.py) from a signoff run's folders; RUN names the run
+#   make datasheet-check RUN="..." [BUILD=...]   fails if the committed generated text differs from that run's
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -19,7 +22,8 @@ CELLS := core bias sampler
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/rtl/phase_logic.spice
 
-.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png clean
+.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png datasheet \
+	datasheet-check clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout macro
@@ -79,6 +83,17 @@ build/layout/core.gds: layout/core.tcl tools/gds_extblock.py
 
 layout-png: build/layout/core.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds docs/core-layout.png
+
+# The datasheet from a signoff run (CI's, or `make test`'s): BUILD holds railtrim/ and core/ as signoff run leaves them.
+BUILD ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet: name the run, e.g. RUN=\"the clean-clone .ci/run at commit abc1234, 2026-12-25\""; exit 1; }
+	$(PYTHON) tools/plots.py $(BUILD)/railtrim --run "$(RUN)" --out docs
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --railtrim $(BUILD)/railtrim --core $(BUILD)/core
+
+datasheet-check:
+	@test -n "$(RUN)" || { echo "make datasheet-check: name the run with RUN=..."; exit 1; }
+	$(PYTHON) tools/datasheet.py --check --run "$(RUN)" --railtrim $(BUILD)/railtrim --core $(BUILD)/core
 
 clean:
 	rm -rf build

@@ -1,0 +1,242 @@
+# railtrim-sampler: datasheet
+
+railtrim-sampler is a fully differential, bottom-plate, flip-around track-and-hold hard macro for the 1 MS/s sensor
+ADC of a wearable chip, built in IHP SG13G2 with sg13_lv devices only. It samples a 0.6 Vpp differential input onto
+two 1 pF MIM capacitors (cap_cmim) and, in hold, flips them around a telescopic NMOS-input OTA with gain-boosted
+cascodes, so that the held differential output equals the sampled input and settles to 0.1% within 450 ns of hold.
+A continuous-time common-mode loop (its error amplifier drives split tail devices at half the main tail's width) holds
+the output common mode at a reference. A constant-gm beta-multiplier sets every current; its rppd resistor is split
+into binary segments on four static trim pins, and `trim/trim.py` is the tester procedure that picks the code. The
+design aims at about 36 uW (specification); the measured supply current is the `idd` row below.
+
+This file has two parts. The hand-written part (this one) states what the macro is, how to use it and where each
+figure comes from; it quotes no simulated figure that is not named with its run. The generated part
+([Results](#results-generated)) holds every row's figure, written by `tools/datasheet.py` from one signoff run, and
+the plots are drawn by `tools/plots.py` from the same run's folders; both name the run. `make datasheet RUN="..."
+BUILD=build/signoff` regenerates both (below).
+
+## Pins
+
+The top level is `railtrim` in `spice/railtrim.spice` (hand-written SPICE; `railtrim_open` is the same macro with
+the common-mode loop's control node brought out as `ctl_o`/`ctl_i`, for the loop benches only).
+
+| pin | direction | level | use |
+|---|---|---|---|
+| vdd, vss | supply | 1.08-1.32 V, 0 V | one supply for the whole macro |
+| inp, inn | in | 0.6 V common mode, 0.6 Vpp differential full scale | the input, from its source through 1 kOhm per side |
+| outp, outn | out | 0.6 V common mode, +-0.15 V per side at full scale | the held output; 1 pF per side |
+| trk | in | CMOS, 1 ns edges | track phase |
+| trk_e | in | CMOS, 1 ns edges | early-opening copy of track: its fall is the sampling instant (bottom plate) |
+| hld | in | CMOS, 1 ns edges | hold phase |
+| vocm | in | 0.6 V | output common-mode reference (the CM loop's) |
+| vicm | in | 0.7 V | OTA input common-mode reference: the capacitors' top plates x in track; the bias replica |
+| t0, t1, t2, t3 | in | static CMOS | bias trim code, t3 the MSB; code 0..15 raises the bias resistor, so the bias current falls as the code rises; nominal code 5 (`xschem/bias.sch`, `benches/include/code_nom.spice`) |
+
+## Operating conditions
+
+As the specification states them, and as every bench applies them:
+
+| condition | value | how the benches apply it |
+|---|---|---|
+| supply | 1.08 to 1.32 V | corners tt 1.2 V, ss_cold 1.08 V, ff_hot 1.32 V; project rows also at 1.08 V with 85 C |
+| temperature | 0 to 85 C | tt 27 C, ss_cold 0 C, ff_hot 85 C; the logic's fastest case at ff, 0 C, 1.32 V |
+| process | sg13_lv devices; rppd, cap_cmim | tt; ss with wcs passives; ff with bcs passives; 8 fixed mismatch seeds at tt |
+| sample rate | 1 MS/s | period 1000 ns (timing below) |
+| input | 0.6 V common mode, 0.6 Vpp differential full scale, through 1 kOhm per side | `benches/include/macro_env.spice` |
+| references | vocm 0.6 V, vicm 0.7 V | each through 1 kOhm with 10 pF of decoupling at the pin, a reference buffer's output (`benches/include/chip_pins.spice`) |
+| clocks | three phases, 1 ns edges | through kit clock buffers (sg13g2_buf_2) on their own supply (`chip_pins.spice`) |
+| load | 1 pF per output side | every bench |
+| trim | static code on t3..t0 | the nominal code before trim (gain, idd, function); the code that `trim/trim.py` picks after trim (settle, bias_trim) |
+
+## Timing
+
+Period 1000 ns (architecture, Timing): trk high 0-500 ns, trk_e high 0-490 ns, hld high 510-990 ns, all edges 1 ns.
+
+- Track (trk high): s_in puts the input on the left plates of the capacitors, s_bp holds the top plates x at vicm,
+  and s_rst shorts outp to outn, so that every hold starts from zero differential and no sample remembers the last.
+- trk_e falls (490 ns): s_bp opens first; this is the sampling instant, and its charge injection does not depend on
+  the signal.
+- trk falls (500 ns): s_in and s_rst open.
+- hld rises (510 ns): s_fl puts the left plates on the outputs, so the differential output equals the sampled
+  differential input.
+- The output is valid 450 ns into hold (960 ns); every figure of the held output is read there.
+
+The phase logic (`rtl/phase_logic.sv`, synthesised onto sg13g2 cells) keeps this order whatever the skew or overlap
+of the incoming phases: each phase waits, through feedback taken after the switch drivers, for both gates of the
+switch that it follows, with kit delay cells giving a non-overlap of at least 1 ns (rows phase_gap and
+phase_gap_ff_cold below). An hld that rises early delays the hold; a trk that rises early waits for s_fl to open;
+neither cuts the track short.
+
+## Trim
+
+The bias current (target 2 uA) is set in production by a code on t3..t0; the bias_code plot below shows the
+current against the code, and the bias_trim rows below how close the chosen code lands.
+
+Tester procedure:
+
+1. Hold the macro static in track (trk = trk_e = 1, hld = 0) at 1.2 V, and log the macro's supply current at each
+   code 0..15, as a CSV with a header naming `code` and `idd_ua` (microamps) or `idd_a` (amps).
+2. Run `python3 trim/trim.py LOG.csv` (`--json` for a machine; `--resolution-ua` gives the tester's resolution,
+   0.02 uA by default). It converts each reading to bias current through the mirror ratio IDD/I_bias of a typical
+   schematic simulation in the same static state (`trim/mirror_ratio.json`, generated by `trim/make_ratio.py`,
+   `make ratio`), prints the code whose estimated bias current is nearest 2 uA, and exits 0.
+3. Program that code on t3..t0.
+
+It refuses the part (a message on stderr starting `trim: refused:`, exit status 2) when:
+
+| refusal | why the part is not trimmed |
+|---|---|
+| the log cannot be read, is empty, or its header does not name `code` and `idd_ua`/`idd_a` | no data to trust |
+| a line has more or fewer fields than the header | a damaged log |
+| a code is not a whole number, or lies outside 0..15 | not a code of this macro |
+| a code is missing or repeated | the curve is incomplete or ambiguous |
+| a current is not a number, not finite, zero or negative | a failed measurement |
+| the current rises from one code to the next by more than the tester's resolution | the data are not monotonic in code: a broken switch or a bad contact |
+| 2 uA lies outside the span of code 15 to code 0 | out of trim range |
+| the nearest code is still estimated more than 4% from 2 uA | the trim step is too coarse there (the specification's 4% limit) |
+| the mirror-ratio file is unreadable or lacks a finite ratio above 1 for every code | no conversion to trust |
+
+A part that lies between two codes is a good part as long as the nearer code is within 4%. The row bias_trim runs
+this procedure on simulated whole-macro supply current at 27 C and 1.2 V under each corner's process, then holds the
+chosen code over 1.08-1.32 V; bias_trim_mc does the same over 8 mismatch seeds (figures below).
+
+## Plots
+
+Each PNG is drawn by `tools/plots.py` from the run folders of the signoff run named in its title; regenerate them with
+`make datasheet` (below). What each bench writes for them is said in the bench's header.
+
+- Held error against input level (bench gain: 5 levels over full scale, read 450 ns into hold, nominal code): the
+  corners, and the mismatch samples, whose held error is mostly the OTA's offset (see the offset below).
+  ![held error](held-error.png)
+- Settling (bench settle, after trim): the distance of the held output from its value after a 5 us hold of the same
+  sample, for the 0.6 V differential step each way, against time into hold; the limit is 0.6 mV at 450 ns.
+  ![settling](settle.png)
+- Common-mode loop gain T(f) (bench cm_loop, Middlebrook at the control node ctl_o/ctl_i, real sampler): the track
+  case and both hold cases (outputs at 0 and at full scale).
+  ![CM loop](cm-loop.png)
+- Differential loop gain T(f) in hold (bench dm_loop, flip-around feedback): held output difference 0 and +-0.3 V.
+  ![DM loop](dm-loop.png)
+- Bias current against trim code at the corner's supply, and against supply at the nominal code (bench bias_code, the
+  bias cell alone; the signoff run holds it at tt, where its row bias_code_nominal runs).
+  ![bias current](bias-code.png)
+- The drawn core (OTA + CMFB), from its GDS by KLayout (`tools/layout_png.py`, `make layout-png`).
+  ![core layout](core-layout.png)
+
+## Where the figures come from
+
+- Schematic, extraction or model: the "simulated" column of the results is derived by `tools/datasheet.py` from
+  `signoff/railtrim.toml` (each row's bench and the cells that it lists or instantiates; the core has a layout key,
+  so every bench that holds it simulates its extraction, capacitance only) and checked against the cells that each
+  run folder held. The bias cell, the sampler and the logic's kit cells are not drawn and stay schematics. The model
+  row (model_match) compares the behavioural model with the transistors.
+- signoff's own status words say "on the schematic" for every row, the extracted ones too; the datasheet does not
+  repeat them.
+- The noise row is an estimate (.noise plus kT/C), a stretch row; the SFDR row is a stretch row at typical.
+
+## What is pending
+
+Every row that is not met is listed with its reason in the generated part below (from `signoff/pending`, as signoff
+printed it for the run), and so are the pending items that are not rows.
+
+## Regenerating
+
+    make datasheet RUN="the clean-clone .ci/run at commit XXXXXXX, 2026-12-25" BUILD=build/signoff
+
+reads `$(BUILD)/railtrim` and `$(BUILD)/core` (as `signoff run` leaves them), redraws the PNGs in docs/ and rewrites
+the generated parts of this file and of README.md. A missing report, section, file or figure stops it with an error
+that names it. `make datasheet-check RUN=... BUILD=...` only checks that the committed generated text matches the run.
+
+## Results (generated)
+
+<!-- BEGIN generated by tools/datasheet.py (make datasheet): do not edit between these markers -->
+
+Generated by `tools/datasheet.py` from the run's `build/signoff/railtrim/report.json`, `build/signoff/railtrim/spec/values.csv` and the run folders beside them, `build/signoff/core/report.json`, `signoff/railtrim.toml`, `signoff/core.toml` and `signoff/pending`. Run: **the clean-clone .ci/run at commit d49cdbf, 2026-12-25**. Every figure below comes from that run.
+
+signoff's verdict of that run: railtrim **SIGNOFF OPEN**, core **SIGNOFF PASS**. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs passives); mismatch rows draw 8 fixed seeds at tt; `at` rows run their temperature and supply under each corner's process. "Simulated" is derived from the configuration (the row's bench and its cells; the drawn core runs as its extraction) and checked against the cells that each run folder held; signoff's own wording ("on the schematic") is not used, since it says so for the extracted rows too.
+
+### Every row
+
+| row | what | limit | worst | where | per corner | unit | simulated | state |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain | open-loop differential DC gain, CM loop closed, extracted core | at least 56 | 63.14 | ff_hot | tt 67.60, ss_cold 67.99, ff_hot 63.14 | dB | core extracted; bias schematic | met |
+| cm_pm | common-mode loop phase margin, loop closed at its control node (ctl_o/ctl_i), track and hold, outputs at 0 and full scale, extracted core | at least 55 | 68.72 | ff_hot | tt 71.16, ss_cold 72.34, ff_hot 68.72 | deg | core extracted; bias, sampler schematic | met |
+| settle | \|output 450 ns into hold - output at the end of a 5 us hold of the same sample\|, 0.6 V differential step both ways, after trim, extracted core | at most 0.6 | 0.01230 | ff_hot | tt 0.007000, ss_cold 0.006800, ff_hot 0.01230 | mV | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| gain_err | \|held-output gain - 1\| over full scale, before trim (nominal code) | at most 0.5 | 0.1453 | ff_hot | tt 0.03531, ss_cold 0.03632, ff_hot 0.1453 | % | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| gain_err_mc | held-output gain error with mismatch, typical corner, before trim | at most 0.5 | 0.05702 | tt sample 6 | 8 samples at tt, 0.03203 to 0.05702 | % | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| idd | average supply current over a 1 MS/s period, nominal code | at most 30 | 28.19 | tt | tt 28.19 | uA | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| bias_trim | worst \|Ibias/2 uA - 1\| from 1.08 to 1.32 V at the code that the trim procedure picks from whole-macro supply current at 1.2 V, 27 C | at most 4 | 2.317 | ff_hot temp=27 vdd=1.2 | tt temp=27 vdd=1.2 0.2267, ss_cold temp=27 vdd=1.2 0.5140, ff_hot temp=27 vdd=1.2 2.317 | % | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| bias_trim_mc | bias error after trim with mismatch, typical corner | at most 4 | 1.118 | tt sample 7 | 8 samples at tt, 0.2763 to 1.118 | % | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| function | whole circuit with its logic: worst \|held output - sampled input\| over a full-scale sequence at 1 MS/s | at most 3 | 0.5204 | ff_hot | tt 0.1118, ss_cold 0.1301, ff_hot 0.5204 | mV | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| dm_pm | differential loop phase margin in hold (flip-around feedback), loop closed | at least 60 | 86.07 | ss_cold | tt 86.65, ss_cold 86.07, ff_hot 86.40 | deg | core extracted; bias, sampler schematic | met |
+| cm_track | worst \|output CM - vocm\| at end of hold, held outputs at 0 and full scale, vocm 0.58 to 0.62 V | at most 10 | 6.214 | ss_cold | tt 2.473, ss_cold 6.214, ff_hot 3.052 | mV | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| cm_track_mc | output CM error with mismatch (CMFB pair offsets), typical corner | at most 10 | 7.760 | tt sample 2 | 8 samples at tt, 2.153 to 7.760 | mV | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| startup | from the supply reaching 95% (ramps of 1 us and 100 us from 0 V) to bias within 2% of its final value | at most 20 | 1.126 | ss_cold | tt 0.9869, ss_cold 1.126, ff_hot 0.8764 | us | bias schematic | met |
+| model_match | \|model - transistors\| held output at end of hold, model parameters from block benches at the same corner | at most 0.5 | - | - | - | mV | not built yet (no bench) | not measured, pending |
+| logic_bench | self-checking bench of the phase logic around the behavioural model | at most 0 | - | - | - | failures | not built yet (no bench) | not measured, pending |
+| logic_checks | comparisons that the logic bench made | at least 100 | - | - | - | checks | not built yet (no bench) | not measured, pending |
+| logic_reset | outputs unknown after power-up and reset in Icarus | at most 0 | - | - | - | outputs | not built yet (no bench) | not measured, pending |
+| flow_route | detailed-route violations of the phase logic in the kit's stock OpenROAD flow | at most 0 | - | - | - | violations | not built yet (no bench) | not measured, pending |
+| flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 | - | - | - | ns | not built yet (no bench) | not measured, pending |
+| flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 | - | - | - | ns | not built yet (no bench) | not measured, pending |
+| noise | estimate: differential input-referred noise from .noise plus kT/C | at most 200 | 246.9 | ff_hot | tt 214.9, ss_cold 213.8, ff_hot 246.9 | uVrms | core extracted; bias, sampler schematic | stretch, missed (an estimate: .noise plus kT/C), pending |
+| sfdr | 0.5 Vpp coherent tone near 480 kHz, 64 samples | at least 60 | 78.45 | tt | tt 78.45 | dB | core extracted; bias, sampler schematic; logic as kit cells (schematic) | stretch, met |
+| headroom_margin | project row (DR3): least V_DS - V_DS,sat over the core's devices, hold operating point, outputs forced to 0.43-0.77 V | at least 0 | -268.8 | ff_hot | tt -203.4, ss_cold -179.2, ff_hot -268.8 | mV | core extracted; bias schematic | missed, pending |
+| start_cm | project row (DR1): output CM error 11.5 us after the supply starts from 0 V, clock running; cm_track's limit | at most 10 | 2.578 | ss_cold | tt 0.05670, ss_cold 2.578, ff_hot 1.713 | mV | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| cm_hold_gain | project row (DR13): least CM loop gain \|T\| at 10 kHz in hold (x floating on Cs, well above its 1 GOhm DC path's pole), outputs at 0 and full scale, real sampler | at least 20 | 8.714 | ss_cold | tt 13.83, ss_cold 8.714, ff_hot 16.69 | dB | core extracted; bias, sampler schematic | missed, pending |
+| cm_track_lowv_hot | project row (DR23 review, lesser): cm_track at 1.08 V and 85 C, where the PMOS stack is shortest | at most 10 | 6.684 | ss_cold temp=85 vdd=1.08 | tt temp=85 vdd=1.08 5.793, ss_cold temp=85 vdd=1.08 6.684, ff_hot temp=85 vdd=1.08 5.044 | mV | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| bias_code_nominal | project row (DR6): bias current at the nominal code, tt (half a step is about 2.3%; this holds 2.5%) | at least 1.95, at most 2.05 | 2.002 | tt | tt 2.002 | uA | bias schematic | met |
+| tg_in_tau | project row (DR4): (1 kOhm + worst s_in R_on over 0.43-0.77 V) x Cs | at most 49 | 5.406 | ss_cold | tt 2.470, ss_cold 5.406, ff_hot 1.807 | ns | sampler schematic | met |
+| tg_in_ron_var | project row (DR5): s_in R_on variation over 0.475-0.725 V | at most 300 | 151.5 | tt | tt 151.5 | Ohm | sampler schematic | met |
+| headroom_lowv_hot | project row (issue 4, case 1): headroom_margin at 1.08 V and 85 C | at least 0 | -268.6 | ff_hot temp=85 vdd=1.08 | tt temp=85 vdd=1.08 -261.6, ss_cold temp=85 vdd=1.08 -261.3, ff_hot temp=85 vdd=1.08 -268.6 | mV | core extracted; bias schematic | missed, pending |
+| gain_err_lowv_hot | project row (issue 4, case 1): gain_err at 1.08 V and 85 C | at most 0.5 | 0.2703 | ff_hot temp=85 vdd=1.08 | tt temp=85 vdd=1.08 0.1477, ss_cold temp=85 vdd=1.08 0.1017, ff_hot temp=85 vdd=1.08 0.2703 | % | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| settle_lowv_hot | project row (issue 4, case 1): settle at 1.08 V and 85 C, after trim at 27 C and 1.2 V | at most 0.6 | 0.006000 | ss_cold temp=85 vdd=1.08 | tt temp=85 vdd=1.08 0.003700, ss_cold temp=85 vdd=1.08 0.006000, ff_hot temp=85 vdd=1.08 0.005400 | mV | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| phase_gap | project row (DR15): least non-overlap gap between s_in/s_bp and s_fl at the TG gates, both gates, both handovers, standard and overlapping clocks | at least 1 | 1.502 | ff_hot | tt 1.779, ss_cold 2.483, ff_hot 1.502 | ns | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| phase_gap_ff_cold | project row (DR15): phase_gap at ff, 0 C, 1.32 V (the logic's fastest case) | at least 1 | 1.285 | ff_hot temp=0 vdd=1.32 | ff_hot temp=0 vdd=1.32 1.285 | ns | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
+| boost_pm | project row (DR16): worst phase margin of the core's local loops (Middlebrook at the cascode gates gcp, gcn and at the control device M8's gate; the control stack with the CM loop open), hold load, outputs at 0 and +-full scale; the bench cuts the loops in its own copy of the (extracted) core | at least 60 | 66.42 | ff_hot | tt 68.47, ss_cold 70.30, ff_hot 66.42 | deg | core extracted; bias, sampler schematic | met |
+
+### Why each unmet row is unmet (signoff/pending, as signoff printed it)
+
+- **model_match**: not built yet: the behavioural model and its d_cosim bench (step 3)
+- **logic_bench**: not built yet: the phase logic's self-checking bench around the model (step 3)
+- **logic_checks**: not built yet: the phase logic's self-checking bench around the model (step 3)
+- **logic_reset**: not built yet: the Icarus reset test of the phase logic (step 3)
+- **flow_route**: not built yet: the stock OpenROAD flow script of the phase logic (step 3)
+- **flow_slack_slow**: not built yet: the stock OpenROAD flow script of the phase logic (step 3)
+- **flow_slack_fast**: not built yet: the stock OpenROAD flow script of the phase logic (step 3)
+- **noise**: stretch row noise unmet: 214.9 (tt), 213.8 (ss_cold) and 246.9 uVrms (ff_hot) against 200 on the extracted core (the clean-clone .ci/run at commit 1a95918, 2026-12-25); the hold-phase OTA noise is above the budget's 130 uVrms and its sources are not analysed yet
+- **headroom_margin**: -203.4 (tt), -179.2 (ss_cold), -268.8 mV (ff_hot) on the extracted core (the clean-clone .ci/run at commit 1a95918, 2026-12-25); the worst device is now MEG2, the lower device of the CMFB half-tails' reference stack (a series stack's lower device works below V_DS,sat by design: the bench judges each device, not the stack; not changed yet); before the stacks, after attempts (b), (a) and the third: -74.6, -85.3, -112.9 mV with the CMFB's half-tails the worst and the OTA's own worst -27.2 (tt), -21.4 (ss_cold), -98.0 mV (ff_hot) (design notes, issue 6, notes 8 and 15-18); the OTA cannot close the window by sizing (0.569 V needed at ff_hot against a 0.43 V output)
+- **cm_hold_gain**: 13.8 (tt), 8.7 (ss_cold), 16.7 dB (ff_hot) on the extracted core against 20 (the clean-clone .ci/run at commit 1a95918, 2026-12-25), after three recorded attempts: longer tails (cm part, note 13: 13.6-18.0 dB, gain_err or cm_pm failed), the main tail's own x-tracking reference at its bound g_ds,M9 = 0 (session 3, B3: 18.4 tt, 21.7 dB ff_hot at full scale on the extraction, 14.8 dB at ss_cold on the schematic) and the main tail at L 8 (session 3, S2: the figures above); with x floating T = (G_cm - beta g_ds,split) / (beta (g_ds,split + g_ds,M9)), and the CMFB pairs lose 2.8 (tt) to 4.2 dB (ss_cold) of G_cm at full scale, so the row needs both a G_cm that holds at full scale and a cascoded tail, whose headroom is already short (DR14); design notes, issue 6, integration I9
+- **headroom_lowv_hot**: -261.6 (tt), -261.3 (ss) and -268.6 mV (ff) at 1.08 V and 85 C on the extracted core (the clean-clone .ci/run at commit 1a95918, 2026-12-25), the worst device as in railtrim:spec:headroom_margin; then the PMOS cascode M5 at a 0.77 V output (-92.6 to -115.1 mV: the loads M7, M8 at W/L 3 take V_DS,sat 0.18-0.23 V; design notes, issue 6, note 18)
+
+### Output offset (not a row)
+
+The flip-around holds the OTA's input offset at the output; no row limits it (an offset trim is later work). Over the 8 mismatch seeds of gain_err_mc (bench gain, tt, nominal code; offset_mv, the intercept of the held output's least-squares line): mean -9.87 mV, sigma 15.00 mV (n - 1), worst -29.20 mV; the seeds: +9.16, -11.27, -7.68, -9.91, -15.92, -26.83, -29.20, +12.68 mV. Run: the clean-clone .ci/run at commit d49cdbf, 2026-12-25.
+
+### The drawn core alone (signoff/core.toml)
+
+Area 22685 um2 (LVS's figure). Run: the clean-clone .ci/run at commit d49cdbf, 2026-12-25.
+
+| check | item | status | text |
+|---|---|---|---|
+| drc | core | pass | no violation |
+| lvs | core | pass | 49 devices and 14 ports match |
+| pex | core | pass | 987.6 fF and 0 resistors of wiring in build/signoff/core/netlists/core.spice |
+| spec | dc_gain | pass | 63.14284 dB (at least 56) at ff_hot; 3 values from 63.143 to 67.988 |
+| spec | corners | pass | tt, ss_cold, ff_hot |
+
+### Planted faults
+
+| configuration | fault | patch | must fail | caught | text |
+|---|---|---|---|---|---|
+| railtrim | cm_sign_pm | `tests/faults/cm_sign_other_diode.patch` | spec:cm_pm | pass | caught by spec:cm_pm: -180 deg (at least 55) at tt; 3 values from -180 to -180, 3 outside |
+| railtrim | cm_sign_track | `tests/faults/cm_sign_other_diode.patch` | spec:cm_track | pass | caught by spec:cm_track: 670.1797 mV (at most 10) at ff_hot; 3 values from 447.34 to 670.18, 3 outside |
+| core | layout_split_tail | `tests/faults/layout_split_tail_full.patch` | lvs | pass | caught by lvs:core: x1/XM10 is sg13_lv_nmos W=16 L=4 in the schematic and W=24 L=4 in the layout |
+
+### Pending items that are not rows (signoff/pending)
+
+- `model`: not built yet: the real-number SystemVerilog model, d_cosim with Verilator (step 3)
+- `logic-flow`: not built yet: the phase logic's stock OpenROAD flow, bench and Icarus reset test (step 3)
+- `fault-tail-ratio`: not built yet: the planted fault of the OTA tail mirror at half its ratio, which must move a model figure (step 3)
+- `fault-logic-no-s_in_fb`: not built yet: the planted logic fault of s_fl without its s_in_fb term (step 3)
+
+<!-- END generated by tools/datasheet.py -->
