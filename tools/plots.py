@@ -35,6 +35,7 @@ LEVELS_V = [-0.3, -0.15, 0.0, 0.15, 0.3]  # gain.sp's differential input levels,
 CM_CASES = {"t0": "track, 0 V", "h0": "hold, 0 V", "hf": "hold, full scale"}
 DM_CASES = {"zero": "0 V", "pos": "+0.3 V", "neg": "-0.3 V"}
 CORNER_STYLE = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+AT_STYLE = {"tt": "tab:olive", "ss_cold": "tab:cyan", "ff_hot": "tab:orange"}  # a corner's process at another point
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
@@ -65,7 +66,7 @@ def label(folder):
 
 
 def colour(folder):
-    for corner, c in CORNER_STYLE.items():
+    for corner, c in (AT_STYLE if "_temp_" in folder else CORNER_STYLE).items():
         if folder.startswith(corner):
             return c
     return "grey"
