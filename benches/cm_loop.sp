@@ -40,6 +40,9 @@
 *                   ctl_i, x held at vicm; the change of the current that the forcing sources deliver is the split
 *                   tail's (the loads and the main tail do not move), read at 10 Hz.
 *   lf_drop_db      drop of |T| at 10 kHz from zero to full-scale output in hold (the CMFB pairs' linearity, DR2).
+* Written for the datasheet's plot only (tools/plots.py; no figure reads it): cm_loop_t_<case>.txt, per case whose
+* margin was taken, columns frequency (Hz), |T| (dB), frequency, phase of T (deg, continuous from 10 Hz) at the
+* .ac's 40 points per decade; wr_singlescale is not set, so ngspice repeats the frequency column.
 * The row fails unless T at 10 Hz is real-positive and above 1 in every case, and the hold cases' T at 10 kHz too:
 * a loop without the negative-feedback sign (or gain) has no phase margin, and the bench prints pm_deg = -180 for
 * it, with the case that lacks it. Phase: cph(T) (continuous) from 10 Hz, where T is real-positive, so the margin is
@@ -107,18 +110,21 @@ set bad = 0
 foreach k 0 1 2
   if $k = 0
     set c = t0
+    set tfile = cm_loop_t_t0.txt
     alterparam trk = 1
     alterparam vod = 0
     set lo = 10
   end
   if $k = 1
     set c = h0
+    set tfile = cm_loop_t_h0.txt
     alterparam trk = 0
     alterparam vod = 0
     set lo = 10k
   end
   if $k = 2
     set c = hf
+    set tfile = cm_loop_t_hf.txt
     alterparam trk = 0
     alterparam vod = {vfs}
     set lo = 10k
@@ -199,6 +205,8 @@ foreach k 0 1 2
     set p2r_$c = "$&p2r"
     let p2_mhz = p2/1e6
     echo "cm_loop: case $c: pm $&pm deg at $&ugf Hz, f_135 $&p2_mhz MHz, |T| at 10 kHz $&gdb10k dB"
+*   for the datasheet's plot (tools/plots.py): |T| in dB and its phase against frequency, this case only
+    wrdata $tfile tdb tph
   end
 end
 let od_t0 = $od_t0

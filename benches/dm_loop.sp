@@ -9,6 +9,9 @@
 * the hold configuration's differential DC loop; each case prints the output difference it ran at (od_<case>_v) and
 * its margin (pm_<case>); pm_deg is the worst of the three. A case whose .op left x's CM more than 20 mV from vicm
 * (x_cm_v) has no margin (-180): the hold's operating point was not reached.
+* Written for the datasheet's plot only (tools/plots.py; no figure reads it): dm_loop_t_<case>.txt, per case whose
+* margin was taken, columns frequency (Hz), |T| (dB), frequency, phase of T (deg, continuous from 10 kHz) at the
+* .ac's 40 points per decade.
 * Operating point: the bench runs through benches/from_track.py (railtrim.toml), which first solves this circuit in
 * track (hs_trk = 1) and gives this run every node of that state as a .nodeset (design notes, issue 6, session 3).
 .include benches/include/hold_static.spice
@@ -58,6 +61,8 @@ else
     let ugf_zero_mhz = ugf/1e6
     let pm_zero = 180 + phu
     print ugf_zero_mhz pm_zero
+*   for the datasheet's plot (tools/plots.py): |T| in dB and its phase against frequency
+    wrdata dm_loop_t_zero.txt tmag tph
   else
     echo "dm_loop: case zero: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
     let pm_zero = -180
@@ -107,6 +112,8 @@ else
     let ugf_pos_mhz = ugf/1e6
     let pm_pos = 180 + phu
     print ugf_pos_mhz pm_pos
+*   for the datasheet's plot (tools/plots.py): |T| in dB and its phase against frequency
+    wrdata dm_loop_t_pos.txt tmag tph
   else
     echo "dm_loop: case pos: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
     let pm_pos = -180
@@ -156,6 +163,8 @@ else
     let ugf_neg_mhz = ugf/1e6
     let pm_neg = 180 + phu
     print ugf_neg_mhz pm_neg
+*   for the datasheet's plot (tools/plots.py): |T| in dB and its phase against frequency
+    wrdata dm_loop_t_neg.txt tmag tph
   else
     echo "dm_loop: case neg: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
     let pm_neg = -180
