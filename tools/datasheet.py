@@ -336,6 +336,13 @@ def generate(args):
     offs = offset(railtrim)
     mean, sigma = statistics.mean(offs), statistics.stdev(offs)
 
+    if "noise" not in values:
+        raise Missing(f"{values_path}: no figures of the noise row")
+    noise_note = next((n for n in notes if n.startswith("stretch row noise,")), None)
+    if noise_note is None:
+        raise Missing(f"{report_path}: no note of stretch row noise")
+    noise_limit = next(limit_words(s) for s in config["spec"] if s["name"] == "noise")
+
     row_keys = {f"railtrim:spec:{s['name']}" for s in config["spec"]} | {f"stretch-{s['name']}" for s in config["spec"]}
     other = [(k, r) for k, r in pending.items() if k not in row_keys]
 
@@ -368,6 +375,13 @@ def generate(args):
            f"Over the {len(offs)} mismatch seeds of gain_err_mc (bench gain, tt, nominal code; offset_mv, the intercept "
            f"of the held output's least-squares line): mean {mean:+.2f} mV, sigma {sigma:.2f} mV (n - 1), worst "
            f"{max(offs, key=abs):+.2f} mV; the seeds: {', '.join(f'{v:+.2f}' for v in offs)} mV. Run: {run}.",
+           "",
+           "### Noise (an estimate, stretch row)",
+           "",
+           f"Differential input-referred noise, estimated from .noise of the hold configuration (1 kHz to "
+           f"10 GHz) plus the sampled kT/C of the two 1 pF caps, added in power (bench noise; an estimate that leaves out "
+           f"the correlation of the sampled and hold noise and 1/f noise under 1 kHz, not a transient noise simulation): {per_corner(values['noise'])} uVrms against {noise_limit}. "
+           f"signoff: {cell_text(noise_note)}. Run: {run}.",
            "",
            "### The drawn core alone (signoff/core.toml)",
            "",

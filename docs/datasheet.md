@@ -212,6 +212,10 @@ signoff's verdict of that run: railtrim **SIGNOFF OPEN**, core **SIGNOFF PASS**.
 
 The flip-around holds the OTA's input offset at the output; no row limits it (an offset trim is later work). Over the 8 mismatch seeds of gain_err_mc (bench gain, tt, nominal code; offset_mv, the intercept of the held output's least-squares line): mean -9.87 mV, sigma 15.00 mV (n - 1), worst -29.20 mV; the seeds: +9.16, -11.27, -7.68, -9.91, -15.92, -26.83, -29.20, +12.68 mV. Run: the clean-clone .ci/run at commit d49cdbf, 2026-12-25.
 
+### Noise (an estimate, stretch row)
+
+Differential input-referred noise, estimated from .noise of the hold configuration (1 kHz to 10 GHz) plus the sampled kT/C of the two 1 pF caps, added in power (bench noise; an estimate that leaves out the correlation of the sampled and hold noise and 1/f noise under 1 kHz, not a transient noise simulation): tt 214.9, ss_cold 213.8, ff_hot 246.9 uVrms against at most 200. signoff: stretch row noise, missed on the schematic: 246.9086 uVrms (at most 200) at ff_hot; 3 values from 213.85 to 246.91, 3 outside. Run: the clean-clone .ci/run at commit d49cdbf, 2026-12-25.
+
 ### The drawn core alone (signoff/core.toml)
 
 Area 22685 um2 (LVS's figure). Run: the clean-clone .ci/run at commit d49cdbf, 2026-12-25.
