@@ -10,10 +10,10 @@ into binary segments on four static trim pins, and `trim/trim.py` is the tester 
 design aims at about 36 uW (specification); the measured supply current is the `idd` row below.
 
 This file has two parts. The hand-written part (this one) states what the macro is, how to use it and where each
-figure comes from; it quotes no simulated figure that is not named with its run. The generated part
-([Results](#results-generated)) holds every row's figure, written by `tools/datasheet.py` from one signoff run, and
-the plots are drawn by `tools/plots.py` from the same run's folders; both name the run. `make datasheet RUN="..."
-BUILD=build/signoff` regenerates both (below).
+figure comes from; it quotes no simulated figure. The generated part ([Results](#results-generated)) holds every
+row's figure, written by `tools/datasheet.py` from one signoff run, and the plots are drawn by `tools/plots.py` from a
+run's folders; each names the run that made it. `make datasheet RUN="..." BUILD=build/signoff` regenerates both from
+one run (below).
 
 ## Pins
 
