@@ -170,7 +170,8 @@ def settle(build, out, run):
     ax.set_ylabel("|held output - output after a 5 us hold| (mV)")
     ax.set_xlim(0, 450)
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
+    ax.set_ylim(top=ax.get_ylim()[1] * 300)  # room above the curves for the legend
+    ax.legend(fontsize=6, ncol=3, loc="upper right")
     finish(fig, out, "settle.png", "settling of the held output, 0.6 V differential steps, after trim (bench settle)",
            run)
 

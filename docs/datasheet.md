@@ -3,7 +3,8 @@
 railtrim-sampler is a fully differential, bottom-plate, flip-around track-and-hold hard macro for the 1 MS/s sensor
 ADC of a wearable chip, built in IHP SG13G2 with sg13_lv devices only. It samples a 0.6 Vpp differential input onto
 two 1 pF MIM capacitors (cap_cmim) and, in hold, flips them around a telescopic NMOS-input OTA with gain-boosted
-cascodes, so that the held differential output equals the sampled input and settles to 0.1% within 450 ns of hold.
+cascodes, so that the held differential output equals the sampled input; the specification asks it to settle to
+0.1% within 450 ns of hold.
 A continuous-time common-mode loop (its error amplifier drives split tail devices at half the main tail's width) holds
 the output common mode at a reference. A constant-gm beta-multiplier sets every current; its rppd resistor is split
 into binary segments on four static trim pins, and `trim/trim.py` is the tester procedure that picks the code. The
