@@ -439,8 +439,9 @@ def main(argv=None):
     try:
         sheet, readme = generate(args)
         stale = []
-        for path, block in ((Path(args.datasheet), sheet), (Path(args.readme), readme)):
-            new = splice(path, block)
+        spliced = [(path, splice(path, block)) for path, block in ((Path(args.datasheet), sheet),
+                                                                    (Path(args.readme), readme))]
+        for path, new in spliced:
             if args.check:
                 if new != path.read_text():
                     stale.append(str(path))
