@@ -96,6 +96,7 @@ It refuses the part (a message on stderr starting `trim: refused:`, exit status 
 | 2 uA lies outside the span of code 15 to code 0 | out of trim range |
 | the nearest code is still estimated more than 4% from 2 uA | the trim step is too coarse there (the specification's 4% limit) |
 | the mirror-ratio file is unreadable or lacks a finite ratio above 1 for every code | no conversion to trust |
+| `--target-ua` is not a positive finite number, or `--resolution-ua` not a finite number >= 0 | a wrong call, not a part |
 
 A part that lies between two codes is a good part as long as the nearer code is within 4%. The row bias_trim runs
 this procedure on simulated whole-macro supply current at 27 C and 1.2 V under each corner's process, then holds the
