@@ -83,6 +83,16 @@ Tester procedure:
    `make ratio`), prints the code whose estimated bias current is nearest 2 uA, and exits 0.
 3. Program that code on t3..t0.
 
+Example: the trim bench writes the simulated tester log that it feeds the procedure into its run folder
+(`spec/trim/CORNER/tester_log.csv`). On those of the clean-clone .ci/run at commit d49cdbf (2026-12-25; the procedure
+run on them again here, at commit 337d405):
+
+    $ python3 trim/trim.py build/signoff/railtrim/spec/trim/tt_temp_27_vdd_1.2/tester_log.csv
+    code 5: bias estimated at 2.0018 uA (+0.09% from target)
+
+and code 3 (-0.60%) at the ss process, code 8 (-1.20%) at the ff process, both at 27 C and 1.2 V. The bias_trim row
+then holds the chosen code from 1.08 to 1.32 V (its figure below).
+
 It refuses the part (a message on stderr starting `trim: refused:`, exit status 2) when:
 
 | refusal | why the part is not trimmed |
