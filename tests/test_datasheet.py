@@ -63,3 +63,27 @@ def test_datasheet_without_report_fails_and_names_it(tmp_path):
     assert done.returncode == 1
     assert "report.json: no report" in done.stderr
     assert sheet.read_text() == "x\n"
+
+
+def test_what_was_simulated_is_derived_from_the_configuration(tmp_path):
+    sys.path.insert(0, str(ROOT / "tools"))
+    import datasheet
+
+    script = tmp_path / "model_bench.py"
+    script.write_text("# runs the model through d_cosim beside the transistors\n")
+    rtl_only = tmp_path / "logic_bench.py"
+    rtl_only.write_text("# iverilog of rtl/phase_logic.sv\n")
+    config = {"library": {"cells": ["core", "bias", "sampler"]}, "cell": [{"name": "core", "layout": "x.gds"}],
+              "bench": [{"name": "gain", "deck": "benches/gain.sp"},
+                        {"name": "bias_code", "deck": "benches/bias_code.sp"},
+                        {"name": "cm_loop", "command": "python3 benches/from_track.py", "cell": ["core", "bias"]},
+                        {"name": "model", "command": f"python3 {script}", "cell": ["core", "bias", "sampler"]},
+                        {"name": "logic_tb", "command": f"python3 {rtl_only}"}]}
+    words, views, kind = datasheet.simulated(config, "gain")  # a deck: its cells through spice/railtrim.spice
+    assert (views["core"], views["bias"], views["sampler"], kind) == ("extracted", "schematic", "schematic", "extracted")
+    assert "logic as kit cells" in words
+    assert datasheet.simulated(config, "bias_code")[1] == {"bias": "schematic"}
+    assert datasheet.simulated(config, "cm_loop")[0] == "core extracted; bias schematic"
+    assert datasheet.simulated(config, "model")[2] == "model"
+    assert datasheet.simulated(config, "logic_tb")[2] == "logic"
+    assert datasheet.simulated(config, "absent")[0].startswith("not built yet")

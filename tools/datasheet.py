@@ -18,8 +18,9 @@ the file is hand-written and kept. What it writes, and where each piece comes fr
   measured, with the pending reason that signoff printed from signoff/pending; a stretch row as signoff words it);
 - what was simulated for the row, derived, never typed: the row's bench in signoff/railtrim.toml, the cells that it
   lists (a command bench) or that its deck instantiates through its .includes (a plain deck); a cell with a layout key
-  runs as its extraction, the others as schematics; a bench whose deck or command co-simulates the model (d_cosim, or
-  the model/ folder) is the model against the transistors; a bench with no leaf cell is the logic's own. Each derived
+  runs as its extraction, the others as schematics; a bench whose deck or command's script names d_cosim or the model/
+  folder runs the model (against the cells it lists, or with none: the model and RTL alone); a bench with no leaf cell
+  and no model is the logic's own (RTL, bench or flow). Each derived
   list is checked against the cells that the run's folder really held (cells.spice names each cell, "extracted by
   Magic" where it was): a disagreement is an error;
 - the drawn core's own configuration (report.json of core): DRC, LVS, the dc_gain row, area; the planted faults of both;
@@ -139,14 +140,17 @@ def simulated(config, bench_name):
         parts.append(", ".join(schematic) + " schematic")
     if logic:
         parts.append("logic as kit cells (schematic)")
-    if model:
-        words = "behavioural model against " + ("; ".join(parts) if parts else "the transistors")
+    if model and parts:
+        words = "behavioural model against " + "; ".join(parts)
+        kind = "model"
+    elif model:
+        words = "behavioural model and RTL, no transistors"
         kind = "model"
     elif parts:
         words = "; ".join(parts)
         kind = "extracted" if extracted else "schematic"
     else:
-        words = "the logic's own bench (no leaf cell)"
+        words = "no leaf cell (the logic's RTL, bench or flow)"
         kind = "logic"
     return words, views, kind
 
