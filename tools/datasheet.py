@@ -314,7 +314,7 @@ def generate(args):
         unit = spec.get("unit", "")
         rows.append(f"| {name} | {about} | {limit_words(spec)} | {worst} | {cell_text(where) or '-'} | "
                     f"{cell_text(corners)} | {unit} | {cell_text(words)} | {state} |")
-        compact.append(f"| {name} | {limit_words(spec)} | {worst} | {unit} | {cell_text(where) or '-'} | "
+        compact.append(f"| {name} | {about} | {limit_words(spec)} | {worst} | {unit} | {cell_text(where) or '-'} | "
                        f"{cell_text(words)} | {state} |")
     if errors:
         raise Missing("; ".join(errors))
@@ -412,8 +412,8 @@ def generate(args):
               "Per corner figures, the reasons of the pending rows, the offset, the core's DRC/LVS and the faults: "
               "[docs/datasheet.md](docs/datasheet.md).",
               "",
-              "| row | limit | worst | unit | where | simulated | state |",
-              "|---|---|---|---|---|---|---|",
+              "| row | what | limit | worst | unit | where | simulated | state |",
+              "|---|---|---|---|---|---|---|---|",
               *compact,
               "",
               END]
