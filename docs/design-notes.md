@@ -763,3 +763,15 @@ S4. **The margin of cm_track_mc: other seeds fail.** Scratch runs of the same de
     85 C (S2 iii). Next steps, not built: more G_cm per split current (a smaller V_d) with the CM loop re-compensated,
     or the control mirror's area with the ctl pole moved by the control stack (the other part's CC and MSF), then the
     pairs at a geometry that keeps their V_GS.
+
+## Issue 7: model, phase logic checks and flow, faults, datasheet
+
+### Datasheet and plots (issue 7)
+
+1. cm_loop's first curve file failed the bench. Cause: `wrdata cm_loop_t_$c.txt` inside the case loop; ngspice reads
+   `$c.txt` as one variable named `c.txt` ("Error: c.txt: no such variable"), and `${c}` is not expanded either, so
+   signoff sim cm_loop at tt (2026-12-26) printed no figure and both of its rows were "not measured". Fix: each case
+   sets its file name once (`set tfile = cm_loop_t_t0.txt`, ...) and the loop writes `wrdata $tfile tdb tph`. Run:
+   signoff sim signoff/railtrim.toml cm_loop --corner tt --samples 0, extracted core, 2026-12-26: pm_deg 71.16 deg,
+   hold_gain_db 13.8287 dB, every printed figure as in the clean-clone .ci/run at commit d49cdbf; the same at ss_cold
+   and ff_hot, and for dm_loop and settle, whose curve files are written the same way.
