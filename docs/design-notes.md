@@ -839,3 +839,13 @@ s_bp_b <= 1 ns (the shortest path: one inverter and one gate), and, as a hold-ty
 the s_in <-> s_fl handover >= 1 ns. That last check is the logic's own share of the non-overlap at the Liberty
 corners; the >= 1 ns gap at the TG gates is the transistor-level row phase_gap (1.28 ns at ff, 0 C, 1.32 V). At the
 fast Liberty (1.32 V, -40 C, faster than any locked corner) it has 0.33 ns of slack with the 5% derate.
+
+### Datasheet and plots (issue 7)
+
+1. cm_loop's first curve file failed the bench. Cause: `wrdata cm_loop_t_$c.txt` inside the case loop; ngspice reads
+   `$c.txt` as one variable named `c.txt` ("Error: c.txt: no such variable"), and `${c}` is not expanded either, so
+   signoff sim cm_loop at tt (2026-12-26) printed no figure and both of its rows were "not measured". Fix: each case
+   sets its file name once (`set tfile = cm_loop_t_t0.txt`, ...) and the loop writes `wrdata $tfile tdb tph`. Run:
+   signoff sim signoff/railtrim.toml cm_loop --corner tt --samples 0, extracted core, 2026-12-26: pm_deg 71.16 deg,
+   hold_gain_db 13.8287 dB, every printed figure as in the clean-clone .ci/run at commit d49cdbf; the same at ss_cold
+   and ff_hot, and for dm_loop and settle, whose curve files are written the same way.
