@@ -7,6 +7,8 @@
 #   make corners  every row's bench at every corner through signoff sim (recorded in build/corners.log)
 #   make layout   the drawn core: build/layout/core.gds from layout/core.tcl (Magic, then EXTBlock over the rppd)
 #   make layout-png  docs/core-layout.png from that GDS (KLayout; commit the result)
+#   make linearity   the behavioural model over a 1024-code ramp and a 4096-sample sine, its parameters from a model
+#                 bench run at tt made first; writes docs/linearity.md (commit the result, failures too). Not in CI.
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -19,7 +21,7 @@ CELLS := core bias sampler
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/rtl/phase_logic.spice
 
-.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png clean
+.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png linearity clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout macro
@@ -79,6 +81,12 @@ build/layout/core.gds: layout/core.tcl tools/gds_extblock.py
 
 layout-png: build/layout/core.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds docs/core-layout.png
+
+# The model's long records: its parameters from the model bench at tt (block runs on the transistors), then
+# tools/linearity.py. A failed model run is recorded in docs/linearity.md too.
+linearity: netlists logic layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 || { $(PYTHON) tools/linearity.py --failed "the model bench run (signoff sim $(CONFIG) model --corner tt --samples 0) failed"; exit 1; }
+	$(PYTHON) tools/linearity.py
 
 clean:
 	rm -rf build

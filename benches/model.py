@@ -252,7 +252,8 @@ def main():
         (folder / "model_params.txt").write_text(
             "# model/railtrim_th.sv parameters from the block runs of benches/model.py (gain run: model_gain.sp; "
             "dynamics run: model_dynamics.sp)\n"
-            + f"# corner {os.environ.get('SIGNOFF_CORNER', '?')}, sample seed {os.environ.get('SIGNOFF_SEED', '-')}\n"
+            + f"# corner {os.environ.get('SIGNOFF_CORNER') or '?'}, "
+            + f"mismatch seed {os.environ.get('SIGNOFF_SEED') or 'none (no mismatch sample)'}\n"
             + "".join(f"{k} = {v:.9g}\n" for k, v in params.items()))
         so = build_model(params, folder / "model_build")
         values = macro.run("model_dcosim", model_deck(so, LEVELS))
