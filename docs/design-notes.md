@@ -763,3 +763,68 @@ S4. **The margin of cm_track_mc: other seeds fail.** Scratch runs of the same de
     85 C (S2 iii). Next steps, not built: more G_cm per split current (a smaller V_d) with the CM loop re-compensated,
     or the control mirror's area with the ctl pole moved by the control stack (the other part's CC and MSF), then the
     pairs at a geometry that keeps their V_GS.
+
+## Issue 7: model, phase logic checks and flow, faults, datasheet
+
+### Model (issue 7)
+
+The behavioural model `model/railtrim_th.sv` (real-number SystemVerilog: track, bottom-plate sample, slew-limited
+single pole in hold toward G * v_held + offset + CM_DM_GAIN * CM_ERR; an illegal phase state gives dout = 24'sh800000
+and counts `conflicts`), its command bench `benches/model.py` (row model_match), `make linearity`
+(`tools/linearity.py`, `model/linearity_tb.sv`, generated `docs/linearity.md`) and the planted fault
+`tests/faults/boost_slip.patch`. Failures met, each with its cause and fix:
+
+1. **vlnggen wrote a library named `.so`.** Cause: ngspice's vlnggen script takes the library's name from a source
+   whose name ends in `.v`; given `railtrim_th.sv` it found none and wrote `.so` (a hidden file) from an empty base
+   name. Fix: the bench copies the model into its run folder as `railtrim_th.v` and passes `-sv` to Verilator, which
+   writes `railtrim_th.so` there (scratch builds in /tmp, `ngspice vlnggen`, 2026-12-25). The repository keeps `.sv`.
+2. **The first draft stepped the hold in blocking assignments inside edge-triggered blocks.** Cause: the pole's
+   arithmetic was written in place; `verilator --lint-only -Wall` flagged BLKSEQ on every line. Fix: the step is a
+   function (`hold_step`: the exact single-pole step over one tick, then the slew clamp) and the state takes it by
+   non-blocking assignment; lint is clean, and Icarus and Verilator give the same held value on a small bench
+   (299656 uV for a 0.3 V sample with the default parameters, 450 ns into hold; scratch bench, 2026-12-25).
+3. **The parameters file named an empty seed** (`sample seed .` in the first docs/linearity.md). Cause: signoff sets
+   SIGNOFF_SEED empty in a run without mismatch, and the bench used the variable's value when it was set at all.
+   Fix: an empty value reads "none (no mismatch sample)"; docs/linearity.md regenerated (make linearity at e79e560).
+
+How the parameters are read (benches/model.py's header has the whole of it): gain and the intercept from a 5-level
+run (gain.sp's levels, least-squares line); tau from a +20 mV sample, (t(80%) - t(30%)) / ln(0.7/0.2); slew from a
++0.3 V sample, 0.4 V_f / (t(60%) - t(20%)); the held CM error as the mean of (outp + outn)/2 - vocm over the 5
+levels; CM_DM_GAIN from the +0.3 V sample repeated with vocm 20 mV higher (change of the held differential output per
+volt of held CM); offset = intercept - CM_DM_GAIN * CM_ERR, so that the model's target is the gain run's line. None of
+them is fitted to the 8-level comparison, whose input levels the block runs do not use (function's levels are
++-0.3, +-0.214286, +-0.128571, +-0.042857 V; the gain run's are -0.3, -0.15, 0, 0.15, 0.3 V).
+
+Figures (signoff sim signoff/railtrim.toml model --corner C --samples 0, whole macro on transistors, extracted core,
+nominal code, 2026-12-26; about 2.4 minutes a run on three ngspice processes):
+
+| corner | gain | offset_mv | tau_ns | slew_v_per_us | cm_err_mv | cm_dm_gain | err_mv |
+|---|---|---|---|---|---|---|---|
+| tt | 0.999647 | -0.0070 | 20.04 | 6.48 | 0.169 | 0.0023 | 0.0044 |
+| ss_cold | 0.999640 | 0.0095 | 21.51 | 5.85 | 2.753 | 0.0018 | 0.0071 |
+| ff_hot | 0.998550 | -0.0236 | 18.25 | 7.74 | -1.318 | 0.0064 | 0.1352 |
+
+Row model_match (tt only): 0.0044 mV against 0.5. The largest per-level difference at tt is at -0.042857 V (4.4 uV);
+the 5-level line leaves 3.5 uV of residual on the gain run itself (gain_fit_resid_mv), so the match is as good as the
+circuit is straight. At ff_hot (no row) the held output bends: the 5-level line leaves 0.114 mV of residual and the
+8 levels differ from the model by up to 0.135 mV at +-0.214 V, where the transistors' held gain lies above the line
+through the ends (the model has no curvature term; the output stack is shortest at ff_hot, DR14). The slew figure is a 20-60% slope of the full-scale step, under the plan's 7.2 V/us differential
+(2 x 3.6 V/us per side) because the step is still partly linear there; at 450 ns it does not matter (both settle to
+under 1 uV).
+
+The planted fault (architecture, Planted faults, step 3): `tests/faults/boost_slip.patch` moves M3's gate from the
+boost output gcp onto the static cascode bias vbcn, in xschem/ota.sch (the gcp wire to M3's gate becomes a vbcn label)
+and in layout/core.tcl's pin table, so the extracted core has the slip too. On a scratch copy of the worktree at
+9bf6b76 (patch applied, make netlists logic layout), 2026-12-25/26:
+- signoff sim ota_ac --corner tt: dc_gain 50.54 dB (limit 56; the clean tree 67.60 dB, same command), tail V_DS
+  0.2015 V (0.2003 V clean): the fault is caught by dc_gain;
+- signoff sim model --corner tt: model.gain 0.99678 (clean 0.99965: gain error 0.32% against 0.035%), offset_mv
+  -3.216 (clean -0.007; only one side lost its boost, so the halves differ), cm_err_mv -0.191, tau_ns 20.06,
+  slew_v_per_us 6.48, err_mv 0.0675: the model's gain parameter moves with the circuit and the model still follows it.
+Not run: `signoff run signoff/railtrim.toml --only faults` (its clean baseline is every row, about 25 minutes); the
+fault's row at ss_cold and ff_hot was not simulated on the patched copy.
+
+`make linearity` (docs/linearity.md, at e79e560, parameters from the tt model run just before it): INL 0.9 uV
+(end-point line; 0.0016 LSB of 10 bits), DNL 0.003 of the mean step, SFDR 133.3 dB and SNDR 112.7 dB for the
+4096-sample 480.22 kHz 0.5 Vpp sine. The model is linear by construction, so these show its 1 uV resolution and that
+every sample settles within 450 ns; the circuit's distortion is the sfdr bench's.
