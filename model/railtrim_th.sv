@@ -8,32 +8,35 @@
 //   between (all open):            v keeps its value          (outputs float; no path moves them)
 //
 // GAIN, OFFSET, TAU, SR and CM_ERR come from block benches at the same corner (benches/model.py writes them to
-// model_params.txt in its run folder and passes them as parameters); the defaults below are typical values only,
-// for a plain SV bench that does not set them. CM_ERR is the held output common mode minus vocm at the end of hold;
-// CM_DM_GAIN is the differential output per volt of that CM error (what the CM error does to the differential).
+// model_params.txt in its run folder and passes them as parameters). The defaults below are the typical corner's, for
+// a plain SV bench that does not set them: signoff sim signoff/railtrim.toml model --corner tt, extracted core,
+// nominal code, 2026-12-26 (design notes, issue 7, Model). CM_ERR is the held output common mode minus vocm at the
+// end of hold; CM_DM_GAIN is the differential output per volt of held CM (what the CM error does to the differential).
 //
 // Ports (fixed; one input vector and one output vector, because ngspice's vlnggen reorders ports):
 //   din  = {tick, s_fl, s_in, s_bp, vin[23:0]}
 //          vin:  differential input inp - inn, signed, 1 uV per LSB
-//          s_bp, s_in, s_fl: the sampler's switch phases as phase_logic drives them (true gates; s_rst = s_in)
+//          s_bp, s_in, s_fl: the sampler's switch phases as phase_logic drives them (true gates; s_rst = s_in);
+//          vin is sampled when s_bp falls, so a bench keeps it still at that instant (an input that changes in the
+//          same time step as s_bp races it)
 //          tick: a free-running clock, period TICK_NS; the hold dynamics step once per rising edge, so the model
 //                runs the same in d_cosim and in a plain SV bench
 //   dout = held differential output, signed, 1 uV per LSB
 //
 // Illegal phase state: s_fl high together with s_in or s_bp (the hold switch on while a track switch is on: the
 // held charge is then corrupt). The model flags it in two ways:
-//   - dout = CONFLICT_CODE (24'sh800000, -8.388608 V, which no legal state gives) from the first tick of the conflict
-//     until the next clean track (s_in high with s_fl low);
+//   - dout = CONFLICT_CODE (24'sh800000, -8.388608 V, which no legal state gives) from the instant the illegal state
+//     starts until the next clean track (s_in high with s_fl low, at a tick);
 //   - the integer `conflicts` counts the illegal episodes (each rising edge of the illegal state, caught between
 //     ticks too; a plain SV bench reads dut.conflicts).
 module railtrim_th #(
-    parameter real GAIN          = 0.9990,  // held output / sampled input (gain bench: least-squares slope)
-    parameter real OFFSET_MV     = 0.0,     // held output at zero input, mV (gain bench: intercept)
-    parameter real TAU_NS        = 25.0,    // closed-loop hold pole, ns (small-step response in hold)
-    parameter real SLEW_V_PER_US = 7.0,     // differential slew rate limit, V/us (large step in hold)
-    parameter real CM_ERR_MV     = 0.0,     // held output CM - vocm at the end of hold, mV
-    parameter real CM_DM_GAIN    = 0.0,     // differential output per volt of CM error
-    parameter real TICK_NS       = 1.0      // period of din[27] (tick), ns
+    parameter real GAIN          = 0.999647,  // held output / sampled input (5-level run: least-squares slope)
+    parameter real OFFSET_MV     = -0.0070,   // differential offset at zero CM error, mV (that run's intercept)
+    parameter real TAU_NS        = 20.04,     // closed-loop hold pole, ns (a +20 mV sample's step in hold)
+    parameter real SLEW_V_PER_US = 6.48,      // differential slew rate limit, V/us (a +0.3 V sample's step)
+    parameter real CM_ERR_MV     = 0.169,     // held output CM - vocm at the end of hold, mV (mean of the 5 levels)
+    parameter real CM_DM_GAIN    = 0.0023,    // differential output per volt of held CM (vocm stepped 20 mV)
+    parameter real TICK_NS       = 1.0        // period of din[27] (tick), ns
 ) (
     input  logic [27:0] din,
     output logic [23:0] dout
