@@ -786,6 +786,11 @@ and counts `conflicts`), its command bench `benches/model.py` (row model_match),
 3. **The parameters file named an empty seed** (`sample seed .` in the first docs/linearity.md). Cause: signoff sets
    SIGNOFF_SEED empty in a run without mismatch, and the bench used the variable's value when it was set at all.
    Fix: an empty value reads "none (no mismatch sample)"; docs/linearity.md regenerated (make linearity at e79e560).
+4. **The model's test bench held 120 uV for a 0.3 V sample.** Cause: tests/cases/model/model_tb.sv changed vin in
+   the same time step as s_bp fell, and the model samples vin when its negedge process runs, after the bench's next
+   statement (Icarus); the model took the new input, 0 V. Fix: the bench moves vin 1 ns after the sampling instant,
+   and the model's header states that vin must be still when s_bp falls (function's input changes 5 ns before each
+   track, the d_cosim deck likewise). tests/test_model.py: 4 passed (pytest, 2026-12-26).
 
 How the parameters are read (benches/model.py's header has the whole of it): gain and the intercept from a 5-level
 run (gain.sp's levels, least-squares line); tau from a +20 mV sample, (t(80%) - t(30%)) / ln(0.7/0.2); slew from a
@@ -821,8 +826,9 @@ and in layout/core.tcl's pin table, so the extracted core has the slip too. On a
 - signoff sim model --corner tt: model.gain 0.99678 (clean 0.99965: gain error 0.32% against 0.035%), offset_mv
   -3.216 (clean -0.007; only one side lost its boost, so the halves differ), cm_err_mv -0.191, tau_ns 20.06,
   slew_v_per_us 6.48, err_mv 0.0675: the model's gain parameter moves with the circuit and the model still follows it.
-Not run: `signoff run signoff/railtrim.toml --only faults` (its clean baseline is every row, about 25 minutes); the
-fault's row at ss_cold and ff_hot was not simulated on the patched copy.
+- signoff sim ota_ac --corner ss_cold / ff_hot on the same copy: dc_gain 52.06 dB (ss_cold), 46.12 dB (ff_hot).
+Not run: `signoff run signoff/railtrim.toml --only faults` (its clean baseline is every row, about 25 minutes), so
+signoff's own application of the patch was not exercised; the patch applies with `patch -p1` to a copy of the tree.
 
 `make linearity` (docs/linearity.md, at e79e560, parameters from the tt model run just before it): INL 0.9 uV
 (end-point line; 0.0016 LSB of 10 bits), DNL 0.003 of the mean step, SFDR 133.3 dB and SNDR 112.7 dB for the
