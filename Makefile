@@ -9,6 +9,7 @@
 #   make layout-png  docs/core-layout.png from that GDS (KLayout; commit the result)
 #   make linearity   the behavioural model over a 1024-code ramp and a 4096-sample sine, its parameters from a model
 #                 bench run at tt made first; writes docs/linearity.md (commit the result, failures too). Not in CI.
+#   make model-plot  docs/model-hold.png (model against transistors) from the last model bench run at tt (commit it)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -21,7 +22,7 @@ CELLS := core bias sampler
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/rtl/phase_logic.spice
 
-.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png linearity clean
+.PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png linearity model-plot clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout macro
@@ -87,6 +88,9 @@ layout-png: build/layout/core.gds tools/layout_png.py
 linearity: netlists logic layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 || { $(PYTHON) tools/linearity.py --failed "the model bench run (signoff sim $(CONFIG) model --corner tt --samples 0) failed"; exit 1; }
 	$(PYTHON) tools/linearity.py
+
+model-plot: tools/model_plot.py
+	$(PYTHON) tools/model_plot.py
 
 clean:
 	rm -rf build

@@ -817,6 +817,13 @@ through the ends (the model has no curvature term; the output stack is shortest 
 (2 x 3.6 V/us per side) because the step is still partly linear there; at 450 ns it does not matter (both settle to
 under 1 uV).
 
+In time (err_early_mv, printed with no row, and `docs/model-hold.png`, drawn by `make model-plot` from the same tt
+run's waveforms, 2026-12-26): 50 ns into hold the model is 10.2 mV off, and it stays within 0.5 mV of the transistors
+from 29-117 ns into hold on (the +0.3 V step last), with differences up to 39 mV before that. The transistors' output
+first kicks against the step when s_fl closes (the switch's charge and the flip of the left plate) and then leaves
+with a little overshoot; the model is a single pole from the reset output with neither. Enough for a held value; a
+model of the first 100 ns of hold would need the kick and a second pole.
+
 The planted fault (architecture, Planted faults, step 3): `tests/faults/boost_slip.patch` moves M3's gate from the
 boost output gcp onto the static cascode bias vbcn, in xschem/ota.sch (the gcp wire to M3's gate becomes a vbcn label)
 and in layout/core.tcl's pin table, so the extracted core has the slip too. On a scratch copy of the worktree at
