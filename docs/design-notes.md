@@ -812,14 +812,14 @@ nominal code, 2026-12-26; about 2.4 minutes a run on three ngspice processes):
 Row model_match (tt only): 0.0044 mV against 0.5. The largest per-level difference at tt is at -0.042857 V (4.4 uV);
 the 5-level line leaves 3.5 uV of residual on the gain run itself (gain_fit_resid_mv), so the match is as good as the
 circuit is straight. At ff_hot (no row) the held output bends: the 5-level line leaves 0.114 mV of residual and the
-8 levels differ from the model by up to 0.135 mV at +-0.214 V, where the transistors' held gain lies above the line
-through the ends (the model has no curvature term; the output stack is shortest at ff_hot, DR14). The slew figure is a 20-60% slope of the full-scale step, under the plan's 7.2 V/us differential
-(2 x 3.6 V/us per side) because the step is still partly linear there; at 450 ns it does not matter (both settle to
-under 1 uV).
+8 levels differ from the model by up to 0.135 mV at +-0.214 V, where the transistors' held magnitude lies above the
+model's least-squares line (the model has no curvature term; the output stack is shortest at ff_hot, DR14). The slew
+figure is a 20-60% slope of the full-scale step, under the plan's 7.2 V/us differential (2 x 3.6 V/us per side)
+because the step is still partly linear there; at 450 ns it does not matter (both settle to under 1 uV).
 
 In time (err_early_mv, printed with no row, and `docs/model-hold.png`, drawn by `make model-plot` from the same tt
-run's waveforms, 2026-12-26): 50 ns into hold the model is 10.2 mV off, and it stays within 0.5 mV of the transistors
-from 29-117 ns into hold on (the +0.3 V step last), with differences up to 39 mV before that. The transistors' output
+run's waveforms, 2026-12-26): 50 ns into hold the model is 10.2 mV off; the difference falls under 0.5 mV for good
+between 29 and 117 ns into hold, level by level (the +0.3 V step last), after up to 39 mV at the start of hold. The transistors' output
 first kicks against the step when s_fl closes (the switch's charge and the flip of the left plate) and then leaves
 with a little overshoot; the model is a single pole from the reset output with neither. Enough for a held value; a
 model of the first 100 ns of hold would need the kick and a second pole.
