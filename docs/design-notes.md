@@ -837,7 +837,7 @@ and in layout/core.tcl's pin table, so the extracted core has the slip too. On a
 Not run: `signoff run signoff/railtrim.toml --only faults` (its clean baseline is every row, about 25 minutes), so
 signoff's own application of the patch was not exercised; the patch applies with `patch -p1` to a copy of the tree.
 
-`make linearity` (docs/linearity.md, at e79e560, parameters from the tt model run just before it): INL 0.9 uV
+`make linearity` (docs/linearity.md, at 1df7ca6 as at e79e560, parameters from the tt model run just before it): INL 0.9 uV
 (end-point line; 0.0016 LSB of 10 bits), DNL 0.003 of the mean step, SFDR 133.3 dB and SNDR 112.7 dB for the
 4096-sample 480.22 kHz 0.5 Vpp sine. The model is linear by construction, so these show its 1 uV resolution and that
 every sample settles within 450 ns; the circuit's distortion is the sfdr bench's.
