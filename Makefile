@@ -13,6 +13,10 @@
 #   make datasheet RUN="..." [BUILD=build/signoff]   docs/*.png (tools/plots.py) and the generated parts of
 #                 docs/datasheet.md and README.md (tools/datasheet.py) from a signoff run's folders; RUN names the run
 #   make datasheet-check RUN="..." [BUILD=...]   fails if the committed generated text differs from that run's
+
+#   make linearity   the behavioural model over a 1024-code ramp and a 4096-sample sine, its parameters from a model
+#                 bench run at tt made first; writes docs/linearity.md (commit the result, failures too). Not in CI.
+#   make model-plot  docs/model-hold.png (model against transistors) from the last model bench run at tt (commit it)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -26,7 +30,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/rtl/phase_logic.spice
 
 .PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png datasheet \
-	datasheet-check clean logic-tb logic-reset flow
+	datasheet-check clean logic-tb logic-reset flow linearity model-plot
 .DELETE_ON_ERROR:
 
 all: netlists logic layout macro
@@ -106,6 +110,15 @@ datasheet:
 datasheet-check:
 	@test -n "$(RUN)" || { echo "make datasheet-check: name the run with RUN=..."; exit 1; }
 	$(PYTHON) tools/datasheet.py --check --run "$(RUN)" --railtrim $(BUILD)/railtrim --core $(BUILD)/core
+
+# The model's long records: its parameters from the model bench at tt (block runs on the transistors), then
+# tools/linearity.py. A failed model run is recorded in docs/linearity.md too.
+linearity: netlists logic layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 || { $(PYTHON) tools/linearity.py --failed "the model bench run (signoff sim $(CONFIG) model --corner tt --samples 0) failed"; exit 1; }
+	$(PYTHON) tools/linearity.py
+
+model-plot: tools/model_plot.py
+	$(PYTHON) tools/model_plot.py
 
 clean:
 	rm -rf build
