@@ -105,6 +105,7 @@ BUILD ?= build/signoff
 datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet: name the run, e.g. RUN=\"the clean-clone .ci/run at commit abc1234, 2026-12-25\""; exit 1; }
 	$(PYTHON) tools/plots.py $(BUILD)/railtrim --run "$(RUN)" --out docs
+	$(PYTHON) tools/model_plot.py --run $(BUILD)/railtrim/spec/model/tt --label "$(RUN)" --out docs/model-hold.png
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" --railtrim $(BUILD)/railtrim --core $(BUILD)/core
 
 datasheet-check:

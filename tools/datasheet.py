@@ -233,6 +233,31 @@ def offset(railtrim):
     return values
 
 
+MODEL_FIGURES = [("gain", "gain G (held output over input; bench gain-like run, least squares over 5 levels)", ""),
+                 ("offset_mv", "offset (the line's intercept less the CM error's share, cm_dm_gain x cm_err)", "mV"),
+                 ("tau_ns", "hold time constant tau (a 20 mV step)", "ns"),
+                 ("slew_v_per_us", "slew rate (a 0.3 V differential step)", "V/us"),
+                 ("cm_err_mv", "held output CM error (vs vocm)", "mV"),
+                 ("cm_dm_gain", "its effect on the differential output (per unit CM error)", ""),
+                 ("err_mv", "model_match: worst |model - transistors| 450 ns into hold, function's 8 levels", "mV"),
+                 ("err_early_mv", "the same 50 ns into hold (no row: the model has no switch kick)", "mV")]
+
+
+def model_parameters(railtrim):
+    """The model bench's figures at tt, as its command.log printed them: [(name, words, unit, value)]."""
+    log = railtrim / "spec" / "model" / "tt" / "command.log"
+    if not log.exists():
+        raise Missing(f"{log}: no run of the model bench at tt")
+    text = log.read_text(errors="replace")
+    out = []
+    for name, words, unit in MODEL_FIGURES:
+        hits = re.findall(rf"(?m)^\s*{name}\s*=\s*{NUMBER}\s*$", text)
+        if not hits:
+            raise Missing(f"{log}: prints no {name}")
+        out.append((name, words, unit, float(hits[-1])))
+    return out, log
+
+
 # ---- the text -----------------------------------------------------------------------------------------------------
 
 def shown(path):
@@ -339,6 +364,7 @@ def generate(args):
 
     offs = offset(railtrim)
     mean, sigma = statistics.mean(offs), statistics.stdev(offs)
+    model, model_log = model_parameters(railtrim)
 
     if "noise" not in values:
         raise Missing(f"{values_path}: no figures of the noise row")
@@ -372,6 +398,15 @@ def generate(args):
            "### Why each unmet row is unmet (signoff/pending, as signoff printed it)",
            "",
            *[f"- **{n}**: {cell_text(r)}" for n, r in reasons],
+           "",
+           "### Behavioural model (bench model, tt)",
+           "",
+           f"The parameters that the model bench took from its block runs on the transistors (extracted core) and the "
+           f"model's match with the transistors, from `{shown(model_log)}`. Run: {run}.",
+           "",
+           "| figure | what | value | unit |",
+           "|---|---|---|---|",
+           *[f"| model.{n} | {w} | {fmt(v)} | {u} |" for n, w, u, v in model],
            "",
            "### Output offset (not a row)",
            "",

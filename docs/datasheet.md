@@ -112,9 +112,26 @@ A part that lies between two codes is a good part as long as the nearer code is 
 this procedure on simulated whole-macro supply current at 27 C and 1.2 V under each corner's process, then holds the
 chosen code over 1.08-1.32 V; bias_trim_mc does the same over 8 mismatch seeds (figures below).
 
+## Behavioural model
+
+`model/railtrim_th.sv` is the macro as real-number SystemVerilog, for records too long for the transistors (full
+linearity, long spectra, the SAR behind the sampler). Its one input vector is {tick, s_fl, s_in, s_bp, vin[23:0]}
+(the switch phases as phase_logic drives them, the differential input in uV) and its one output vector the held
+differential output in uV: with s_in on it tracks (output reset to 0, as s_rst shorts the outputs), s_bp's fall
+samples vin, and with s_fl on it moves as a slew-limited single pole toward gain x the sampled input + offset + the
+CM error's share. An illegal phase state (s_fl with s_in or s_bp) drives the output to a marker code and is counted.
+The bench `model` (`benches/model.py`) takes the parameters from block runs on the transistors at its corner (a
+5-level gain run; a dynamics run with a large step for the slew, a small step for the time constant and a vocm step
+for the CM error's share), then runs function's 8-level sequence on the transistors and on the model, co-simulated in
+ngspice through d_cosim with Verilator, and prints the worst difference 450 ns into hold (row model_match, at tt).
+The model has no switch kick at the start of hold, so it follows the transistors at the end of hold, not in its first
+tens of ns (the plot below). Its parameters and match at tt are in the generated part (Behavioural model);
+`make linearity` runs it over a 1024-code ramp and a 4096-sample coherent sine into `docs/linearity.md`, which says
+from which run its parameters came.
+
 ## Plots
 
-Each PNG is drawn by `tools/plots.py` from the run folders of the signoff run named in its title; regenerate them with
+Each PNG is drawn by `tools/plots.py` (the model plot by `tools/model_plot.py`) from the run folders of the signoff run named in its title; regenerate them with
 `make datasheet` (below). What each bench writes for them is said in the bench's header.
 
 - Held error against input level (bench gain: 5 levels over full scale, read 450 ns into hold, nominal code): the
@@ -131,6 +148,9 @@ Each PNG is drawn by `tools/plots.py` from the run folders of the signoff run na
 - Bias current against trim code at the corner's supply, and against supply at the nominal code (bench bias_code, the
   bias cell alone; the signoff run holds it at tt, where its row bias_code_nominal runs).
   ![bias current](bias-code.png)
+- The behavioural model against the transistors on function's sequence (bench model, tt: the first two periods and
+  the difference in each hold; `tools/model_plot.py`).
+  ![model against transistors](model-hold.png)
 - The drawn core (OTA + CMFB), from its GDS by KLayout (`tools/layout_png.py`, `make layout-png`).
   ![core layout](core-layout.png)
 
