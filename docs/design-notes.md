@@ -925,3 +925,22 @@ signoff's own application of the patch was not exercised; the patch applies with
 (end-point line; 0.0016 LSB of 10 bits), DNL 0.003 of the mean step, SFDR 133.3 dB and SNDR 112.7 dB for the
 4096-sample 480.22 kHz 0.5 Vpp sine. The model is linear by construction, so these show its 1 uV resolution and that
 every sample settles within 450 ns; the circuit's distortion is the sfdr bench's.
+
+### Integration (lead, issue 7)
+
+J1. **CI's last 14 minutes were one run: sfdr.** In the clean-clone .ci/run at d49cdbf (1677 s; 1786 s at the next
+    one) signoff started the sfdr row's single 64-period transient about 700 s in, after every locked row before it
+    in the limits file, and it ran 822 s with the other seven cores idle; the faults waited for it. The new rows of
+    this issue (model, logic, flow) sit before sfdr in that file, so they would have pushed it past 30 minutes.
+    Cause: a record of 64 independent holds run as one transient. Fix: benches/sfdr.py runs the record as four
+    quarters at once (benches/sfdr.sp, 16 samples each after one period of warm-up, the tone's phase advanced by
+    2790 degrees per quarter, one ngspice thread each) and joins the samples. Each hold starts from the reset output
+    and the caps are charged afresh in every track, so a sample does not depend on where its run began: against the
+    64-period run of that CI the 64 held values differ by at most 1.2 uV and sfdr_db reads 78.454 against 78.455 dB
+    (signoff sim sfdr --corner tt --samples 0, extracted core, 2026-12-25: 4.5 minutes wall with the helpers' runs
+    beside it).
+J2. **The first quarter run found no phase logic.** Cause: benches/macro.py's expand_includes resolved every nested
+    .include against the project's root, but spice/railtrim.spice includes ../build/rtl/phase_logic.spice relative
+    to itself (the command benches before it included the top level by absolute path). Fix: a nested include is
+    looked up as ngspice does from the root, the path as given and then beside the including file; one that is in
+    neither place stops the bench with its name.
