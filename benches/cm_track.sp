@@ -5,6 +5,10 @@
 * The figure reads the macro's pins only, so the bench runs on the extracted core as on the schematic; the ratios
 * that set the held CM (M8 against the split tail, the replica's V_S) are printed by the design bench cm_ratio,
 * which probes devices by name and needs --schematic.
+* Time step: at most 2 ns (the step control still shortens it at every clock edge), as gain and function (I7); against
+* 1 ns every case moved by under 0.5 uV (err_mv 2.4728 against 2.4732 mV at tt, 6.2142 against 6.2144 mV at ss_cold,
+* 5.7922 against 5.7925 mV at tt, 1.08 V, 85 C: signoff sim cm_track, extracted core, 2026-12-26, against the
+* clean-clone .ci/run at 22adcc5; design notes, issue 7, J4).
 .include spice/railtrim.spice
 .include benches/include/macro_env.spice
 .param vin = 0 vref = 0.6
@@ -27,7 +31,7 @@ foreach v 0 0.3
     alterparam vref = $c
     alterparam vin = $v
     reset
-    tran 1n 1u
+    tran 2n 1u
     meas tran cme FIND v(outc) AT=960n
     let cmerr_mv = 1000*abs(cme)
     print cmerr_mv

@@ -944,3 +944,17 @@ J2. **The first quarter run found no phase logic.** Cause: benches/macro.py's ex
     to itself (the command benches before it included the top level by absolute path). Fix: a nested include is
     looked up as ngspice does from the root, the path as given and then beside the including file; one that is in
     neither place stops the bench with its name.
+J3. **The spec check's tail was the last project rows' long runs.** The clean-clone .ci/run at 22adcc5 (this issue's
+    model, logic and flow in; sfdr in quarters) passed in 1766 s, 34 s under the 30-minute aim: the spec check took
+    1317 s and the faults 270 s after it. signoff starts the runs in the order of the rows, the project rows after
+    the locked ones, and the longest project runs (settle_lowv_hot, about 320 s each; phase_gap_ff_cold's function
+    run, 276 s; boost_loop at ss_cold, 280 s) were written last, so they started 1064-1131 s in and ended at 1400 s
+    with most cores idle. Fix: signoff/railtrim.toml lists the project rows longest run first (settle_lowv_hot,
+    phase_gap_ff_cold, boost_pm, start_cm, cm_track_lowv_hot, gain_err_lowv_hot, then the short ones); the rows,
+    their benches and limits are unchanged (the configuration read back equal but for the order).
+J4. **cm_track ran at a 1 ns step, the faults' tail.** The faulted cm_track (cm_sign_track) was the last 264 s of
+    that CI, and cm_track's 14 runs were the largest share of the spec check's simulation time. Its six cases ran at
+    a 1 ns maximum step, where gain and function had gone to 2 ns (I7). At 2 ns every case moved by under 0.5 uV
+    (err_mv 2.4728 against 2.4732 mV at tt, 6.2142 against 6.2144 mV at ss_cold, 5.7922 against 5.7925 mV at tt,
+    1.08 V, 85 C, 6.6839 against 6.684 mV at ss_cold, 1.08 V, 85 C; signoff sim cm_track, extracted core, 2026-12-26,
+    against the CI at 22adcc5); the step is now 2 ns.
