@@ -1,7 +1,8 @@
 """Runs a bench of the hold configuration (cm_loop, dm_loop) from the state that the circuit reaches the hold from: track.
 
     python3 benches/from_track.py DECK PARAM=VALUE [PARAM=VALUE ...]
-    python3 benches/from_track.py --newton DECK (no PARAM: run 1 is the deck's own circuit; ota_ac)
+    python3 benches/from_track.py --newton DECK (no PARAM: run 1 is the deck's own circuit; ota_ac, and core_gain
+                                                of signoff/core.toml)
 
 In hold the sampler's top plates x float on Cs; a hold bench gives them only a huge DC path (1 GOhm to vicm), so
 its .op is a high-gain, nearly floating problem. On the extracted core at ss_cold ngspice's Newton iteration, gmin

@@ -958,3 +958,10 @@ J4. **cm_track ran at a 1 ns step, the faults' tail.** The faulted cm_track (cm_
     (err_mv 2.4728 against 2.4732 mV at tt, 6.2142 against 6.2144 mV at ss_cold, 5.7922 against 5.7925 mV at tt,
     1.08 V, 85 C, 6.6839 against 6.684 mV at ss_cold, 1.08 V, 85 C; signoff sim cm_track, extracted core, 2026-12-26,
     against the CI at 22adcc5); the step is now 2 ns.
+J5. **core.toml's dc_gain at ss_cold came from a transient operating point.** signoff noted in the CI at 22adcc5 that
+    core_gain's .op at ss_cold converged only by ngspice's transient fallback, the fault that I8 mended in ota_ac
+    (the same measurement on core and bias). Its figure, 67.988 dB, agreed with ota_ac's Newton-converged 67.987 dB,
+    but a figure from an unsettled DC loop is not one to sign. Fix: core_gain runs through benches/from_track.py
+    --newton as ota_ac does (a command bench of signoff/core.toml, cell core): 67.987 (ss_cold), 67.601 (tt) and
+    63.143 dB (ff_hot), run 2 converged by Newton at each (signoff sim signoff/core.toml core_gain, extracted core,
+    2026-12-26).
