@@ -150,7 +150,7 @@ def simulated(config, bench_name):
         words = "; ".join(parts)
         kind = "extracted" if extracted else "schematic"
     else:
-        words = "no leaf cell (the logic's RTL, bench or flow)"
+        words = "no transistors (the phase logic's own Icarus or OpenROAD run)"
         kind = "logic"
     return words, views, kind
 
@@ -406,7 +406,7 @@ def generate(args):
            "",
            "| figure | what | value | unit |",
            "|---|---|---|---|",
-           *[f"| model.{n} | {w} | {fmt(v)} | {u} |" for n, w, u, v in model],
+           *[f"| model.{n} | {cell_text(w)} | {fmt(v)} | {u} |" for n, w, u, v in model],
            "",
            "### Output offset (not a row)",
            "",
