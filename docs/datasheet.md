@@ -84,8 +84,8 @@ Tester procedure:
 3. Program that code on t3..t0.
 
 Example: the trim bench writes the simulated tester log that it feeds the procedure into its run folder
-(`spec/trim/CORNER/tester_log.csv`). On those of the clean-clone .ci/run at commit d49cdbf (2026-12-25; the procedure
-run on them again here, at commit 337d405):
+(`spec/trim/CORNER/tester_log.csv`). On those of the clean-clone .ci/run at commit f78a2ec (2026-12-26; the procedure
+run on them again at commit e4cdfc5; the same codes and estimates as on the logs of the run at d49cdbf):
 
     $ python3 trim/trim.py build/signoff/railtrim/spec/trim/tt_temp_27_vdd_1.2/tester_log.csv
     code 5: bias estimated at 2.0018 uA (+0.09% from target)
