@@ -18,171 +18,82 @@
 .save v(outp) v(outn) v(outp_c) v(outn_c) i(vip) i(vin) v(xp) v(xn) v(vicm)
 .control
 set num_threads=1
-* ---- case zero: outp - outn held at 0 V
-alterparam hs_vod = 0
-alterparam ac_v = 0
-alterparam ac_i = 0
-reset
-op
-let od_zero_v = v(outp) - v(outn)
-let x_cm_v = (v(xp) + v(xn))/2
-let out_cm_v = (v(outp) + v(outn))/2
-print od_zero_v x_cm_v out_cm_v
-let x_bad = abs(x_cm_v - v(vicm)) gt 0.02
-set xbad_zero = "$&x_bad"
-alterparam ac_v = 1
-reset
-ac dec 40 10k 10G
-set vplot = $curplot
-let tv = -(v(outp_c) - v(outn_c))/(v(outp) - v(outn))
-alterparam ac_v = 0
-alterparam ac_i = 1
-reset
-ac dec 40 10k 10G
-set pl_zero = $curplot
-* i(vip) flows from the load side (outp) into the driver side: the part of the injected current that the loop returns.
-let iback = i(vip) - i(vin)
-let ti = iback/(2 - iback)
-let tv2 = {$vplot}.tv
-let t = (tv2*ti - 1)/(tv2 + ti + 2)
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-let lf_sign = real(t[0])
-let lf_gain_db = tmag[0]
-print lf_sign lf_gain_db
-if $xbad_zero > 0
-  echo "dm_loop: case zero: x CM is more than 20 mV from vicm: the .op did not settle, no phase margin"
-  let pm_zero = -180
-  print pm_zero
-else
-  if lf_sign > 0
-    meas ac ugf WHEN tmag=0 FALL=1
-    meas ac phu FIND tph AT=ugf
-    let ugf_zero_mhz = ugf/1e6
-    let pm_zero = 180 + phu
-    print ugf_zero_mhz pm_zero
-*   for the datasheet's plot (tools/plots.py): |T| in dB and its phase against frequency
-    wrdata dm_loop_t_zero.txt tmag tph
-  else
-    echo "dm_loop: case zero: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
-    let pm_zero = -180
-    print pm_zero
+* each case's margin goes into pms of a plot of its own
+setplot new
+set resplot = $curplot
+let pms = vector(3)
+foreach k 0 1 2
+  if $k = 0
+    set c = zero
+    alterparam hs_vod = 0
   end
-end
-* ---- case pos: outp - outn held at 0.3 V
-alterparam hs_vod = 0.3
-alterparam ac_v = 0
-alterparam ac_i = 0
-reset
-op
-let od_pos_v = v(outp) - v(outn)
-let x_cm_v = (v(xp) + v(xn))/2
-let out_cm_v = (v(outp) + v(outn))/2
-print od_pos_v x_cm_v out_cm_v
-let x_bad = abs(x_cm_v - v(vicm)) gt 0.02
-set xbad_pos = "$&x_bad"
-alterparam ac_v = 1
-reset
-ac dec 40 10k 10G
-set vplot = $curplot
-let tv = -(v(outp_c) - v(outn_c))/(v(outp) - v(outn))
-alterparam ac_v = 0
-alterparam ac_i = 1
-reset
-ac dec 40 10k 10G
-set pl_pos = $curplot
-* i(vip) flows from the load side (outp) into the driver side: the part of the injected current that the loop returns.
-let iback = i(vip) - i(vin)
-let ti = iback/(2 - iback)
-let tv2 = {$vplot}.tv
-let t = (tv2*ti - 1)/(tv2 + ti + 2)
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-let lf_sign = real(t[0])
-let lf_gain_db = tmag[0]
-print lf_sign lf_gain_db
-if $xbad_pos > 0
-  echo "dm_loop: case pos: x CM is more than 20 mV from vicm: the .op did not settle, no phase margin"
-  let pm_pos = -180
-  print pm_pos
-else
-  if lf_sign > 0
-    meas ac ugf WHEN tmag=0 FALL=1
-    meas ac phu FIND tph AT=ugf
-    let ugf_pos_mhz = ugf/1e6
-    let pm_pos = 180 + phu
-    print ugf_pos_mhz pm_pos
-*   for the datasheet's plot (tools/plots.py): |T| in dB and its phase against frequency
-    wrdata dm_loop_t_pos.txt tmag tph
-  else
-    echo "dm_loop: case pos: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
-    let pm_pos = -180
-    print pm_pos
+  if $k = 1
+    set c = pos
+    alterparam hs_vod = 0.3
   end
-end
-* ---- case neg: outp - outn held at -0.3 V
-alterparam hs_vod = -0.3
-alterparam ac_v = 0
-alterparam ac_i = 0
-reset
-op
-let od_neg_v = v(outp) - v(outn)
-let x_cm_v = (v(xp) + v(xn))/2
-let out_cm_v = (v(outp) + v(outn))/2
-print od_neg_v x_cm_v out_cm_v
-let x_bad = abs(x_cm_v - v(vicm)) gt 0.02
-set xbad_neg = "$&x_bad"
-alterparam ac_v = 1
-reset
-ac dec 40 10k 10G
-set vplot = $curplot
-let tv = -(v(outp_c) - v(outn_c))/(v(outp) - v(outn))
-alterparam ac_v = 0
-alterparam ac_i = 1
-reset
-ac dec 40 10k 10G
-set pl_neg = $curplot
-* i(vip) flows from the load side (outp) into the driver side: the part of the injected current that the loop returns.
-let iback = i(vip) - i(vin)
-let ti = iback/(2 - iback)
-let tv2 = {$vplot}.tv
-let t = (tv2*ti - 1)/(tv2 + ti + 2)
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-let lf_sign = real(t[0])
-let lf_gain_db = tmag[0]
-print lf_sign lf_gain_db
-if $xbad_neg > 0
-  echo "dm_loop: case neg: x CM is more than 20 mV from vicm: the .op did not settle, no phase margin"
-  let pm_neg = -180
-  print pm_neg
-else
-  if lf_sign > 0
-    meas ac ugf WHEN tmag=0 FALL=1
-    meas ac phu FIND tph AT=ugf
-    let ugf_neg_mhz = ugf/1e6
-    let pm_neg = 180 + phu
-    print ugf_neg_mhz pm_neg
-*   for the datasheet's plot (tools/plots.py): |T| in dB and its phase against frequency
-    wrdata dm_loop_t_neg.txt tmag tph
-  else
-    echo "dm_loop: case neg: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
-    let pm_neg = -180
-    print pm_neg
+  if $k = 2
+    set c = neg
+    alterparam hs_vod = -0.3
   end
+* the figures' names of this case (ngspice reads "$c_v" as a variable named c_v)
+  set odname = od_{$c}_v
+  set ugfname = ugf_{$c}_mhz
+  set pmname = pm_{$c}
+  set tfile = dm_loop_t_{$c}.txt
+  alterparam ac_v = 0
+  alterparam ac_i = 0
+  reset
+  op
+  let $odname = v(outp) - v(outn)
+  let x_cm_v = (v(xp) + v(xn))/2
+  let out_cm_v = (v(outp) + v(outn))/2
+  print $odname x_cm_v out_cm_v
+  let x_bad = abs(x_cm_v - v(vicm)) gt 0.02
+  set xbad = "$&x_bad"
+  alterparam ac_v = 1
+  reset
+  ac dec 40 10k 10G
+  set vplot = $curplot
+  let tv = -(v(outp_c) - v(outn_c))/(v(outp) - v(outn))
+  alterparam ac_v = 0
+  alterparam ac_i = 1
+  reset
+  ac dec 40 10k 10G
+* i(vip) flows from the load side (outp) into the driver side: the part of the injected current that the loop returns.
+  let iback = i(vip) - i(vin)
+  let ti = iback/(2 - iback)
+  let tv2 = {$vplot}.tv
+  let t = (tv2*ti - 1)/(tv2 + ti + 2)
+  let tmag = db(t)
+  let tph = 180/pi*cph(t)
+  let lf_sign = real(t[0])
+  let lf_gain_db = tmag[0]
+  print lf_sign lf_gain_db
+  let pm = -180
+  if $xbad > 0
+    echo "dm_loop: case $c: x CM is more than 20 mV from vicm: the .op did not settle, no phase margin"
+  else
+    if lf_sign > 0
+      meas ac ugf WHEN tmag=0 FALL=1
+      meas ac phu FIND tph AT=ugf
+      let $ugfname = ugf/1e6
+      let pm = 180 + phu
+      print $ugfname
+*     for the datasheet's plot (tools/plots.py): |T| in dB and its phase against frequency
+      wrdata $tfile tmag tph
+    else
+      echo "dm_loop: case $c: the loop gain has the wrong sign at low frequency (positive feedback): no phase margin"
+    end
+  end
+  let $pmname = pm
+  print $pmname
+  set acplot = $curplot
+  setplot $resplot
+  let pms[$k] = {$acplot}.pm
 end
 * ---- the worst case
-setplot {$pl_zero}
-let pm_a = {$pl_zero}.pm_zero
-let pm_b = {$pl_pos}.pm_pos
-let pm_c = {$pl_neg}.pm_neg
-let pm_deg = pm_a
-if pm_b < pm_deg
-  let pm_deg = pm_b
-end
-if pm_c < pm_deg
-  let pm_deg = pm_c
-end
+setplot $resplot
+let pm_deg = vecmin(pms)
 print pm_deg
 .endc
 .end
