@@ -965,3 +965,128 @@ J5. **core.toml's dc_gain at ss_cold came from a transient operating point.** si
     --newton as ota_ac does (a command bench of signoff/core.toml, cell core): 67.987 (ss_cold), 67.601 (tt) and
     63.143 dB (ff_hot), run 2 converged by Newton at each (signoff sim signoff/core.toml core_gain, extracted core,
     2026-12-26).
+
+### Noise sources in hold (issue 7)
+
+Analysis only: no cell, bench, limit or row changed. Runs, all 2026-12-26 on this branch (c0f3361): (R1) `signoff sim
+signoff/railtrim.toml noise --corner C` with and without `--schematic`, which reproduced the rows' figures: extracted
+214.91 (tt), 213.85 (ss_cold), 246.91 uVrms (ff_hot), hold part 194.68, 195.42, 226.00; schematic 217.69, 217.12,
+251.69, hold part 197.74, 199.00, 231.21. (R2) each deck that R1 wrote, rerun in plain ngspice 45 (scratch copies in
+/tmp/noise-*) with a summary point at every frequency, `noise v(outp,outn) vip dec 20 1k 10G 1`, and its operating
+point printed; each rerun gives the bench's onoise_total to 5 digits. (R3) `signoff sim ... dm_loop --corner tt
+--schematic`: crossing 8.43 MHz, 87.5 deg. (R4) scratch copies of R2's schematic decks, changed as said below.
+
+1. **How to read ngspice's noise summary with the kit's OSDI PSP devices.** The noise1 plot has one density
+   (V/sqrt(Hz)) per noise source; their squares add up to onoise_spectrum^2 at all 141 points (to 5e-15, R2, every
+   corner). In noise2, each per-source vector `onoise_total_<device>_<source>` is V rms, sqrt of the integral of its
+   density^2 from 1 kHz to 10 GHz (matches an integration of the noise1 density to 4e-12). Added in power, the 1926
+   (schematic) or 4730 (extracted) per-source vectors give onoise_total exactly. What does not add up is the
+   per-device vector with no source suffix: in noise2, `onoise_total_n.xcore.x1.xm1.nsg13_lv_nmos` reads 8.53e-3 V.
+   Integrating its own sources gives 1.06e-4 V, and the 8.53e-3 V equals, to 5 digits, the input-referred
+   `inoise_total_..._idid` of the same device. ngspice's OSDI noise code (src/osdi/osdinoise.c) keeps a state buffer
+   per instance. The current source carries a comment that its row stride must be num_noise_src + 1, not
+   num_noise_src, or the instance's output total aliases an input-referred slot; ngspice 45's output here shows
+   that aliasing. The input-referred figures are huge because this bench's input is the 0 V source Vip inside the
+   loop: its gain to the output is 1/(1+T). The lead's 1.889e-3 V for one finger is a per-device total of this
+   kind. Read the per-source vectors and leave the per-device totals out. Two more facts from the kit's PSP103
+   source (PSP103_module.include, noise contributions):
+   - Two sources are named "flicker": the channel's and the edge transistor's. The edge one is 0 here.
+   - "igig" is not only induced gate noise. PSP puts the correlated part of the channel thermal noise on its NOI
+     node (igig) and feeds it to the drain, while "idid" carries the rest, sqid^2 (1 - c_igid^2). So the channel's
+     white noise is idid + igig.
+   Check by removal (R4, tt, schematic). The operating point is unchanged to 7 digits, because only noise
+   parameters of PSP change. The devices of a group get a copy of the kit's subcircuit whose model has
+   nfalw = nfblw = nfclw = 0 (and the edge's), plus fnto = fntedgeo = 0 for "quiet". Each result matches
+   sqrt(197.74^2 - removed^2) from the summary to 0.00%:
+   - the pair's 1/f off: 151.74;
+   - the pair quiet: 129.95;
+   - the loads quiet: 173.66;
+   - M14-M23 quiet: 185.22 uVrms.
+2. **Breakdown of the hold output noise** (R2; uVrms, share of the power; "white" is every source but flicker):
+
+   | group | tt schematic | tt extracted | ss_cold extracted | ff_hot extracted |
+   |---|---|---|---|---|
+   | input pair M1, M2 (1/f; white) | 149.2, 56.9% (126.8; 78.6) | 149.0, 58.6% (128.1; 76.1) | 144.5, 54.7% (124.8; 72.8) | 162.5, 51.7% (137.6; 86.6) |
+   | PMOS loads M7, M8 | 94.6, 22.9% | 91.5, 22.1% | 87.8, 20.2% | 101.5, 20.2% |
+   | gain-boost amplifiers M14-M23 | 69.2, 12.3% | 65.5, 11.3% | 59.5, 9.3% | 105.0, 21.6% |
+   | sampler s_fl TGs | 49.2, 6.2% | 47.5, 6.0% | 73.2, 14.0% | 44.0, 3.8% |
+   | PMOS cascodes M5, M6 | 19.1 | 19.9 | 19.2 | 21.8 |
+   | CMFB (all) | 13.9 | 13.7 | 13.0 | 15.6 |
+   | NMOS cascodes M3, M4 | 10.5 | 12.3 | 12.2 | 14.9 |
+   | sampler, the rest (open switches, MIMs) | 4.1 | 4.1 | 1.5 | 21.0 |
+   | bias cell; split tails; main tail; boost reference M12, M13 | 0.2; 0.2; <0.1; <0.1 | 3.1; 0.6; 0.5; 0.4 | 2.9; 0.5; 0.4; 0.4 | 3.4; 0.7; 0.5; 0.5 |
+   | sum in power = onoise_total | 197.74 | 194.68 | 195.42 | 226.00 |
+
+   The tails, the CMFB and the bias move both outputs alike, so the differential output barely sees them. By band
+   (tt, schematic): 92.8 uVrms from 1 to 100 kHz, 75.3 from 100 kHz to 1 MHz, 118.7 from 1 to 10 MHz, 93.0 from
+   10 to 100 MHz and 45.6 above. Below 100 kHz the pair's 1/f (90.4) is most of it. The pair's 1/f is large
+   because the pair is small: 0.8/0.2 um, 0.16 um^2 a side.
+
+   The boost amplifiers reach the output through M1's g_ds. Each one holds its node dp at its own input noise,
+   and M1 turns that into current, g_ds1 v_n, referred to the input as g_ds1/g_m1. M1 sits at the edge of
+   saturation: V_DS 0.150 V against V_DS,sat 0.154 V, g_m/g_ds 8.0 at tt. At ff_hot it is 37 mV inside:
+   0.149 against 0.186 V, g_m/g_ds 5.2 (R2, schematic). Hence 21.6% of the power at ff_hot. A check (R4, M12 at 4u,
+   ng 4: dref up, M1 at V_DS 0.193 V, g_ds1/g_m1 0.091 against 0.125) brings the boost share from 69.2 to 51.6
+   uVrms at tt; 50 is expected from the ratio of g_ds1/g_m1. The s_fl TGs' R_on (3.65 kOhm a side at tt from their g_ds)
+   is in series with the feedback. Its noise reaches the output unattenuated within the loop's bandwidth:
+   2 x 4kT R_on x (pi/2) f_u gives 40 uVrms against the simulated 49.2. The TGs' share grows at ss_cold
+   (73.2 uVrms), where their gates are driven from 1.08 V.
+3. **Against the textbook figure.** For a single-pole loop the differential hold noise of the OTA's channel noise
+   is 2kT/(beta C_L,eff) x (gamma_1 + gamma_7 g_m7/g_m1). Operating point (R2, tt, schematic):
+   - g_m1 60.2 uS and g_m7 42.6 uS at 4.26 uA, so g_m7/g_m1 = 0.708.
+   - beta = 0.9895, read as v(x)/v(out) in an .ac of the same deck.
+   - C_L,eff = beta g_m1/(2 pi f_u) = 1.124 pF, from R3's crossing of 8.43 MHz. The noise's own -3 dB point is
+     8.82 MHz, and the noise bandwidth is (pi/2) f_u = 13.2 MHz.
+   With the textbook gamma of 2/3 the excess factor is 1.14, and the formula gives 92.1 uVrms. The device's own
+   gammas, from its idid + igig density at 1 MHz, are 0.83 (M1) and 1.43 (M7). Both sit near the edge of
+   saturation (M7: V_DS 0.228 V against V_DS,sat 0.185 V), where the channel noise per g_m rises; that is the
+   likely reason, not separated further. With these
+   gammas the excess is 1.84 and the formula gives 117.2 uVrms. The simulated white noise of the pair and loads is
+   122.4 (118.5 extracted); the 4% more is mostly their noise above 100 MHz (15.8 and 29.9 uVrms), past the
+   single-pole model. So the part that the budget's formula counts
+   fits under its 130 uVrms. The hold noise lands at 197.7 (194.7 extracted) because of sources that the formula
+   leaves out, 155.3 uVrms together in power: the pair's 1/f 126.8, the boost amplifiers 69.2, the s_fl TGs 49.2
+   and the rest 28.8.
+4. **What 200 uVrms would take (a proposal, not built).** The targets are hold <= sqrt(200^2 - kT/C^2): 178.1 (tt),
+   180.2 (ss_cold) and 173.5 uVrms (ff_hot, kT/C 99.4). Today: 194.7, 195.4 and 226.0 extracted. What-ifs (R4,
+   schematic; the total includes kT/C, schematic base 217.7 / 217.1 / 251.7):
+   - P1, pair area x4 at the same L: M1, M2 3.2/0.2 um, ng 8, with the replicas that copy the pair's density, bias
+     MRI and CMFB MC8 (1.6/0.2, ng 4). The pair's 1/f falls from 126.8 to 64.1 uVrms (tt). g_m1 rises to
+     91.3 uS, so g_m7/g_m1 falls to 0.47 and the white excess with it. But V_GS falls, so the tail rises and M1
+     loses what the tail gains: the tail goes from 0.198 to 0.261 V, M1's V_DS falls to 0.088 V and the boost
+     path grows (P1 alone: 203.4 tt, 301.5 ff_hot).
+   - P2, dref up about 45 mV (M12 4u, ng 4). This gives M1 back its V_DS.
+   - P3, s_fl TGs W x2.
+   - P4, more load capacitance in the macro, per side.
+
+   | what-if | tt | ss_cold | ff_hot |
+   |---|---|---|---|
+   | P1 + P2 | 180.5 | 186.8 | 207.2 |
+   | P4 +1 pF alone | 188.0 | 185.6 | 215.6 |
+   | P3 alone | 214.5 | 209.8 | 248.9 |
+   | P1 + P2 + P4 +0.5 pF | 161.8 | 165.6 | 186.1 |
+   | P1 + P2 + P4 +1 pF | 151.1 | 153.4 | 173.8 |
+   | P1 + P2 + P3 + P4 +1 pF | 148.0 | 145.6 | 171.4 |
+
+   Of the sets tried, the smallest that passes at every corner is P1 + P2 + P4 at +0.5 pF, 186.1 uVrms at ff_hot on the
+   schematic; the extraction read 5 uVrms lower than the schematic at ff_hot today. Costs:
+   - Power: none for any of them.
+   - Bandwidth and settling: P1 raises f_u by half (the pair's noise -3 dB point at tt goes from 8.82 to
+     13.32 MHz), which alone raises the s_fl TGs' noise (76.5 to 93.0 uVrms at ss_cold). P4's 0.5 pF brings the
+     loop back: the pair's noise -3 dB point is 9.19 / 8.65 / 10.24 MHz against 8.82 / 8.19 / 9.58 MHz today,
+     so small-signal settling stays about where it is. Slewing is a third slower (the same tail into 1.5 pF).
+     The CM loop's load grows by half (cm_pm, cm_track to rerun).
+   - Headroom: P1 + P2 spend the window between the tail, M1 and the NMOS cascode at ff_hot. M3 falls to V_DS
+     0.112 V against V_DS,sat 0.134 V (base +38 mV, now -22 mV), and M1 is at -28 mV (base -37 mV). That is the
+     pending headroom_margin's OTA part, made worse by 60 mV on M3. At ss_cold the tail gains 60 mV (0.136 to
+     0.196 V against V_DS,sat 0.134 V), which the tail's headroom (DR14) and a cascoded tail for cm_hold_gain
+     could use.
+   - Area and layout: the common-centroid pair and its replicas are redrawn, and 2 x 0.5 pF of MIM is added
+     (about 18 um square each at Cs's density).
+   - Input capacitance: beta goes from 0.9895 to 0.9794 (C_x about 10 fF more a side; R4, P1 + P2 + P4 at tt),
+     which raises the noise gain 1/beta by 1%.
+   - P3 doubles the s_fl gate load on the phase logic.
+
+   Every core row (dc_gain, settle, gain_err, boost_pm, cm_*, headroom_*, sfdr) would have to be rerun. The pair's
+   1/f below 100 kHz, 90 uVrms, could go only with the OTA's offset sampled in track (an architecture change, not
+   proposed here).
