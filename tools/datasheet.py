@@ -395,7 +395,10 @@ def generate(args):
            "|---|---|---|---|---|---|---|---|---|",
            *rows,
            "",
-           "### Why each unmet row is unmet (signoff/pending, as signoff printed it)",
+           "### Why each unmet row is unmet (signoff/pending)",
+           "",
+           "A locked or project row's reason as signoff printed it in the run; a stretch row's (signoff does not print "
+           "it) as signoff/pending reads where this part was generated.",
            "",
            *[f"- **{n}**: {cell_text(r)}" for n, r in reasons],
            "",

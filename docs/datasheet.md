@@ -163,7 +163,10 @@ Each PNG is drawn by `tools/plots.py` (the model plot by `tools/model_plot.py`) 
   row (model_match) compares the behavioural model with the transistors.
 - signoff's own status words say "on the schematic" for every row, the extracted ones too; the datasheet does not
   repeat them.
-- The noise row is an estimate (.noise plus kT/C), a stretch row; the SFDR row is a stretch row at typical.
+- The noise row is an estimate (.noise plus kT/C), a stretch row; the SFDR row is a stretch row at typical. Where
+  the hold noise comes from (the input pair's 1/f noise, the loads, the gain-boost amplifiers and the s_fl switches,
+  by device group at each corner, and what meeting 200 uVrms would take) is in docs/design-notes.md, issue 7,
+  "Noise sources in hold".
 
 ## What is pending
 
@@ -226,9 +229,11 @@ signoff's verdict of that run: railtrim **SIGNOFF OPEN**, core **SIGNOFF PASS**.
 | headroom_lowv_hot | project row (issue 4, case 1): headroom_margin at 1.08 V and 85 C | at least 0 | -268.6 | ff_hot temp=85 vdd=1.08 | tt temp=85 vdd=1.08 -261.6, ss_cold temp=85 vdd=1.08 -261.3, ff_hot temp=85 vdd=1.08 -268.6 | mV | core extracted; bias schematic | missed, pending |
 | phase_gap | project row (DR15): least non-overlap gap between s_in/s_bp and s_fl at the TG gates, both gates, both handovers, standard and overlapping clocks | at least 1 | 1.502 | ff_hot | tt 1.779, ss_cold 2.483, ff_hot 1.502 | ns | core extracted; bias, sampler schematic; logic as kit cells (schematic) | met |
 
-### Why each unmet row is unmet (signoff/pending, as signoff printed it)
+### Why each unmet row is unmet (signoff/pending)
 
-- **noise**: stretch row noise unmet: 214.9 (tt), 213.8 (ss_cold) and 246.9 uVrms (ff_hot) against 200 on the extracted core (the clean-clone .ci/run at commit 1a95918, 2026-12-25); the hold-phase OTA noise is above the budget's 130 uVrms and its sources are not analysed yet
+A locked or project row's reason as signoff printed it in the run; a stretch row's (signoff does not print it) as signoff/pending reads where this part was generated.
+
+- **noise**: stretch row noise unmet: 214.9 (tt), 213.8 (ss_cold) and 246.9 uVrms (ff_hot) against 200 on the extracted core (the clean-clone .ci/run at commit 1a95918, 2026-12-25); the hold-phase noise (194.7 uVrms at tt) is above the budget's 130 uVrms: in power the input pair 59% (its 1/f alone 128.1 uVrms, 0.8/0.2 um devices), the PMOS loads 22%, the gain-boost amplifiers 11% (through M1's g_ds at the edge of saturation; 22% at ff_hot) and the s_fl TGs 6% (14% at ss_cold), the rest under 3% together; the OTA channel noise that the budget counts is 118.5 uVrms at tt (design notes, issue 7, noise sources in hold)
 - **headroom_margin**: -203.4 (tt), -179.2 (ss_cold), -268.8 mV (ff_hot) on the extracted core (the clean-clone .ci/run at commit 1a95918, 2026-12-25); the worst device is now MEG2, the lower device of the CMFB half-tails' reference stack (a series stack's lower device works below V_DS,sat by design: the bench judges each device, not the stack; not changed yet); before the stacks, after attempts (b), (a) and the third: -74.6, -85.3, -112.9 mV with the CMFB's half-tails the worst and the OTA's own worst -27.2 (tt), -21.4 (ss_cold), -98.0 mV (ff_hot) (design notes, issue 6, notes 8 and 15-18); the OTA cannot close the window by sizing (0.569 V needed at ff_hot against a 0.43 V output)
 - **cm_hold_gain**: 13.8 (tt), 8.7 (ss_cold), 16.7 dB (ff_hot) on the extracted core against 20 (the clean-clone .ci/run at commit 1a95918, 2026-12-25), after three recorded attempts: longer tails (cm part, note 13: 13.6-18.0 dB, gain_err or cm_pm failed), the main tail's own x-tracking reference at its bound g_ds,M9 = 0 (session 3, B3: 18.4 tt, 21.7 dB ff_hot at full scale on the extraction, 14.8 dB at ss_cold on the schematic) and the main tail at L 8 (session 3, S2: the figures above); with x floating T = (G_cm - beta g_ds,split) / (beta (g_ds,split + g_ds,M9)), and the CMFB pairs lose 2.8 (tt) to 4.2 dB (ss_cold) of G_cm at full scale, so the row needs both a G_cm that holds at full scale and a cascoded tail, whose headroom is already short (DR14); design notes, issue 6, integration I9
 - **headroom_lowv_hot**: -261.6 (tt), -261.3 (ss) and -268.6 mV (ff) at 1.08 V and 85 C on the extracted core (the clean-clone .ci/run at commit 1a95918, 2026-12-25), the worst device as in railtrim:spec:headroom_margin; then the PMOS cascode M5 at a 0.77 V output (-92.6 to -115.1 mV: the loads M7, M8 at W/L 3 take V_DS,sat 0.18-0.23 V; design notes, issue 6, note 18)
