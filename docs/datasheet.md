@@ -170,8 +170,9 @@ Each PNG is drawn by `tools/plots.py` (the model plot by `tools/model_plot.py`) 
 
 ## What is pending
 
-Every row that is not met is listed with its reason in the generated part below (from `signoff/pending`, as signoff
-printed it for the run), and so are the pending items that are not rows.
+Every row that is not met is listed with its reason in the generated part below (from `signoff/pending`: a locked or
+project row's as signoff printed it for the run, a stretch row's as the file read when the part was generated), and so
+are the pending items that are not rows.
 
 ## Regenerating
 
