@@ -45,16 +45,6 @@ _VALUE = re.compile(r"(?m)^([A-Za-z_][\w.]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?
 _FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$")
 
 
-def split_deck(path):
-    """The deck's title, its circuit (includes inlined, up to '.control') and its control part."""
-    text = macro.expand_includes(path)
-    title, body = text.split("\n", 1)
-    parts = re.split(r"(?im)^\.control\s*$", body, maxsplit=1)
-    if len(parts) != 2:
-        raise macro.SimulationFailed(f"{path} has no .control section")
-    return title, parts[0], ".control\n" + parts[1]
-
-
 def main():
     newton = "--newton" in sys.argv[1:]
     if newton:
@@ -67,7 +57,7 @@ def main():
         name = deck.stem
         folder = Path(macro.env("SIGNOFF_DIR"))
         netlist = macro.env("SIGNOFF_NETLIST")
-        title, circuit, control = split_deck(deck)
+        title, circuit, control = macro.split_deck(deck)
         cells = core_devices.subckts(Path(netlist).read_text())
         if "ota" not in cells and "cmfb" not in cells:
             # the extracted core is flat: an inner net that the deck probes as in the schematic, xdut.x1.tail, is

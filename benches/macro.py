@@ -190,3 +190,14 @@ def expand_includes(path, depth=0):
         else:
             out.append(line)
     return "\n".join(out)
+
+
+def split_deck(path):
+    """A plain deck's title, its circuit (includes inlined, up to '.control') and its control part, for a command
+    bench that runs the deck's circuit in decks of its own (benches/from_track.py, benches/sfdr.py)."""
+    text = expand_includes(path)
+    title, body = text.split("\n", 1)
+    parts = re.split(r"(?im)^\.control\s*$", body, maxsplit=1)
+    if len(parts) != 2:
+        raise SimulationFailed(f"{path} has no .control section")
+    return title, parts[0], ".control\n" + parts[1]

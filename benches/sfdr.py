@@ -16,7 +16,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import from_track  # noqa: E402
 import macro  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,7 +53,7 @@ def main():
     try:
         folder = Path(macro.env("SIGNOFF_DIR"))
         netlist = macro.env("SIGNOFF_NETLIST")
-        title, circuit, control = from_track.split_deck(ROOT / "benches/sfdr.sp")
+        title, circuit, control = macro.split_deck(ROOT / "benches/sfdr.sp")
         with ThreadPoolExecutor(max_workers=QUARTERS) as pool:
             parts = list(pool.map(lambda c: quarter(c, title, circuit, control, folder, netlist), range(QUARTERS)))
         held = np.concatenate(parts)
