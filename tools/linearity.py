@@ -24,8 +24,9 @@ ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "build/signoff/railtrim.sim.model/spec/model/tt/model_params.txt"
 OUT = ROOT / "docs/linearity.md"
 BUILD = ROOT / "build/linearity"
-NAMES = {"gain": "GAIN", "offset_mv": "OFFSET_MV", "tau_ns": "TAU_NS", "slew_v_per_us": "SLEW_V_PER_US",
-         "cm_err_mv": "CM_ERR_MV", "cm_dm_gain": "CM_DM_GAIN"}
+# the model's parameters as the model bench names them, and their module parameters (-G): benches/model.py's map
+sys.path.insert(0, str(ROOT / "benches"))
+from model import G_NAMES as NAMES  # noqa: E402
 RAMP_N, SINE_N, SINE_CYCLES, SINE_AMP = 1024, 4096, 1967, 0.25
 FS_V = 0.6
 LSB10_UV = FS_V / 1024 * 1e6
