@@ -16,7 +16,7 @@
 
 #   make linearity   the behavioural model over a 1024-code ramp and a 4096-sample sine, its parameters from a model
 #                 bench run at tt made first; writes docs/linearity.md (commit the result, failures too). Not in CI.
-#   make model-plot  docs/model-hold.png (model against transistors) from the last model bench run at tt (commit it)
+#   make model-plot  docs/model-hold.png alone (tools/plots.py) from the last `signoff sim ... model --corner tt`
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -105,7 +105,6 @@ BUILD ?= build/signoff
 datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet: name the run, e.g. RUN=\"the clean-clone .ci/run at commit abc1234, 2026-12-25\""; exit 1; }
 	$(PYTHON) tools/plots.py $(BUILD)/railtrim --run "$(RUN)" --out docs
-	$(PYTHON) tools/model_plot.py --run $(BUILD)/railtrim/spec/model/tt --label "$(RUN)" --out docs/model-hold.png
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" --railtrim $(BUILD)/railtrim --core $(BUILD)/core
 
 datasheet-check:
@@ -118,8 +117,9 @@ linearity: netlists logic layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 || { $(PYTHON) tools/linearity.py --failed "the model bench run (signoff sim $(CONFIG) model --corner tt --samples 0) failed"; exit 1; }
 	$(PYTHON) tools/linearity.py
 
-model-plot: tools/model_plot.py
-	$(PYTHON) tools/model_plot.py
+MODEL_RUN ?= signoff sim signoff/railtrim.toml model --corner tt (build/signoff/railtrim.sim.model)
+model-plot: tools/plots.py
+	$(PYTHON) tools/plots.py build/signoff/railtrim.sim.model --only model-hold --run "$(MODEL_RUN)" --out docs
 
 clean:
 	rm -rf build

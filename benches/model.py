@@ -25,7 +25,7 @@
        dac bridges and one B-source (a weighted sum).
    err_mv = worst |model - transistors| of the held differential output 450 ns into hold, over the 8 levels;
    err_early_mv the same 50 ns into hold (how well the pole and the slew follow; no row). Both runs write v(outd)
-   (wave_transistors.txt, wave_model.txt in the run folder) for tools/model_plot.py.
+   (wave_transistors.txt, wave_model.txt in the run folder) for tools/plots.py (model-hold.png).
 Prints every parameter (model.gain, model.offset_mv, model.tau_ns, model.slew_v_per_us, model.cm_err_mv,
 model.cm_dm_gain, ...) and err_mv; exits non-zero, printing no err_mv, if any simulation or the build fails.
 """

@@ -7,7 +7,7 @@ Usage: python3 tools/plots.py --run "TEXT" [BUILD] [--out docs]
   --run  the words that name the run (e.g. "the clean-clone .ci/run at commit d49cdbf, 2026-12-25"); every PNG's
          title ends with them, so that each plot says which run made it
 
-Run by `make datasheet` (or `make plots`). The PNGs are generated files: commit them with this script. Each PNG also
+Run by `make datasheet` (and `make model-plot` for the model's plot alone). The PNGs are generated files: commit them with this script. Each PNG also
 names this generator in its PNG text (Software). What each plot reads (files that the benches write into their run
 folders; the bench's header says what each file is for):
   held-error.png  gain:       each run's log, the held outputs ho0..ho4 at the 5 input levels that gain.sp measures
@@ -17,9 +17,12 @@ folders; the bench's header says what each file is for):
   cm-loop.png     cm_loop:    cm_loop_t_<case>.txt (benches/cm_loop.sp): T(f) of the track case and both hold cases
   dm-loop.png     dm_loop:    dm_loop_t_<case>.txt (benches/dm_loop.sp): T(f) of the three hold cases
   bias-code.png   bias_code:  each run's log, the printed ibias_c0_ua..ibias_c15_ua and ibias_1p08/1p20/1p32_ua
+  model-hold.png  model:      wave_transistors.txt and wave_model.txt (benches/model.py) of the tt run: v(outd) of the
+                              transistors and of the model on function's sequence, the first two periods
 A missing run folder, file or figure is an error that names it: no plot is drawn blank or from part of its data.
 """
 import argparse
+import bisect
 import math
 import os
 import re
@@ -222,6 +225,46 @@ def bias_code(build, out, run):
     finish(fig, out, "bias-code.png", "bias current against trim code and supply (bench bias_code, bias cell)", run)
 
 
+def model_hold(build, out, run):
+    """The behavioural model against the transistors on function's sequence (bench model, tt): the first two
+    periods (-0.3 V, then +0.3 V) and the difference model - transistors in each hold."""
+    folder = runs(build, "model").get("tt")
+    if folder is None:
+        raise Missing(f"{build / 'spec' / 'model'}: no run at tt")
+    trans = table(folder / "wave_transistors.txt", 2)
+    model = table(folder / "wave_model.txt", 2)
+    fig, (wave, diff) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    for rows, words, ls, lw in ((trans, "transistors (extracted core)", "-", 1.6), (model, "model (d_cosim, Verilator)",
+                                                                                    "--", 1.2)):
+        shown_rows = [r for r in rows if r[0] <= 2e-6]
+        wave.plot([r[0] * 1e6 for r in shown_rows], [r[1] for r in shown_rows], ls=ls, lw=lw, label=words)
+    wave.set_ylabel("outp - outn (V)")
+    wave.legend(loc="upper left", fontsize=8)
+    tm, vm = [r[0] for r in model], [r[1] for r in model]
+    for start in (0.51e-6, 1.51e-6):   # hld rises at 510 ns of each period
+        sel = [r for r in trans if start <= r[0] <= start + 0.48e-6]
+        diff.plot([r[0] * 1e6 for r in sel], [(interp(r[0], tm, vm) - r[1]) * 1e3 for r in sel], color="C2", lw=1)
+    for t in (0.96, 1.96):
+        diff.axvline(t, color="grey", lw=0.8, ls=":")
+    diff.set_ylim(-2, 2)
+    diff.set_ylabel("model - transistors (mV)")
+    diff.set_xlabel("time (us); dotted: 450 ns into hold, where model.err_mv is read")
+    for ax in (wave, diff):
+        ax.grid(True, alpha=0.3)
+    finish(fig, out, "model-hold.png", "held output, behavioural model against transistors (bench model, tt)", run)
+
+
+def interp(t, ts, vs):
+    """v at t, linear between the points of (ts, vs) (ts rising)."""
+    k = bisect.bisect_left(ts, t)
+    if k <= 0:
+        return vs[0]
+    if k >= len(ts):
+        return vs[-1]
+    t0, t1 = ts[k - 1], ts[k]
+    return vs[k - 1] if t1 == t0 else vs[k - 1] + (vs[k] - vs[k - 1]) * (t - t0) / (t1 - t0)
+
+
 PLOTS = {
     "held-error": held_error,
     "settle": settle,
@@ -230,6 +273,7 @@ PLOTS = {
     "dm-loop": lambda b, o, r: loop(b, o, r, "dm_loop", DM_CASES, "dm-loop.png",
                                     "differential loop gain T(f) in hold, held output difference (bench dm_loop)"),
     "bias-code": bias_code,
+    "model-hold": model_hold,
 }
 
 

@@ -131,7 +131,7 @@ from which run its parameters came.
 
 ## Plots
 
-Each PNG is drawn by `tools/plots.py` (the model plot by `tools/model_plot.py`) from the run folders of the signoff run named in its title; regenerate them with
+Each PNG is drawn by `tools/plots.py` from the run folders of the signoff run named in its title; regenerate them with
 `make datasheet` (below). What each bench writes for them is said in the bench's header.
 
 - Held error against input level (bench gain: 5 levels over full scale, read 450 ns into hold, nominal code): the
@@ -149,7 +149,7 @@ Each PNG is drawn by `tools/plots.py` (the model plot by `tools/model_plot.py`) 
   bias cell alone; the signoff run holds it at tt, where its row bias_code_nominal runs).
   ![bias current](bias-code.png)
 - The behavioural model against the transistors on function's sequence (bench model, tt: the first two periods and
-  the difference in each hold; `tools/model_plot.py`).
+  the difference in each hold).
   ![model against transistors](model-hold.png)
 - The drawn core (OTA + CMFB), from its GDS by KLayout (`tools/layout_png.py`, `make layout-png`).
   ![core layout](core-layout.png)
