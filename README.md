@@ -122,7 +122,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 - `make ratio` regenerates `trim/mirror_ratio.json` from a typical schematic simulation (commit the result).
 - `make logic-tb`, `make logic-reset` and `make flow` run the phase logic's self-checking bench (Icarus, the kit's
   cell models with typ/slow/fast Liberty delays, around the behavioural model), its reset test (the gate netlist from
-  unknown inputs) and the kit's stock OpenROAD flow with its slow and fast slack (about 45 s), each into `build/`;
+  unknown inputs) and the kit's stock OpenROAD flow with its slow and fast slack (41-45 s: signoff sim flow, 2026-12-26), each into `build/`;
   signoff runs the same scripts as the command benches `logic_tb`, `logic_reset` and `flow`.
 - `make datasheet RUN="..." BUILD=build/signoff` redraws the datasheet's PNGs (`tools/plots.py`) and rewrites the
   generated parts of `docs/datasheet.md` and of this README (`tools/datasheet.py`) from a signoff run's folders; RUN
