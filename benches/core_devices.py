@@ -88,6 +88,16 @@ def _schematic_devices(text):
     return out
 
 
+def schematic_devices(netlist_text):
+    """[{path, model, d, g, s}] of the schematic's MOS devices: from the netlist itself when it is the hierarchical
+    xschem netlist, else from build/xschem/core.spice (the extraction's fingers may have drain and source swapped)."""
+    cells = subckts(netlist_text)
+    if "core" not in cells:
+        raise DeviceError("the netlist has no subcircuit core")
+    hierarchical = any(_instance(l.split())[1] in cells for l in cells["core"][1] if l.split()[0][0] in "xX")
+    return _schematic_devices(netlist_text if hierarchical else _read_schematic())
+
+
 def devices(netlist_text):
     """[{name, model, d, g, s, of}] for the core's MOS devices: name is the ngspice device under instance xdut
     (n.xdut.<name>.n<model>), `of` the schematic device (x1.xm9) it is or is a finger of."""
