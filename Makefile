@@ -6,7 +6,7 @@
 #   make gmid     the gm/ID sweeps of the kit's sg13_lv devices (build/gmid/)
 #   make corners  every row's bench at every corner through signoff sim (recorded in build/corners.log)
 #   make layout   the drawn core: build/layout/core.gds from layout/core.tcl (Magic, then EXTBlock over the rppd)
-#   make layout-png  docs/core-layout.png from that GDS (KLayout; commit the result)
+#   make layout-png  docs/<block>-layout.png of each drawn block from its GDS (KLayout, matplotlib; commit the result)
 #   make logic-tb    the phase logic's self-checking bench (Icarus, typ/slow/fast Liberty delays), in build/logic_tb
 #   make logic-reset the phase logic's reset test (Icarus, gate netlist from unknown inputs), in build/logic_reset
 #   make flow        the phase logic through the kit's stock OpenROAD flow and its slack, in build/flow (about 45 s)
@@ -16,6 +16,8 @@
 
 #   make linearity   the behavioural model over a 1024-code ramp and a 4096-sample sine, its parameters from a model
 #                 bench run at tt made first; writes docs/linearity.md (commit the result, failures too). Not in CI.
+#   make mc       gain_err_mc, cm_track_mc, bias_trim_mc and the output offset over MC_SAMPLES (40) fixed seeds at tt,
+#                 recorded in docs/mismatch.md (tools/mismatch.py; commit the result, failures too). Not in CI.
 #   make model-plot  docs/model-hold.png alone (tools/plots.py) from the last `signoff sim ... model --corner tt`
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -30,7 +32,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/rtl/phase_logic.spice
 
 .PHONY: all netlists logic macro test pytest signoff pending ratio ratio-check gmid corners layout layout-png datasheet \
-	datasheet-check clean logic-tb logic-reset flow linearity model-plot
+	datasheet-check clean logic-tb logic-reset flow linearity model-plot mc
 .DELETE_ON_ERROR:
 
 all: netlists logic layout macro
@@ -97,8 +99,9 @@ build/layout/core.gds: layout/core.tcl tools/gds_extblock.py
 	@grep -q "core.tcl: wrote" build/layout/magic.log || { grep -i "error" build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) tools/gds_extblock.py build/layout/core_magic.gds $@
 
+# Each drawn block's PNG (KLayout renders the GDS; matplotlib adds the scale bar and the matching groups).
 layout-png: build/layout/core.gds tools/layout_png.py
-	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds docs/core-layout.png
+	$(PYTHON) tools/layout_png.py core build/layout/core.gds docs/core-layout.png
 
 # The datasheet from a signoff run (CI's, or `make test`'s): BUILD holds railtrim/ and core/ as signoff run leaves them.
 BUILD ?= build/signoff
@@ -116,6 +119,18 @@ datasheet-check:
 linearity: netlists logic layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 || { $(PYTHON) tools/linearity.py --failed "the model bench run (signoff sim $(CONFIG) model --corner tt --samples 0) failed"; exit 1; }
 	$(PYTHON) tools/linearity.py
+
+# The mismatch record: the rows' benches over MC_SAMPLES fixed seeds at tt (signoff's own draw: samples 1 to 8 are CI's),
+# one ngspice thread a run, MC_JOBS runs at once. The record is written even when runs failed (they are listed), and
+# the target then fails with signoff's status. About 40 x 400 core-seconds at 40 samples.
+MC_SAMPLES ?= 40
+MC_JOBS ?= $(shell nproc)
+MC_RUN ?= make mc at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!docs/mismatch.md' || echo ' with uncommitted changes'), $(shell date -u +%F)
+mc: netlists logic layout
+	status=0; signoff sim $(CONFIG) gain cm_track trim --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/mc \
+	  > build/mc.log 2>&1 || status=$$?; tail -5 build/mc.log; \
+	$(PYTHON) tools/mismatch.py --run "$(MC_RUN)" --folder build/mc --samples $(MC_SAMPLES) --out docs/mismatch.md; \
+	exit $$status
 
 MODEL_RUN ?= signoff sim signoff/railtrim.toml model --corner tt (build/signoff/railtrim.sim.model)
 model-plot: tools/plots.py

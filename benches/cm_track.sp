@@ -2,6 +2,8 @@
 * The whole railtrim macro (logic, sampler, core, bias) over one 1 MS/s period of the standard clock. Cases: held output
 * 0 and full scale (0.3 V differential input, +-0.15 V per side), each at vocm = 0.58, 0.60 and 0.62 V.
 * Figure: err_mv = the worst |(outp + outn)/2 - vocm| at hold rise + 450 ns = 960 ns; each case prints cmerr_mv.
+* Also printed, signed, for the mismatch record (`make mc`, docs/mismatch.md; no row reads them): cm0_mv and cmfs_mv,
+* (outp + outn)/2 - vocm at vocm = 0.6 V with the held output at 0 and at full scale.
 * The figure reads the macro's pins only, so the bench runs on the extracted core as on the schematic; the ratios
 * that set the held CM (M8 against the split tail, the replica's V_S) are printed by the design bench cm_ratio,
 * which probes devices by name and needs --schematic.
@@ -34,6 +36,7 @@ foreach v 0 0.3
     tran 2n 1u
     meas tran cme FIND v(outc) AT=960n
     let cmerr_mv = 1000*abs(cme)
+    let cm_mv = 1000*cme
     print cmerr_mv
   end
 end
@@ -47,5 +50,9 @@ let cases[4] = tran5.cmerr_mv
 let cases[5] = tran6.cmerr_mv
 let err_mv = vecmax(cases)
 print err_mv
+let cm0_mv = tran2.cm_mv
+let cmfs_mv = tran5.cm_mv
+print cm0_mv
+print cmfs_mv
 .endc
 .end
