@@ -24,7 +24,8 @@
        s_fl = hld & !(trk | trk_e) & !s_in), a 1 ns tick from a digital oscillator, and the 24 output bits decoded by
        dac bridges and one B-source (a weighted sum).
    err_mv = worst |model - transistors| of the held differential output 450 ns into hold, over the 8 levels;
-   err_early_mv the same 50 ns into hold (how well the pole and the slew follow; no row). Both runs write v(outd)
+   err_50ns_mv and err_200ns_mv the same 50 ns and 200 ns into hold (how well the pole and the slew follow, so that
+   the dynamics are compared and not only the end point; figures, no row). Both runs write v(outd)
    (wave_transistors.txt, wave_model.txt in the run folder) for tools/plots.py (model-hold.png).
 Prints every parameter (model.gain, model.offset_mv, model.tau_ns, model.slew_v_per_us, model.cm_err_mv,
 model.cm_dm_gain, ...) and err_mv; exits non-zero, printing no err_mv, if any simulation or the build fails.
@@ -48,7 +49,8 @@ LEVELS = [-0.3, 0.3, -0.214286, 0.214286, -0.128571, 0.128571, -0.042857, 0.0428
 GAIN_LEVELS = [-0.3, -0.15, 0.0, 0.15, 0.3]
 LARGE, SMALL, VOCM_STEP = 0.3, 0.02, 0.02
 READ_NS = 960  # hld rises at 510 ns of each period: 450 ns into hold
-EARLY_NS = 560  # 50 ns into hold: how well the model's pole and slew follow the transistors (printed, no row)
+# 50 ns and 200 ns into hold: how well the model's pole and slew follow the transistors (printed, no row)
+EARLY_NS = (560, 710)
 # The standard clock (architecture, Timing), as benches/include/macro_env.spice has it at the sources.
 CLOCK = """Vtrk trk 0 PULSE({vdd} 0 500n 1n 1n 499n 1u)
 Vtrke trk_e 0 PULSE({vdd} 0 490n 1n 1n 509n 1u)
@@ -81,8 +83,9 @@ def transistor_deck(levels, extra_meas, vocm_pwl=None, stop_us=None, early=False
                      f"meas tran hc{i} FIND v(outc) AT={i * 1000 + READ_NS}n" for i in range(n))
     prints = "print " + " ".join(f"ho{i} hc{i}" for i in range(n))
     if early:
-        meas += "\n" + "\n".join(f"meas tran he{i} FIND v(outd) AT={i * 1000 + EARLY_NS}n" for i in range(n))
-        prints += "\nprint " + " ".join(f"he{i}" for i in range(n))
+        meas += "\n" + "\n".join(f"meas tran he{j}_{i} FIND v(outd) AT={i * 1000 + t}n"
+                                   for j, t in enumerate(EARLY_NS) for i in range(n))
+        prints += "".join("\nprint " + " ".join(f"he{j}_{i}" for i in range(n)) for j in range(len(EARLY_NS)))
     if wave:
         prints += f"\nset wr_singlescale\nwrdata {wave} v(outd)"
     deck = macro.header() + macro.macro(CLOCK, levels_pwl(levels), code_nom(), f"""
@@ -145,7 +148,8 @@ print slew_v_per_us tau_ns t20_ns t60_ns t30_ns t80_ns
 
 def sequence_run():
     values = macro.run("model_transistors", transistor_deck(LEVELS, "", early=True, wave="wave_transistors.txt"))
-    return held(values, len(LEVELS)), macro.require(values, *(f"he{i}" for i in range(len(LEVELS))))
+    return held(values, len(LEVELS)), [macro.require(values, *(f"he{j}_{i}" for i in range(len(LEVELS))))
+                                       for j in range(len(EARLY_NS))]
 
 
 def parameters(gain_pts, dyn_pts, dyn):
@@ -212,7 +216,8 @@ def model_deck(so, levels):
     out_a = " ".join(f"aq{k}" for k in range(23, -1, -1))
     weights = " + ".join(f"v(aq{k})*{2 ** k}" for k in range(23)) + f" - v(aq23)*{2 ** 23}"
     meas = "\n".join(f"meas tran mo{i} FIND v(outd) AT={i * 1000 + READ_NS}n\n"
-                     f"meas tran me{i} FIND v(outd) AT={i * 1000 + EARLY_NS}n" for i in range(n))
+                     + "\n".join(f"meas tran me{j}_{i} FIND v(outd) AT={i * 1000 + t}n"
+                                  for j, t in enumerate(EARLY_NS)) for i in range(n))
     return f"""model: railtrim_th through d_cosim (Verilator), function's sequence
 .param vdd = 1
 Vd vd 0 {levels_pwl(levels)}
@@ -246,7 +251,8 @@ set num_threads=1
 tran 1n {n}u
 {meas}
 print {' '.join(f'mo{i}' for i in range(n))}
-print {' '.join(f'me{i}' for i in range(n))}
+print {' '.join(f'me0_{i}' for i in range(n))}
+print {' '.join(f'me1_{i}' for i in range(n))}
 set wr_singlescale
 wrdata wave_model.txt v(outd)
 .endc
@@ -271,7 +277,8 @@ def main():
         so = build_model(params, folder / "model_build")
         values = macro.run("model_dcosim", model_deck(so, LEVELS))
         model_pts = macro.require(values, *(f"mo{i}" for i in range(len(LEVELS))))
-        model_early = macro.require(values, *(f"me{i}" for i in range(len(LEVELS))))
+        model_early = [macro.require(values, *(f"me{j}_{i}" for i in range(len(LEVELS))))
+                       for j in range(len(EARLY_NS))]
     except macro.SimulationFailed as why:
         print(f"model bench: {why}", file=sys.stderr)
         return 1
@@ -283,7 +290,8 @@ def main():
     for key, value in dyn.items():
         if key not in params:
             print(f"{key} = {value:.6g}")
-    print(f"err_early_mv = {max(abs(m - t) for m, t in zip(model_early, seq_early)) * 1e3:.6g}")
+    for t, model_t, seq_t in zip(EARLY_NS, model_early, seq_early):
+        print(f"err_{t - 510}ns_mv = {max(abs(m - x) for m, x in zip(model_t, seq_t)) * 1e3:.6g}")
     print(f"err_mv = {max(errs) * 1e3:.6g}")
     return 0
 

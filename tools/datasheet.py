@@ -240,7 +240,8 @@ MODEL_FIGURES = [("gain", "gain G (held output over input; bench gain-like run, 
                  ("cm_err_mv", "held output CM error (vs vocm)", "mV"),
                  ("cm_dm_gain", "its effect on the differential output (per unit CM error)", ""),
                  ("err_mv", "model_match: worst |model - transistors| 450 ns into hold, function's 8 levels", "mV"),
-                 ("err_early_mv", "the same 50 ns into hold (no row: the model has no switch kick)", "mV")]
+                 ("err_50ns_mv", "the same 50 ns into hold (no row: the model has no switch kick)", "mV"),
+                 ("err_200ns_mv", "the same 200 ns into hold (no row)", "mV")]
 
 
 def model_parameters(railtrim):
