@@ -1,8 +1,9 @@
 # railtrim-sampler: the project's review table
 
 One line for each finding of the design review of the plan (DR1-DR12, in the project's design review), for each
-case of the second review (issue 4, cases 1-3) and for each finding of the review of the first cut (DR13-DR23): the
-failing case in short, the test or run that shows it in this project, and its state now. "Now" is the state at the last landing; each state names the run it comes from.
+case of the second review (issue 4, cases 1-3), for each finding of the review of the first cut (DR13-DR23) and for
+each finding of the review of the plan for steps 4-6 (DR24-DR31; DR24-DR27 belong to later steps and stand as
+waiting): the failing case in short, the test or run that shows it in this project, and its state now. "Now" is the state at the last landing; each state names the run it comes from.
 
 | id | failing case (short) | test or run that shows it | state now |
 |---|---|---|---|
@@ -32,6 +33,10 @@ failing case in short, the test or run that shows it in this project, and its st
 | DR21 | control diode M8 at V_DS = V_GS, split tail at V_S: +-10% of split current | M8 held at the tail node's V_DS by a copy of the input device and of the cascode (cmfb MC8, MC8B); `cm_ratio` (design bench, schematic) prints both V_DS and the split-to-M8 current ratio | M8's V_DS within 0.49 mV of the tail node, ratio within 0.025% of 2 (signoff sim cm_ratio, tt, schematic, 2026-12-25); cm_track met at ss_cold and ff_hot (6.39 mV at ss_cold, 2.38 mV at ff_hot, extracted core, same run) |
 | DR22 | M8 at 1.8 um2 gives about 18 mV sigma of held CM; area alone puts its pole below f_u,CM | M8 at 2.1 uA (8 fingers of the split tail's finger, ratio 2), MLR and MEG stacks for the references' area; `cm_loop` prints p2_ratio; `cm_track_mc`; `idd` | cm_track_mc met: 2.15-7.76 mV over 8 seeds, with little margin (sigma about 4.5 mV at zero output, 5.8 mV at full scale from the sensitivity budget; 2 of 10 further seeds over 10 mV in scratch runs; design notes, issue 6, session 3, S1-S4); p2_ratio 1.92 (tt), 2.01 (ss_cold), 1.73 (ff_hot) against the 2.2 aimed at (a lower bound: f_135 / f_u); idd 28.19 uA at tt (limit 30) (the clean-clone .ci/run at commit 1a95918, extracted core, 2026-12-25) |
 | DR23 | a "one finger each" replica starves the loads; body bias pushes ff_hot the wrong way | vbp from a replica half-circuit in bias with the main tail's 16 fingers (MRL, MRPC, MRC, MRI, MRT), leg C removed; no p-well; `cm_ratio` prints the replica's V_S against the core's tail node | replica V_S within 0.14 mV of the tail node (signoff sim cm_ratio, tt, schematic, 2026-12-25; limit 5 mV); headroom rows as DR14 |
+| DR24 | a larger input pair lowers V_GS at ff_hot; with x at vicm the NMOS cascode M3 loses its last V_DS; the 1/f halving alone still misses noise at ff_hot | the pair is one attempt under a fixed constraint (V_GS at ff_hot within 10 mV of today's); gain, gain_err_lowv_hot, function, boost_loop at ff_hot at negative full scale on the schematic before drawing | waiting: step 5 (the input pair), issue 13 |
+| DR25 | the three copies of the input finger (MA1, MRI, MC8) would leave their nodes 63 mV off the tail node if the pair moved alone | every copy moves with the pair; cm_ratio prints each copy's node against the tail node (<= 5 mV) | waiting: step 5, issue 13 |
+| DR26 | the first plan's offset trim covers +-31 mV against +-60 mV (4 sigma); a current DAC breaks idd or G_cm; a charge DAC on x costs beta and noise | a resistor-string DAC below vicm as each top plate's track reference (the sampler's ports xrefp, xrefn, drawn in this step); offset.py refusals in sign and magnitude | waiting: step 5, issue 13; the ports xrefp and xrefn exist (on vicm at the top level) |
+| DR27 | power-down misses the start-up string, the logic's leakage and a running clock; nodes float | pd-gated pull-up string, pd at the logic's inputs, s_rst's own feedback; idd_pd and wakeup rows | waiting: step 6 (modes) |
 
 Figures come from `signoff run signoff/railtrim.toml` on the schematic (2026-12-25) unless the line names another run.
 Issue 4's cases were entered here, in the project's review table, rather than in a separate file.
