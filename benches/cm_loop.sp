@@ -71,7 +71,7 @@ vvod vodn 0 dc {vod}
 .subckt cmcase vdd vss vicm vocm vinc s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b t0 t1 t2 t3 x y vodn
 xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
 xdut vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm x y core
-xsamp vdd vss inp inn xp xn outp outn vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
+xsamp vdd vss inp inn xp xn outp outn vicm vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
 rinp vinc inp 1k
 rinn vinc inn 1k
 cl1 outp 0 1p

@@ -12,7 +12,7 @@
 .param cx_ota = 25f
 * cx_ota: estimate until the core is sized: input pair C_gs + C_gd per side (gm/ID 16-18 at 0.13-0.2 um)
 
-xdut vdd 0 inp inn xp xn outp outn vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
+xdut vdd 0 inp inn xp xn outp outn vicm vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
 
 vvdd vdd 0 {vdd}
 vvicm vicm 0 {vicm}

@@ -23,7 +23,7 @@ cw_fl s_fl 0 10f
 cw_fl_b s_fl_b 0 10f
 cw_rst s_rst 0 10f
 cw_rst_b s_rst_b 0 10f
-xsamp vdd vss inp inn xp xn outp outn vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
+xsamp vdd vss inp inn xp xn outp outn vicm vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
 xcore vdd vss xp xn outp outn vocm vbn vbcn vbcp vbp vbcm ctl_o ctl_i core
 xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
 .ends railtrim_open

@@ -12,7 +12,8 @@ C {iopin.sym} -400 120 0 0 {name=p5 lab=xp}
 C {iopin.sym} -400 150 0 0 {name=p6 lab=xn}
 C {iopin.sym} -400 180 0 0 {name=p7 lab=outp}
 C {iopin.sym} -400 210 0 0 {name=p8 lab=outn}
-C {ipin.sym} -400 240 0 0 {name=p9 lab=vicm}
+C {ipin.sym} -400 240 0 0 {name=p9 lab=xrefp}
+C {ipin.sym} -400 510 0 0 {name=p18 lab=xrefn}
 C {ipin.sym} -400 270 0 0 {name=p10 lab=s_in}
 C {ipin.sym} -400 300 0 0 {name=p11 lab=s_in_b}
 C {ipin.sym} -400 330 0 0 {name=p12 lab=s_bp}
@@ -22,21 +23,24 @@ C {ipin.sym} -400 420 0 0 {name=p15 lab=s_fl_b}
 C {ipin.sym} -400 450 0 0 {name=p16 lab=s_rst}
 C {ipin.sym} -400 480 0 0 {name=p17 lab=s_rst_b}
 T {sampler: bottom-plate, flip-around sampling network of railtrim-sampler, both sides (p left, n right)} -400 -450 0 0 0.25 0.25 {}
-T {Track: s_in puts inp on the left plate (lp), s_bp holds the top plate x at vicm, s_rst shorts outp to outn.} -400 -425 0 0 0.25 0.25 {}
+T {Track: s_in puts inp on the left plate (lp), s_bp holds the top plate x at its reference xref (vicm at the top level), s_rst shorts outp to outn.} -400 -425 0 0 0.25 0.25 {}
 T {trk_e falls: s_bp opens first (the sampling instant). Hold: s_fl puts lp on the output, out_diff = in_diff.} -400 -400 0 0 0.25 0.25 {}
 T {s_X drives the NMOS gate of TG X, s_X_b its PMOS gate. Every TG sized at ss_cold over 0.43-0.77 V (DR4), s_in also for DR5.} -400 -375 0 0 0.25 0.25 {}
-T {L: NMOS 0.4 um, PMOS 0.3 um, where the reverse short-channel effect has lowered V_th (single-device L sweep, ss_cold).} -400 -350 0 0 0.25 0.25 {}
+T {L: NMOS 0.4 um, PMOS 0.3 um, where the reverse short-channel effect has lowered V_th (single-device L sweep, ss_cold). s_in: DR31 at ss_cold too.} -400 -350 0 0 0.25 0.25 {}
 T {Figures: signoff sim tg_ron (benches/tg_ron.sp) at tt, ss_cold, ff_hot, 2026-12-25, cx_ota = 25 fF estimate.} -400 -325 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 70 3 0 {name=MN_IN_P l=0.4u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 70 3 0 {name=MN_IN_P l=0.4u w=16.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_IN_P: s_in NMOS: L 0.4 um is past the knee of the reverse short-
 channel effect (R per square at ss_cold, 0.43 V: 82 kOhm at 0.13 um, 14
-kOhm at 0.4 um; single-device L sweep, 2026-12-25); W 2.4 um, 2 fingers
-of 1.2 um} -60 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -70 1 0 {name=MP_IN_P l=0.3u w=8.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MP_IN_P: s_in PMOS: W 8.4 um (4 fingers of 2.1 um) = 3.5 Wn, L 0.3 um:
-the N/P balance with the flattest R_on at tt (DR5): 1.47 kOhm max, 152
-Ohm variation over 0.475-0.725 V (limit 300); ss_cold worst 3.92 kOhm,
-in_tau 5.4 ns (limit 49)} 40 -200 0 0 0.15 0.15 {}
+kOhm at 0.4 um). W 16.8 um as 4 wide fingers of 4.2 um (DR31): R_on
+variation over 0.475-0.725 V at ss_cold 232 Ohm (limit 300; 2125 at
+2.4 um); 4.2 um fingers beat 1.2 um ones of the same W by 9% there
+(narrow-width V_th rise). Scratch tg_ron sweeps, 2026-12-26} -60 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -70 1 0 {name=MP_IN_P l=0.3u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP_IN_P: s_in PMOS: W 42 um (6 fingers of 7 um) = 2.5 Wn, L 0.3 um: at
+ss_cold the NMOS is the weak half at mid-rail, so the flattest R_on wants
+more NMOS than at tt (3.5); DR31: 232 / 62 / 10 Ohm variation at ss_cold
+/ tt / ff_hot (limit 300), R_on 0.58 kOhm worst. Cost: gate area 19.3
+um2 per side against 3.5 (5.5x) on s_in/s_in_b} 40 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1530 70 3 0 {name=MN_BP_P l=0.4u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_BP_P: s_bp NMOS: at 0.7 V it is off at ss_cold (V_GS 0.38 V) and
 helps at tt/ff; W 2 um, L 0.4 um: half the PMOS width (equal widths made
@@ -53,10 +57,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 230 1 0 {name=MP_FL_P l=0.3u w=3.2u ng=2 m=1 
 T {MP_FL_P: s_fl PMOS: W 3.2 um (2 fingers), L 0.3 um: R_on 9.91 kOhm worst
 at ss_cold; pole 1/(2 pi R_on (C_x series Cs + C_par)) = 295 MHz at
 ss_cold against 35 MHz needed (5 beta GBW)} 560 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 910 0 1 0 {name=CS_P model=cap_cmim w=25.765e-6 l=25.765e-6 m=1 spiceprefix=X}
-T {CS_P: Cs: cap_cmim 25.765 um square: 1.5 fF/um2 x 663.8 um2 + 40 aF/um x
-103.1 um = 999.9 fF by the model card at tt; tg_ron measures 0.9999 pF
-(tt), 1.099 pF (ss_cold), 0.900 pF (ff_hot). Top plate (c0) on x} 760 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 910 0 1 0 {name=CS_P model=cap_cmim w=12.855e-6 l=12.855e-6 m=4 spiceprefix=X}
+T {CS_P: Cs: 4 units (m=4) of cap_cmim 12.855 um square, drawn in common
+centroid with CS_N's (layout/sampler.tcl): 4 x (1.5 fF/um2 x 165.25 um2 +
+40 aF/um x 51.42 um) = 999.7 fF by the model card at tt (one 25.765 um
+square: 999.9 fF). Top plate (c0) on x, bottom plate on the switched
+side} 760 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CT_P model=cparasitic C=3f spiceprefix=X}
 T {CT_P: CT: top plate x to substrate, estimate until drawn: TopMetal1
 strap and via stack to the s_bp switch and the OTA gate, 3 fF (Magic's
@@ -67,9 +73,9 @@ T {CB_P: CB: bottom plate (Metal5, 26.965 um square with the 0.6 um MIM.c
 enclosure) to substrate, estimate: 727 um2 x 7.14 aF/um2 + 107.9 um x
 27.5 aF/um = 8.2 fF (Magic's extraction table, typical) + 0.8 fF of
 wiring; cparasitic follows the cap corner} 480 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 870 3 0 {name=MN_IN_N l=0.4u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 870 3 0 {name=MN_IN_N l=0.4u w=16.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_IN_N: as MN_IN_P (side n)} -60 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 730 1 0 {name=MP_IN_N l=0.3u w=8.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 730 1 0 {name=MP_IN_N l=0.3u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MP_IN_N: as MP_IN_P (side n)} 40 600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1530 870 3 0 {name=MN_BP_N l=0.4u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_BP_N: as MN_BP_P (side n)} 1430 920 0 0 0.15 0.15 {}
@@ -79,7 +85,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 1170 3 0 {name=MN_FL_N l=0.4u w=1.0u ng=1 m=1
 T {MN_FL_N: as MN_FL_P (side n)} 560 1160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1030 1 0 {name=MP_FL_N l=0.3u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MP_FL_N: as MP_FL_P (side n)} 560 1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 910 800 1 0 {name=CS_N model=cap_cmim w=25.765e-6 l=25.765e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 910 800 1 0 {name=CS_N model=cap_cmim w=12.855e-6 l=12.855e-6 m=4 spiceprefix=X}
 T {CS_N: as CS_P (side n)} 760 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 900 0 0 {name=CT_N model=cparasitic C=3f spiceprefix=X}
 T {CT_N: as CT_P (side n)} 1160 860 0 0 0.15 0.15 {}
@@ -104,7 +110,7 @@ C {lab_pin.sym} 1530 -50 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 1530 50 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1100 130 1 0 {name=l12 lab=vss}
 C {lab_pin.sym} 1300 -150 3 0 {name=l13 lab=xp}
-C {lab_pin.sym} 1640 0 0 1 {name=l14 lab=vicm}
+C {lab_pin.sym} 1640 0 0 1 {name=l14 lab=xrefp}
 C {lab_pin.sym} 500 210 0 1 {name=l15 lab=s_fl_b}
 C {lab_pin.sym} 500 390 0 1 {name=l16 lab=s_fl}
 C {lab_pin.sym} 500 250 0 1 {name=l17 lab=vdd}
@@ -123,7 +129,7 @@ C {lab_pin.sym} 1530 750 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1530 850 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1100 930 1 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1300 650 3 0 {name=l32 lab=xn}
-C {lab_pin.sym} 1640 800 0 1 {name=l33 lab=vicm}
+C {lab_pin.sym} 1640 800 0 1 {name=l33 lab=xrefn}
 C {lab_pin.sym} 500 1010 0 1 {name=l34 lab=s_fl_b}
 C {lab_pin.sym} 500 1190 0 1 {name=l35 lab=s_fl}
 C {lab_pin.sym} 500 1050 0 1 {name=l36 lab=vdd}

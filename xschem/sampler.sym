@@ -34,9 +34,12 @@ T {outp} -115 114 0 0 0.2 0.2 {}
 B 5 -142.5 137.5 -137.5 142.5 {name=outn dir=inout}
 L 4 -140 140 -120 140 {}
 T {outn} -115 134 0 0 0.2 0.2 {}
-B 5 -142.5 157.5 -137.5 162.5 {name=vicm dir=in}
+B 5 -142.5 157.5 -137.5 162.5 {name=xrefp dir=in}
 L 4 -140 160 -120 160 {}
-T {vicm} -115 154 0 0 0.2 0.2 {}
+T {xrefp} -115 154 0 0 0.2 0.2 {}
+B 5 142.5 157.5 137.5 162.5 {name=xrefn dir=in}
+L 4 140 160 120 160 {}
+T {xrefn} 85 154 0 0 0.2 0.2 {}
 B 5 -142.5 177.5 -137.5 182.5 {name=s_in dir=in}
 L 4 -140 180 -120 180 {}
 T {s_in} -115 174 0 0 0.2 0.2 {}

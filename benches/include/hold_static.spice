@@ -28,7 +28,7 @@ Rinp vicm inp 1k
 Rinn vicm inn 1k
 Xbias vdd vss vicm t0 t1 t2 t3 vbn vbcn vbcp vbp vbcm bias
 Xcore vdd vss xp xn outp_c outn_c vocm vbn vbcn vbcp vbp vbcm ctl ctl core
-Xsamp vdd vss inp inn xp xn outp outn vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
+Xsamp vdd vss inp inn xp xn outp outn vicm vicm s_in s_in_b s_bp s_bp_b s_fl s_fl_b s_rst s_rst_b sampler
 * hs_vod: the differential output the DC loop holds (0 here; boost_loop and dm_loop also run at full scale, +-0.3 V).
 .param hs_vod = 0
 Bfb fbin 0 V = v(outp) - v(outn) - ({hs_vod})
