@@ -88,7 +88,7 @@ corners: netlists logic layout
 # The drawn core. Magic writes build/layout/core_magic.gds; tools/gds_extblock.py adds EXTBlock over the rppd.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/sampler.gds
 build/layout/core.gds: layout/core.tcl tools/gds_extblock.py
 	mkdir -p build/layout
 	rm -f build/layout/core_magic.gds
@@ -96,6 +96,13 @@ build/layout/core.gds: layout/core.tcl tools/gds_extblock.py
 	@grep "core.tcl:" build/layout/magic.log
 	@grep -q "core.tcl: wrote" build/layout/magic.log || { grep -i "error" build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) tools/gds_extblock.py build/layout/core_magic.gds $@
+# The drawn sampler (no resistor: Magic's GDS is the sampler's).
+build/layout/sampler.gds: layout/sampler.tcl layout/paint.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl > build/layout/sampler_magic.log 2>&1 || { tail -20 build/layout/sampler_magic.log; exit 1; }
+	@grep "sampler.tcl:" build/layout/sampler_magic.log
+	@grep -q "sampler.tcl: wrote" build/layout/sampler_magic.log || { grep -i "error" build/layout/sampler_magic.log; exit 1; }
 
 layout-png: build/layout/core.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds docs/core-layout.png

@@ -63,16 +63,6 @@ centroid with CS_N's (layout/sampler.tcl): 4 x (1.5 fF/um2 x 165.25 um2 +
 40 aF/um x 51.42 um) = 999.7 fF by the model card at tt (one 25.765 um
 square: 999.9 fF). Top plate (c0) on x, bottom plate on the switched
 side} 760 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CT_P model=cparasitic C=3f spiceprefix=X}
-T {CT_P: CT: top plate x to substrate, estimate until drawn: TopMetal1
-strap and via stack to the s_bp switch and the OTA gate, 3 fF (Magic's
-extraction table: TopMetal1 5.6 aF/um2 and 37 aF/um; the MIM top plate
-itself is shielded by the Metal5 bottom plate)} 1160 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 420 100 0 0 {name=CB_P model=cparasitic C=9f spiceprefix=X}
-T {CB_P: CB: bottom plate (Metal5, 26.965 um square with the 0.6 um MIM.c
-enclosure) to substrate, estimate: 727 um2 x 7.14 aF/um2 + 107.9 um x
-27.5 aF/um = 8.2 fF (Magic's extraction table, typical) + 0.8 fF of
-wiring; cparasitic follows the cap corner} 480 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 870 3 0 {name=MN_IN_N l=0.4u w=16.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_IN_N: as MN_IN_P (side n)} -60 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 730 1 0 {name=MP_IN_N l=0.3u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -87,10 +77,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 1030 1 0 {name=MP_FL_N l=0.3u w=3.2u ng=2 m=1
 T {MP_FL_N: as MP_FL_P (side n)} 560 1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 910 800 1 0 {name=CS_N model=cap_cmim w=12.855e-6 l=12.855e-6 m=4 spiceprefix=X}
 T {CS_N: as CS_P (side n)} 760 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 900 0 0 {name=CT_N model=cparasitic C=3f spiceprefix=X}
-T {CT_N: as CT_P (side n)} 1160 860 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 420 900 0 0 {name=CB_N model=cparasitic C=9f spiceprefix=X}
-T {CB_N: as CB_P (side n)} 480 860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MN_RST l=0.4u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_RST: s_rst NMOS: W 1 um, L 0.4 um, as s_fl} 1560 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 600 2 0 {name=MP_RST l=0.3u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -103,12 +89,10 @@ C {lab_pin.sym} 200 -50 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 50 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 0 0 0 0 {name=l5 lab=inp}
 C {lab_wire.sym} 290 0 0 0 {name=w6 lab=lpp}
-C {lab_pin.sym} 420 130 1 0 {name=l7 lab=vss}
 C {lab_pin.sym} 1530 -90 0 1 {name=l8 lab=s_bp_b}
 C {lab_pin.sym} 1530 90 0 1 {name=l9 lab=s_bp}
 C {lab_pin.sym} 1530 -50 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 1530 50 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1100 130 1 0 {name=l12 lab=vss}
 C {lab_pin.sym} 1300 -150 3 0 {name=l13 lab=xp}
 C {lab_pin.sym} 1640 0 0 1 {name=l14 lab=xrefp}
 C {lab_pin.sym} 500 210 0 1 {name=l15 lab=s_fl_b}
@@ -122,12 +106,10 @@ C {lab_pin.sym} 200 750 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 200 850 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 0 800 0 0 {name=l24 lab=inn}
 C {lab_wire.sym} 290 800 0 0 {name=w25 lab=lpn}
-C {lab_pin.sym} 420 930 1 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1530 710 0 1 {name=l27 lab=s_bp_b}
 C {lab_pin.sym} 1530 890 0 1 {name=l28 lab=s_bp}
 C {lab_pin.sym} 1530 750 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1530 850 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 1100 930 1 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1300 650 3 0 {name=l32 lab=xn}
 C {lab_pin.sym} 1640 800 0 1 {name=l33 lab=xrefn}
 C {lab_pin.sym} 500 1010 0 1 {name=l34 lab=s_fl_b}
@@ -148,7 +130,6 @@ N 230 0 290 0 {lab=}
 N 290 0 350 0 {lab=}
 N 350 0 420 0 {lab=}
 N 420 0 880 0 {lab=}
-N 420 0 420 70 {lab=}
 N 1500 -50 1500 0 {lab=}
 N 1500 0 1500 50 {lab=}
 N 1560 -50 1560 0 {lab=}
@@ -156,7 +137,6 @@ N 1560 0 1560 50 {lab=}
 N 940 0 1100 0 {lab=}
 N 1100 0 1300 0 {lab=}
 N 1300 0 1500 0 {lab=}
-N 1100 0 1100 70 {lab=}
 N 1300 -150 1300 0 {lab=}
 N 1560 0 1640 0 {lab=}
 N 470 250 470 300 {lab=}
@@ -176,7 +156,6 @@ N 230 800 290 800 {lab=}
 N 290 800 350 800 {lab=}
 N 350 800 420 800 {lab=}
 N 420 800 880 800 {lab=}
-N 420 800 420 870 {lab=}
 N 1500 750 1500 800 {lab=}
 N 1500 800 1500 850 {lab=}
 N 1560 750 1560 800 {lab=}
@@ -184,7 +163,6 @@ N 1560 800 1560 850 {lab=}
 N 940 800 1100 800 {lab=}
 N 1100 800 1300 800 {lab=}
 N 1300 800 1500 800 {lab=}
-N 1100 800 1100 870 {lab=}
 N 1300 650 1300 800 {lab=}
 N 1560 800 1640 800 {lab=}
 N 470 1050 470 1100 {lab=}
