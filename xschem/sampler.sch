@@ -27,20 +27,22 @@ T {Track: s_in puts inp on the left plate (lp), s_bp holds the top plate x at it
 T {trk_e falls: s_bp opens first (the sampling instant). Hold: s_fl puts lp on the output, out_diff = in_diff.} -400 -400 0 0 0.25 0.25 {}
 T {s_X drives the NMOS gate of TG X, s_X_b its PMOS gate. Every TG sized at ss_cold over 0.43-0.77 V (DR4), s_in also for DR5.} -400 -375 0 0 0.25 0.25 {}
 T {L: NMOS 0.4 um, PMOS 0.3 um, where the reverse short-channel effect has lowered V_th (single-device L sweep, ss_cold). s_in: DR31 at ss_cold too.} -400 -350 0 0 0.25 0.25 {}
-T {Figures: signoff sim tg_ron (benches/tg_ron.sp) at tt, ss_cold, ff_hot, 2026-12-25, cx_ota = 25 fF estimate.} -400 -325 0 0 0.25 0.25 {}
+T {Figures: signoff sim signoff/railtrim.toml tg_ron --corner tt|ss_cold|ff_hot --samples 0 (benches/tg_ron.sp), 2026-12-26, schematic and extracted (layout/sampler.tcl); cx_ota = 25 fF estimate.} -400 -325 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 70 3 0 {name=MN_IN_P l=0.4u w=16.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_IN_P: s_in NMOS: L 0.4 um is past the knee of the reverse short-
 channel effect (R per square at ss_cold, 0.43 V: 82 kOhm at 0.13 um, 14
 kOhm at 0.4 um). W 16.8 um as 4 wide fingers of 4.2 um (DR31): R_on
 variation over 0.475-0.725 V at ss_cold 232 Ohm (limit 300; 2125 at
 2.4 um); 4.2 um fingers beat 1.2 um ones of the same W by 9% there
-(narrow-width V_th rise). Scratch tg_ron sweeps, 2026-12-26} -60 120 0 0 0.15 0.15 {}
+(narrow-width V_th rise; scratch tg_ron sweeps, 2026-12-26)} -60 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -70 1 0 {name=MP_IN_P l=0.3u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MP_IN_P: s_in PMOS: W 42 um (6 fingers of 7 um) = 2.5 Wn, L 0.3 um: at
 ss_cold the NMOS is the weak half at mid-rail, so the flattest R_on wants
-more NMOS than at tt (3.5); DR31: 232 / 62 / 10 Ohm variation at ss_cold
-/ tt / ff_hot (limit 300), R_on 0.58 kOhm worst. Cost: gate area 19.3
-um2 per side against 3.5 (5.5x) on s_in/s_in_b} 40 -200 0 0 0.15 0.15 {}
+more NMOS than at tt (3.5); DR31: 231.7 / 61.8 / 9.8 Ohm variation at
+ss_cold / tt / ff_hot (limit 300), R_on 0.583 kOhm worst (tg_ron, both
+views). Costs (scratch .ac, tt): s_in 185 fF and s_in_b 291 fF with both
+sides on, extracted (22 and 55 fF before); 34.5 fF on lp per side with
+s_in off (6.9 before)} 40 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1530 70 3 0 {name=MN_BP_P l=0.4u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_BP_P: s_bp NMOS: at 0.7 V it is off at ss_cold (V_GS 0.38 V) and
 helps at tt/ff; W 2 um, L 0.4 um: half the PMOS width (equal widths made
@@ -55,14 +57,17 @@ T {MN_FL_P: s_fl NMOS: W 1 um, L 0.4 um; half of s_in: this switch only
 sets a pole in the hold loop} 560 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 230 1 0 {name=MP_FL_P l=0.3u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MP_FL_P: s_fl PMOS: W 3.2 um (2 fingers), L 0.3 um: R_on 9.91 kOhm worst
-at ss_cold; pole 1/(2 pi R_on (C_x series Cs + C_par)) = 295 MHz at
-ss_cold against 35 MHz needed (5 beta GBW)} 560 200 0 0 0.15 0.15 {}
+at ss_cold; pole 1/(2 pi R_on (C_x series Cs + C_par)) = 124.7 MHz at
+ss_cold extracted (193.6 on the schematic: s_in's junctions and the
+buses on lp) against 35 MHz needed (5 beta GBW)} 560 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 910 0 1 0 {name=CS_P model=cap_cmim w=12.855e-6 l=12.855e-6 m=4 spiceprefix=X}
 T {CS_P: Cs: 4 units (m=4) of cap_cmim 12.855 um square, drawn in common
 centroid with CS_N's (layout/sampler.tcl): 4 x (1.5 fF/um2 x 165.25 um2 +
 40 aF/um x 51.42 um) = 999.7 fF by the model card at tt (one 25.765 um
 square: 999.9 fF). Top plate (c0) on x, bottom plate on the switched
-side} 760 -160 0 0 0.15 0.15 {}
+side. Extracted, tg_ron's cs_pf: 1.0082 / 1.1073 / 0.9091 pF at tt /
+ss_cold / ff_hot (7.6 fF of it x-to-lp wiring); the generator draws the
+unit 12.86 um on its 10 nm grid (LVS within 1%)} 760 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 870 3 0 {name=MN_IN_N l=0.4u w=16.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN_IN_N: as MN_IN_P (side n)} -60 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 730 1 0 {name=MP_IN_N l=0.3u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}

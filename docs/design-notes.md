@@ -1090,3 +1090,56 @@ point printed; each rerun gives the bench's onoise_total to 5 digits. (R3) `sign
    Every core row (dc_gain, settle, gain_err, boost_pm, cm_*, headroom_*, sfdr) would have to be rerun. The pair's
    1/f below 100 kHz, 90 uVrms, could go only with the OTA's offset sampled in track (an architecture change, not
    proposed here).
+
+## Issue 12: the check's cost, the held CM and the drawn sampler
+
+### The sampler drawn, s_in at the slow corner (issue 12, part 4; DR31)
+
+s_in at ss_cold (DR31). Failure: s_in (NMOS 2.4/0.4 um, PMOS 8.4/0.3 um) had an R_on variation of 2125 Ohm over
+0.475-0.725 V at ss_cold (limit 300; held at tt only). Cause: at 1.08 V and 0 C both devices sit near threshold at
+mid-rail, and the NMOS is the weak half there. Fix: NMOS 16.8 um as 4 fingers of 4.2 um (L 0.4), PMOS 42 um as 6
+fingers of 7 um (L 0.3), W_p/W_n 2.5 (3.5 before: the slow corner wants more NMOS); wide fingers beat 1.2 um ones of
+the same W by 9% at ss_cold (narrow-width V_th rise; scratch tg_ron sweeps). tg_in_ron_var now runs at every corner.
+- `signoff sim signoff/railtrim.toml tg_ron --corner C --samples 0`, 2026-12-26 (ss_cold / tt / ff_hot):
+  schematic: in_ron_var 231.74 / 61.83 / 9.77 Ohm, in_ron_kohm_max 0.583 / 0.240 / 0.154, in_tau 1.740 / 1.240 /
+  1.040 ns; extracted sampler: in_ron_var 231.75 / 61.83 / 9.78 Ohm, in_tau 1.753 / 1.250 / 1.049 ns (limit 49).
+- Costs (scratch .ac decks on the extracted sampler and on bare devices, tt, /work/runs/C/gatecap, 2026-12-26): the
+  clock load with both sides' s_in on is 185 fF on s_in and 291 fF on s_in_b (old size: 22 and 55 fF); 84 and 146
+  fF with the switches off. The left plate carries 34.5 fF of s_in (off) a side (6.9 fF before). The s_fl pole at
+  ss_cold falls from 295 MHz (old s_in, estimated plates) to 193.6 MHz (schematic) and 124.7 MHz (extracted),
+  against 35 MHz needed. The phase logic drives s_in with one sg13g2_nor2_1: phase_gap at tt with the new load is
+  below (function, one run).
+
+Cs as units: 4 units of cap_cmim 12.855 um a side (m=4; 999.7 fF at tt by the model card, one 25.765 um square
+999.9 fF). The generator draws 12.86 um on its 10 nm grid; LVS matches within its 1%.
+
+Layout (layout/sampler.tcl, shared paint procedures in layout/paint.tcl; core.tcl keeps its own). One row of 8 units,
+P N N P N P P N (both centroids at the row's centre); side p's TGs, buses and phase lines above, side n's mirrored
+below. Outwards from the row: the lp bus (Metal5, the bottom plates' tabs), the x bus (TopMetal1, the top plates'
+tabs), a grounded Metal5 shield over the substrate tie row, the TGs (inner terminal on one Metal3 comb dropping to its
+bus by Metal4), the vdd rail, the phase lines. A grounded Metal5 strip left of the row joins both shields; the phase
+lines' Metal4 verticals (side p to side n) run beyond it. s_rst's TG sits right of the row (outn comes up by Metal4
+beside the units). Instance names: XCS_P_0..3, XCS_N_0..3, XMN_/XMP_{IN,BP,FL}_{P,N}, XMN_RST, XMP_RST.
+- Failure: first DRC run, 280 M2.b (Metal2 space 0.21 um). Cause: the Metal2 that the script lays over each source
+  and drain stripe ran to 0.09 um of the channel's ends, as core.tcl's does; at L 0.3-0.4 um the generator's gate
+  contact Metal2 comes within 0.165 um of it (the core has no wide finger under L 0.5). Fix: the stripe's Metal2
+  stops 0.2 um short of each end. Then `signoff run signoff/sampler.toml`: PASS (DRC, LVS, pex, tg_in_tau at the
+  three corners on the extraction, the fault), 2026-12-26; area 8898.7 um2 (148.5 x 59.9 um).
+- Extraction (sampler.wiring_fF 329.9; the netlist of that run): x to vss 12.8 fF (xp) and 14.0 fF (xn), where the
+  schematic estimated CT = 3 fF (the TopMetal1 bus and tabs, about 95 um, and the shield beside them); lp to vss 14.6
+  and 14.4 fF (CB estimate 9 fF); x to lp 7.6 fF a side (in parallel with Cs); across the sides xp-xn 6.1 fF and
+  lpp-lpn 6.9 fF (the plates' edges where a P unit meets an N unit, 5 such edges, and the lp bus beside the other
+  side's plates); inp-lpp 11.3 fF (the s_in TG's interleaved source and drain stripes, Metal2/Metal3). x to the phase
+  lines: 0.40 fF (s_bp_b) and 0.24 fF (s_bp), the s_bp TG's own, and 0.025 fF or less to every other phase line.
+  The cross-side coupling was left: in hold it adds about 2 x 6 fF to x's differential load (beta 0.963 to 0.952
+  with the 25 fF OTA estimate), and a grounded strip between the units would turn it into as much to ground.
+- With the extraction in railtrim (`signoff sim signoff/railtrim.toml cm_loop --corner tt --samples 0`, extracted
+  core and sampler, 2026-12-26): cm_pm 71.28 deg, f_u,CM 1.795 MHz, p2_ratio 1.927, hold_gain_db 13.89, against
+  71.16, 1.80 MHz, 1.92 and 13.83 with the schematic sampler (issue 6 notes above): nothing moved much. tg_ron at
+  the three corners as above; tg_ron's fl_ceff_ff rises from 81.5 to 128.1 fF at tt (the buses and coupling above).
+- Planted fault (signoff/sampler.toml, layout_cs_three_units): side p's Cs drawn with 3 of its 4 units; caught by
+  LVS ("XCS_P is cap_cmim area=661 in the schematic and area=496.14 in the layout").
+- Costs: signoff/sampler.toml about 30 core-seconds in all (DRC 12 s, LVS and pex 2 s, tg_ron 4 s a corner, the
+  fault 2 s, one core). tg_ron in railtrim.toml: about 4 core-seconds a corner, schematic or extracted.
+- Not run here: function, gain, settle and the other whole-macro benches at ss_cold and ff_hot on the extracted
+  sampler (the lead's run); the sampler's PNG (tools/layout_png.py on main draws it; not this branch's file).
