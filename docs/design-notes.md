@@ -1107,8 +1107,13 @@ the same W by 9% at ss_cold (narrow-width V_th rise; scratch tg_ron sweeps). tg_
   clock load with both sides' s_in on is 185 fF on s_in and 291 fF on s_in_b (old size: 22 and 55 fF); 84 and 146
   fF with the switches off. The left plate carries 34.5 fF of s_in (off) a side (6.9 fF before). The s_fl pole at
   ss_cold falls from 295 MHz (old s_in, estimated plates) to 193.6 MHz (schematic) and 124.7 MHz (extracted),
-  against 35 MHz needed. The phase logic drives s_in with one sg13g2_nor2_1: phase_gap at tt with the new load is
-  below (function, one run).
+  against 35 MHz needed. The phase logic drives s_in with one sg13g2_nor2_1, and the larger load slows s_in's edges
+  between the logic's threshold (where the feedback releases s_fl) and the gap's 20% point: `signoff sim
+  signoff/railtrim.toml function --corner tt --samples 0` (schematic sampler, extracted core, 2026-12-26): phase_gap
+  1.536 ns (1.779 before, datasheet), its tt-process run at 0 C, 1.32 V 1.247 ns, function 0.111 mV; `... --corner
+  ff_hot` (extracted sampler and core): phase_gap 1.235 ns (1.502 before), phase_gap_ff_cold 1.066 ns (1.28 before;
+  limit 1), function 0.523 mV. Met, but ff at 0 C keeps 66 ps: a stronger s_in / s_in_b driver in the phase logic
+  would give the margin back (not this part's file). ss_cold not run.
 
 Cs as units: 4 units of cap_cmim 12.855 um a side (m=4; 999.7 fF at tt by the model card, one 25.765 um square
 999.9 fF). The generator draws 12.86 um on its 10 nm grid; LVS matches within its 1%.
