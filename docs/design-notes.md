@@ -1142,6 +1142,9 @@ beside the units). Instance names: XCS_P_0..3, XCS_N_0..3, XMN_/XMP_{IN,BP,FL}_{
   core and sampler, 2026-12-26): cm_pm 71.28 deg, f_u,CM 1.795 MHz, p2_ratio 1.927, hold_gain_db 13.89, against
   71.16, 1.80 MHz, 1.92 and 13.83 with the schematic sampler (issue 6 notes above): nothing moved much. tg_ron at
   the three corners as above; tg_ron's fl_ceff_ff rises from 81.5 to 128.1 fF at tt (the buses and coupling above).
+  `signoff sim signoff/railtrim.toml gain --corner tt --samples 0` (extracted core and sampler, 2026-12-26):
+  gain_err 0.0380% (0.0353 with the schematic sampler, datasheet), its tt-process run at 1.08 V, 85 C 0.1532%
+  (0.1477), offset_mv 0.018.
 - Planted fault (signoff/sampler.toml, layout_cs_three_units): side p's Cs drawn with 3 of its 4 units; caught by
   LVS ("XCS_P is cap_cmim area=661 in the schematic and area=496.14 in the layout").
 - Costs: signoff/sampler.toml about 30 core-seconds in all (DRC 12 s, LVS and pex 2 s, tg_ron 4 s a corner, the
