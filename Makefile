@@ -5,7 +5,8 @@
 #                 (make test checks that the committed one is not stale: make ratio-check)
 #   make gmid     the gm/ID sweeps of the kit's sg13_lv devices (build/gmid/)
 #   make corners  every row's bench at every corner through signoff sim (recorded in build/corners.log)
-#   make layout   the drawn core: build/layout/core.gds from layout/core.tcl (Magic, then EXTBlock over the rppd)
+#   make layout   the drawn blocks: build/layout/core.gds from layout/core.tcl (Magic, then EXTBlock over the rppd)
+#                 and build/layout/sampler.gds from layout/sampler.tcl (Magic)
 #   make layout-png  docs/<block>-layout.png of each drawn block from its GDS (KLayout, matplotlib; commit the result)
 #   make logic-tb    the phase logic's self-checking bench (Icarus, typ/slow/fast Liberty delays), in build/logic_tb
 #   make logic-reset the phase logic's reset test (Icarus, gate netlist from unknown inputs), in build/logic_reset
@@ -107,8 +108,9 @@ build/layout/sampler.gds: layout/sampler.tcl layout/paint.tcl
 	@grep -q "sampler.tcl: wrote" build/layout/sampler_magic.log || { grep -i "error" build/layout/sampler_magic.log; exit 1; }
 
 # Each drawn block's PNG (KLayout renders the GDS; matplotlib adds the scale bar and the matching groups).
-layout-png: build/layout/core.gds tools/layout_png.py
+layout-png: build/layout/core.gds build/layout/sampler.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py core build/layout/core.gds docs/core-layout.png
+	$(PYTHON) tools/layout_png.py sampler build/layout/sampler.gds docs/sampler-layout.png
 
 # The datasheet from a signoff run (CI's, or `make test`'s): BUILD holds railtrim/ and core/ as signoff run leaves them.
 BUILD ?= build/signoff
