@@ -6,8 +6,8 @@
 * 0 and full scale (0.3 V differential input, +-0.15 V per side), each at vocm = 0.58, 0.60 and 0.62 V.
 * cmerr_mv per case as cm_track's, for reference. Also printed, per case, for the ratios that set the held CM (DR21, DR23):
 *   vds_m8_mv, vds_split_mv  V_DS of the control device M8 (cmfb, node d8) and of the split tail (the tail node) at
-*                            960 ns; ratio_split_m8 = I(M10 + M11) / I(M8) there (4/3 by design: the split
-*                            tail's 16 fingers against M8's 12, issue 12; ratio_err_pct its error); rs_err_mv = the replica's V_S (bias, node rs) minus the core's tail node at
+*                            960 ns; ratio_split_m8 = I(M10 + M11) / I(M8) there (2 by design; ratio_err_pct its
+*                            error); rs_err_mv = the replica's V_S (bias, node rs) minus the core's tail node at
 *                            480 ns, in track, where x sits at vicm as the replica's input does (within 5 mV).
 * Summary: vds_err_mv, ratio_err_pct and rs_err_mv = the worst over the cases.
 .include spice/railtrim.spice
@@ -48,7 +48,7 @@ foreach v 0 0.3
     let vds_split_mv = 1000*vtl
     let vds_diff_mv = 1000*abs(vd8 - vtl)
     let ratio_split_m8 = (im10 + im11)/im8
-    let ratio_err = 100*abs(ratio_split_m8*12/16 - 1)
+    let ratio_err = 100*abs(ratio_split_m8/2 - 1)
     let rs_err = 1000*(vrs - vtt)
     print cmerr_mv vds_m8_mv vds_split_mv ratio_split_m8 rs_err
   end

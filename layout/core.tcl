@@ -44,8 +44,8 @@ array set dev {
     M7  {pmos 12   4    8}
     M8  {pmos 12   4    8}
     M9  {nmos 16   8    16}
-    M10 {nmos 8    5    8}
-    M11 {nmos 8    5    8}
+    M10 {nmos 8    4    8}
+    M11 {nmos 8    4    8}
     M12 {nmos 1    2    1}
     M13 {nmos 1    8    1}
     M14 {pmos 0.75 4    1}
@@ -60,25 +60,25 @@ array set dev {
     M23 {nmos 1    1    1}
     cM5  {pmos 2    4    2}
     cM6  {pmos 2    4    2}
-    cM7  {pmos 6    4    6}
-    cM1a {nmos 2.8  2.8  2}
-    cM1b {nmos 2.8  2.8  2}
-    cM2a {nmos 2.8  2.8  2}
-    cM2b {nmos 2.8  2.8  2}
-    cM3a {nmos 0.7  22.4 1}
-    cM3b {nmos 0.7  22.4 1}
-    cM4a {nmos 0.7  22.4 1}
-    cM4b {nmos 0.7  22.4 1}
+    cM7  {pmos 4    4    4}
+    cM1a {nmos 2    2    2}
+    cM1b {nmos 2    2    2}
+    cM2a {nmos 2    2    2}
+    cM2b {nmos 2    2    2}
+    cM3a {nmos 0.5  16   1}
+    cM3b {nmos 0.5  16   1}
+    cM4a {nmos 0.5  16   1}
+    cM4b {nmos 0.5  16   1}
     cMLR  {pmos 4.5  4   3}
     cMLR2 {pmos 4.5  4   3}
     cMLR3 {pmos 4.5  4   3}
     cMLRC {pmos 1.5  0.5 1}
-    cMEP  {nmos 2.8  2.8 2}
-    cMEG  {nmos 1.4  22.4 2}
-    cMEG2 {nmos 1.4  22.4 2}
-    cM8   {nmos 12   5   12}
-    cMC8  {nmos 0.6  0.2 1}
-    cMC8B {nmos 24   0.5 12}
+    cMEP  {nmos 2    2   2}
+    cMEG  {nmos 1    16  2}
+    cMEG2 {nmos 1    16  2}
+    cM8   {nmos 8    4   8}
+    cMC8  {nmos 0.4  0.2 1}
+    cMC8B {nmos 16   0.5 8}
     cMSF  {nmos 0.5  4   1}
     cMSB  {nmos 1    2   1}
 }

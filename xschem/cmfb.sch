@@ -29,18 +29,16 @@ each pair see the same V_DS
 || op (tt, ota_ac DC state with the bias cell at the nominal code;
 scratch operating-point run of the ota_ac deck, 2026-12-25): ID 1.07
 uA, gm/ID 8.6, gm/gds 298, |V_DS| 0.551 V, |V_DS,sat| 0.207 V} 900 -900 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -480 -800 0 1 {name=M7 l=4u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M7: PMOS mirror of M5, 3:1 (6 fingers of M5's): 6u = 3.2 uA
-into the control stack: M8's g_m x 1.5 lifts the ctl pole so that M8 and
-the split tail can take L 5 (issue 12 attempt, design notes M2/M3: signoff sim cm_fs --samples 40, tt, 2026-12-26; the op figures below are of the earlier size); was 2:1 (DR22: M8 at about 2 uA; 2:1 rather
+C {sg13g2_pr/sg13_lv_pmos.sym} -480 -800 0 1 {name=M7 l=4u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M7: PMOS mirror of M5, 2:1 (4 fingers of M5's): 4u = 2.1 uA
+into the control stack (DR22: M8 at about 2 uA; 2:1 rather
 than 1:1 keeps the CMFB inside its 5 uA budget)
 || op (tt, ota_ac DC state with the bias cell at the nominal
 code; scratch operating-point run of the ota_ac deck,
 2026-12-25): ID 2.14 uA, gm/ID 8.6, gm/gds 283, |V_DS| 0.531
 V, |V_DS,sat| 0.207 V} -420 -900 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1a l=2.8u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1a: pair 1, output side (gate outp): 2 x 1.4 um, L 2.8: twice the
-area at the W/L (and so the V_GS) of 2 x 1 x 2 um (issue 12 attempt, design notes M2/M3: signoff sim cm_fs --samples 40, tt, 2026-12-26; the op figures below are of the earlier size)
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1a: pair 1, output side (gate outp): 2 x 1 um, L 2
 (long L: low offset, weak inversion; each pair device
 gives 0.95 mV of cm_track_mc per sigma of its V_T,
 scratch .op sensitivity, tt, 2026-12-25; 4 fingers
@@ -50,19 +48,19 @@ raised G_cm and f_u,CM and took p2_ratio from 2.23 to
 nominal code; scratch operating-point run of the ota_ac
 deck, 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 30,
 |V_DS| 0.341 V, |V_DS,sat| 0.120 V} 100 -480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=M1b l=2.8u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=M1b l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1b: pair 1, reference side (gate vocm): as M1a
 || op (tt, ota_ac DC state with the bias cell at the
 nominal code; scratch operating-point run of the ota_ac
 deck, 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 30,
 |V_DS| 0.341 V, |V_DS,sat| 0.120 V} 600 -480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M2a l=2.8u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M2a l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M2a: pair 2, output side (gate outn): as M1a
 || op (tt, ota_ac DC state with the bias cell at the
 nominal code; scratch operating-point run of the ota_ac
 deck, 2026-12-25): ID 0.54 uA, gm/ID 21.6, gm/gds 30,
 |V_DS| 0.341 V, |V_DS,sat| 0.120 V} 1700 -480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=M2b l=2.8u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=M2b l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M2b: pair 2, reference side (gate vocm): as M1a
 || op (tt, ota_ac DC state with the bias cell at the
 nominal code; scratch operating-point run of the ota_ac
@@ -76,9 +74,9 @@ at tt (300 kOhm gave 16 uS) while each pair stays
 linear over +-0.15 V (cm_loop lf_drop_db)} 60 -160 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1350 -220 0 0 {name=R2 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=15 m=1}
 T {R2: degeneration of pair 2: as R1} 1160 -160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M3a l=22.4u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M3a: half-tail of pair 1 (u), gate vbl: 0.7 x 22.4
-um: twice the area of 0.5 x 16 at its W/L (issue 12 attempt, design notes M2/M3: signoff sim cm_fs --samples 40, tt, 2026-12-26; the op figures below are of the earlier size);, strong inversion (gm/ID about 8): its V_GS
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M3a l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3a: half-tail of pair 1 (u), gate vbl: 0.5 x 16
+um, strong inversion (gm/ID about 8): its V_GS
 exceeds V_S of the pair by 0.1 V or more at every
 corner, so that its reference MEG can sit at the
 same V_DS (below)
@@ -86,19 +84,19 @@ same V_DS (below)
 nominal code; scratch operating-point run of the
 ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0,
 gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.285 V} 100 20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=M3b l=22.4u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=M3b l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M3b: half-tail, as M3a
 || op (tt, ota_ac DC state with the bias cell at the
 nominal code; scratch operating-point run of the
 ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0,
 gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.285 V} 600 20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -50 0 0 {name=M4a l=22.4u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -50 0 0 {name=M4a l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M4a: half-tail, as M3a
 || op (tt, ota_ac DC state with the bias cell at the
 nominal code; scratch operating-point run of the
 ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 6.0,
 gm/gds 25, |V_DS| 0.308 V, |V_DS,sat| 0.285 V} 1700 20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -50 0 0 {name=M4b l=22.4u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -50 0 0 {name=M4b l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M4b: half-tail, as M3a
 || op (tt, ota_ac DC state with the bias cell at the
 nominal code; scratch operating-point run of the
@@ -129,14 +127,14 @@ T {MLRC: one finger of the OTA's PMOS cascode (gate vbcp): MLR works at the load
 || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point
 run of the ota_ac deck, 2026-12-25): ID 0.54 uA, gm/ID 20.5, gm/gds 135, |V_DS| 0.456 V,
 |V_DS,sat| 0.123 V} 2340 -580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -300 0 0 {name=MEP l=2.8u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MEP: copy of one CMFB pair device at its current (u on 2 fingers; 2 x 1.4 x 2.8 um as the pairs, issue 12), gate vocm: e = vocm -
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -300 0 0 {name=MEP l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MEP: copy of one CMFB pair device at its current (u on 2 fingers), gate vocm: e = vocm -
 V_GS(pair) = the half-tails' V_DS at balance, at every corner and vocm (cascode of MEG)
 || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point
 run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 21.6, gm/gds 26, |V_DS| 0.211 V,
 |V_DS,sat| 0.121 V} 2340 -330 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -150 0 0 {name=MEG l=22.4u w=1.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MEG, MEG2: a stack of two, each 2 fingers of a half-tail (0.7 x 22.4 um since issue 12, was 0.5 x 16 um, gate vbl, common
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -150 0 0 {name=MEG l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MEG, MEG2: a stack of two, each 2 fingers of a half-tail (0.5 x 16 um, gate vbl, common
 bulk vss): 4 fingers, 32 um2, at one half-tail's W/L. Issue 6 cm part 2: the single finger
 gave 1.6 mV of cm_track_mc per sigma of its V_T (scratch .op sensitivity, hold, tt,
 2026-12-25); the op figures beside it are from the single finger. Half-tail reference: one
@@ -146,11 +144,11 @@ runs 2026-12-25)
 || op (tt, ota_ac DC state with the bias cell at the nominal code; scratch operating-point
 run of the ota_ac deck, 2026-12-25): ID 0.53 uA, gm/ID 6.0, gm/gds 23, |V_DS| 0.304 V,
 |V_DS,sat| 0.285 V} 2340 -180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MEG2 l=22.4u w=1.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 -50 0 0 {name=M8 l=5u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M8: control device: 12 fingers of the split tail's 1 x 5
-um (M10 + M11 have 16): split-to-M8 ratio 4/3 at 6u = 3.2
-uA, 60 um2: L 5 (was 4) with 1.5 times the current (issue 12 attempt, design notes M2/M3: signoff sim cm_fs --samples 40, tt, 2026-12-26; the op figures below are of the earlier size); L 6 left p2_ratio_fit 1.85 at ss_cold on the extraction. Its drain d8 is held at the tail
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MEG2 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 -50 0 0 {name=M8 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M8: control device: 8 fingers of the split tail's 1 x 4
+um (M10 + M11 have 16): split-to-M8 ratio 2 at 4u = 2.1
+uA (DR22); 32 um2. Its drain d8 is held at the tail
 node's voltage by MC8 and MC8B, so that M8 and the
 split tail see the same V_DS in track and in hold
 (DR21)
@@ -158,18 +156,18 @@ split tail see the same V_DS in track and in hold
 nominal code; scratch operating-point run of the ota_ac
 deck, 2026-12-25): ID 2.14 uA, gm/ID 17.8, gm/gds 34,
 |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -420 -80 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 -250 0 0 {name=MC8 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MC8: copy of the OTA input device at its current density
-(one finger 0.6 um wide at 6u = 1.5 of M1's 0.4 um fingers at 4u), gate xp: d8 = x -
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 -250 0 0 {name=MC8 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MC8: copy of the OTA input device at its current per
+finger (one finger at 4u, as M1's), gate xp: d8 = x -
 V_GS(in) = the tail node V_S, in track and hold (x
 differs from its CM by the OTA's input only)
 || op (tt, ota_ac DC state with the bias cell at the
 nominal code; scratch operating-point run of the ota_ac
 deck, 2026-12-25): ID 2.14 uA, gm/ID 14.3, gm/gds 10,
 |V_DS| 0.172 V, |V_DS,sat| 0.153 V} -420 -280 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 -450 0 0 {name=MC8B l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 -450 0 0 {name=MC8B l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MC8B: copy of the OTA's NMOS cascode at its current per
-finger (12 fingers at 0.5u, with M8's 6u), gate vbcn: c8 = vbcn -
+finger (8 fingers at 0.5u), gate vbcn: c8 = vbcn -
 V_GS(cascode) = dref, so MC8 sees the input device's
 V_DS (its DIBL moved d8 by 22 mV without it: scratch op
 run, ss_cold, 2026-12-25)
@@ -201,9 +199,9 @@ scratch ac runs, tt/ss_cold/ff_hot,
 2026-12-25)} -840 -380 0 0 0.18 0.18 {}
 T {cmfb: two degenerated long-L NMOS pairs (outp vs vocm, outn vs vocm), PMOS diode loads, one mirror into the control stack (DR1, DR2, DR20-DR22)} -1800 -1500 0 0 0.22 0.22 {}
 T {Sign: output CM up -> output-side current (M1a + M2a, diode M5) up -> M7 current up -> k and ctl_o up -> split tail current up -> output CM down.} -1800 -1460 0 0 0.22 0.22 {}
-T {Held CM = ratio accuracy (DR20): the balance needs I_split = 2 I_load - I_M9 = I_M9 (vbp from the replica); M8 delivers I_split = (4/3) I_M8 = (4/3) 2 (M7/M5) I_hs = 8 I_hs and I_hs = I_load / 8 (MLR):} -1800 -1420 0 0 0.22 0.22 {}
+T {Held CM = ratio accuracy (DR20): the balance needs I_split = 2 I_load - I_M9 = I_M9 (vbp from the replica); M8 delivers I_split = 2 I_M8 = 4 (M7/M5) I_hs and I_hs = I_load / 8 (MLR):} -1800 -1420 0 0 0.22 0.22 {}
 T {each ratio is a copy at the same current density and V_DS: split tail vs M8 (d8 = V_S through MC8, MC8B), M7 vs M5, half tails vs MEG (e = V_S of the pairs through MEP).} -1800 -1380 0 0 0.22 0.22 {}
-T {Budget: 4 half-tails x u + reference u + M8 6u + follower u = 12u = 6.4 uA at tt.} -1800 -1340 0 0 0.22 0.22 {}
+T {Budget: 4 half-tails x u + reference u + M8 4u + follower u = 10u = 5.3 uA at tt.} -1800 -1340 0 0 0.22 0.22 {}
 T {Poles of the CM loop besides the dominant output pole: do (M5 diode) and the control stack (ctl_o, closed through MSF and CC); cm_loop prints the least.} -1800 -1300 0 0 0.22 0.22 {}
 C {lab_wire.sym} 20 -560 0 0 {name=w1 lab=do}
 C {lab_wire.sym} 820 -500 0 0 {name=w2 lab=dr}

@@ -117,12 +117,11 @@ cm_track deck with the bias cell at the nominal code; scratch
 operating-point run on the schematic, issue 6 session 3,
 2026-12-25): ID 4.26 uA, gm/ID 14.3, gm/gds 38, |V_DS| 0.200 V,
 |V_DS,sat| 0.150 V} 369 400 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M10 l=5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M10 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 300 0 0 {name=l38 lab=ctl_i}
 C {lab_pin.sym} 220 360 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 260 300 0 1 {name=l40 lab=vss}
-T {M10 split tail: W/2 of M9 (8 x 1 um, L 5 with M8 in cmfb at 3/4 of its current, issue 12 attempt,
-design notes M3; was L 4: its gate area and M8's
+T {M10 split tail: W/2 of M9 (8 x 1 um, L 4: its gate area and M8's
 load the ctl node, the CM loop's second pole; at L 8 the least
 CM phase margin fell to 50.7 deg at tt and 41.0 deg at ff_hot,
 signoff sim cm_loop, schematic, 2026-12-25), gate ctl_i; the CM
@@ -132,7 +131,7 @@ device M8 (cmfb) has 8 fingers of the same 1 x 4 um || op (tt,
 ota_ac DC state with the bias cell at the nominal code; scratch
 operating-point run of the ota_ac deck, 2026-12-25): ID 2.14 uA,
 gm/ID 17.8, gm/gds 34, |V_DS| 0.202 V, |V_DS,sat| 0.132 V} -280 400 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 1 {name=M11 l=5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 1 {name=M11 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 300 0 1 {name=l42 lab=ctl_i}
 C {lab_pin.sym} 940 360 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 900 300 0 0 {name=l44 lab=vss}
