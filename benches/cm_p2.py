@@ -176,6 +176,18 @@ def fit_folder(folder, cases):
     return 0
 
 
+def refused(text):
+    """True if the deck printed pm_deg = -180 (its refusal of a loop without the negative-feedback sign), in any of
+    ngspice's number formats (it prints -1.800000000e+02)."""
+    for m in re.finditer(r"(?m)^pm_deg\s*=\s*(\S+)\s*$", text):
+        try:
+            if float(m.group(1)) == -180.0:
+                return True
+        except ValueError:
+            pass
+    return False
+
+
 def main():
     args = sys.argv[1:]
     if len(args) == 2 and args[0] == "--fit":
@@ -202,7 +214,7 @@ def main():
     sys.stderr.write(run.stderr)
     if run.returncode != 0:
         return run.returncode
-    if re.search(r"(?m)^pm_deg\s*=\s*-180(\.0*)?\s*$", run.stdout):
+    if refused(run.stdout):
         print("cm_p2: the deck refused the loop (pm_deg = -180) and wrote no T: no second pole is fitted")
         return 0
     return fit_folder(folder, list(CASES))

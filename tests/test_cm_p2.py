@@ -66,3 +66,11 @@ def test_bad_file_fails(tmp_path):
         (tmp_path / f"cm_loop_t_{case}.txt").write_text("1 2 3\nnot a number\n")
     code, fig, out = run_fit(tmp_path)
     assert code == 1 and "cannot read" in out, out
+
+
+def test_refusal_in_ngspice_format():
+    # the planted wrong-sign fault: ngspice prints the refusal as -1.800000000e+02 (design notes, issue 12, P2)
+    assert cm_p2.refused("pm_deg = -1.800000000e+02\n")
+    assert cm_p2.refused("pm_deg = -180\n")
+    assert not cm_p2.refused("pm_deg = 7.116000000e+01\n")
+    assert not cm_p2.refused("pm_deg_t0 = -1.800000000e+02\n")
