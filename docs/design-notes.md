@@ -1173,9 +1173,11 @@ M4. **Next step: a CM trim of the CMFB's reference.** The spread is nearly one n
     - a voltage step of the reference (vocm as the reference pairs M1b, M2b see it, e.g. taps of a string about vocm):
       left at zero output cm0 - cmfs, sigma 1.30 mV, worst 3.62 mV (mean -1.20: the systematic difference);
     - a ratio step (a current that scales with V_d as the error does, e.g. binary fingers beside the reference
-      half-tail MEG or in the MLR leg), if its step at full scale is 1.38 times its step at zero output (G_cm's
-      ratio; not measured on a built trim): left at zero output cm0 - cmfs / 1.38, sigma 0.69 mV, worst 2.29 mV; set
-      at zero output instead, cmfs - 1.38 cm0 at full scale: sigma 0.95 mV, worst 3.16 mV;
+      half-tail MEG or in the MLR leg): on the nominal part, MEG and MEG2 2% wider move the held CM by +3.39 mV at
+      zero output and +4.36 mV at full scale (x 1.29), the MLR stack 2% wider by -3.19 and -4.04 mV (x 1.26)
+      (cm_fs --corner tt --samples 0 --schematic on scratch copies, against -0.38 / +0.61 mV as built). With k = 1.26:
+      left at zero output cm0 - cmfs / k, sigma 0.59 mV, worst 2.28 mV; set at zero output instead, cmfs - k cm0 at
+      full scale: sigma 0.75 mV, worst 2.89 mV; about 1.7 mV of held CM per 1% of MEG's width;
     - range |mean| + 4 sigma at full scale = 1.7 + 4 x 5.47 = 23.6 mV: sign and 5 bits at <= 1 mV (+-31 mV); the step
       adds about 0.3 mV sigma of quantisation.
     Not shown here: a trimmed part over supply and temperature (the nominal part's cmfs_mv is 0.57 mV at tt and
