@@ -34,7 +34,9 @@
 *   p2_ratio        least (f_135 / f_u,CM) over the cases, f_135 the frequency (above 10 Hz in track, above 10 kHz in
 *                   hold) where the loop's phase has fallen 135 deg, 45 deg beyond its dominant pole: the loop's least
 *                   internal pole when the others lie well above it, and below that pole otherwise (a bound on the
-*                   safe side). p2_mhz_<case> prints it per case. DR22 asks >= 2.2 (aim 4).
+*                   safe side). p2_mhz_<case> prints it per case. DR22 asks >= 2.2 (aim 4). The pole itself (row
+*                   cm_p2_ratio, DR30) is fitted from the T that this deck writes (cm_loop_t_<case>.txt) by
+*                   benches/cm_p2.py, which runs this deck as railtrim.toml's cm_loop bench: p2_ratio_fit.
 *   g_cm0_us, g_cmf_us   G_cm = dI_split/dV_ocm (DR20) at zero and full-scale output: two more copies with the
 *                   outputs forced to vocm -/+ vod/2 by sources that carry an AC common-mode step, ctl_o joined to
 *                   ctl_i, x held at vicm; the change of the current that the forcing sources deliver is the split
