@@ -1164,8 +1164,10 @@ M3. **Attempt 3 (on top of attempt 2): the control mirror with more current, its
     (a factor 1.9 short), and pays for 13% (extraction, seed sets unpaired) to 22% (schematic, seed by seed) with the
     last 0.74 uA of idd (trim/mirror_ratio.json and the trim rows would follow), 17% of area, cm_track_lowv_hot's
     margin (1.9 mV left, as the pairs' area did in issue 6, S2 iii) and one schematic seed of 40 whose op failed (a
-    row with samples fails on one failed run). Not run on it: cm_track at ss_cold and ff_hot, gain, settle, function,
-    noise, headroom, the trim rows.
+    row with samples fails on one failed run). Then run on it (a copy of 1aa63b0; cm_track --corner ss_cold /
+    ff_hot): **cm_track fails at ss_cold** (its transient op failed, timestep too small), cm_track_lowv_hot 9.76 mV at
+    ss_cold (6.68 as built), cm_track 2.87 and cm_track_lowv_hot 6.44 mV at ff_hot (3.05, 5.04). Not run on it: gain,
+    settle, function, noise, headroom, the trim rows.
 M4. **Next step: a CM trim of the CMFB's reference.** The spread is nearly one number per part: over `make mc`'s 40
     seeds the held CM at zero output and at full scale (vocm 0.6 V) correlate 0.991, cmfs about 1.24 cm0 (G_cm 22.6 /
     16.4 uS predicts 1.38), sigma 4.36 and 5.47 mV (cm_fs --samples 40, as built, 1,473 core-seconds). So a code set
@@ -1182,5 +1184,5 @@ M4. **Next step: a CM trim of the CMFB's reference.** The spread is nearly one n
       adds about 0.3 mV sigma of quantisation.
     Not shown here: a trimmed part over supply and temperature (the nominal part's cmfs_mv is 0.57 mV at tt and
     5.14 mV at 1.08 V, 85 C: cm_track --corner tt --samples 2), the trim devices' own mismatch, the tester procedure
-    and its refusals. Not run in this part: cm_track over 40 seeds (`make mc` is the lead's), cm_track at ss_cold and
-    ff_hot on attempt 3, and every other row on the attempts (M3 lists them).
+    and its refusals. Not run in this part: cm_track over 40 seeds (`make mc` is the lead's) and the rows that M3
+    lists on the attempts.
