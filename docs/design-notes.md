@@ -1160,7 +1160,7 @@ M3. **Attempt 3 (on top of attempt 2): the control mirror with more current, its
     is the control stack's complex pair at ff_hot, in track (5.26 MHz; a real pole at 2.07 MHz with the CC zero at
     1.73 MHz is a doublet). At L 5 on the extraction, tt: idd 29.26 uA (28.19 as built; limit
     30), cm_track 2.79 mV (2.47), cm_track_lowv_hot 8.06 mV (5.79), hold_gain_db 14.48 (13.83).
-    **Not kept** (commit 1aa63b0, reverted in 1e5703f, so that the lead can take it): it reaches 4.78 mV, not 2.5
+    **Not kept** (commit 1aa63b0, reverted in 1e5703f; the record of its sizes): it reaches 4.78 mV, not 2.5
     (a factor 1.9 short), and pays for 13% (extraction, seed sets unpaired) to 22% (schematic, seed by seed) with the
     last 0.74 uA of idd (trim/mirror_ratio.json and the trim rows would follow), 17% of area, cm_track_lowv_hot's
     margin (1.9 mV left, as the pairs' area did in issue 6, S2 iii) and one schematic seed of 40 whose op failed (a
