@@ -5,17 +5,25 @@
 //   s_bp         = trk & trk_e & fl_idle
 //   s_in = s_rst = (trk | trk_e | bp_busy) & fl_idle
 //   s_fl         = hld & !(trk | trk_e) & in_idle
-// with in_idle = !s_in_fb_d & s_in_b_fb_d, fl_idle = !s_fl_fb_d & s_fl_b_fb_d, bp_busy = s_bp_fb | !s_bp_b_fb.
+// with in_idle = !s_in_fb & s_in_b_fb and fl_idle = !s_fl_fb & s_fl_b_fb, each delayed (below), and
+// bp_busy = s_bp_fb | !s_bp_b_fb.
 // The top level ties each s_X_fb / s_X_b_fb input to the driven gate net, after the drivers and the gate wires, so a
 // phase waits for BOTH gates of the switch it follows: the hold waits for s_in (and s_rst) to open, the track for
 // s_fl to open, and s_in for s_bp (the sampling instant) to open, whatever the skew or overlap of trk, trk_e and hld.
 //
-// Non-overlap margin (DR15): each of the four feedback inputs of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb,
-// s_fl_fb, s_fl_b_fb) passes through NDLY kit delay cells (sg13g2_dlygate4sd3_1, the kit's slowest delay gate: 0.24 ns
-// at light load in the fast Liberty, 1.32 V and -40 C; 0.26 ns per cell measured at ff, 0 C) before the logic reads
-// it, so the next switch starts to turn on at least 1 ns after the last gate of the previous one has turned off, in
-// the logic's fastest case (ff, 0 C, 1.32 V): 1.29 ns there with NDLY = 5 (function's gap_ns, measured at the TG
-// gates, both gates at 10% of the supply; signoff sim function, 2026-12-25).
+// Non-overlap margin (DR15): for each switch of the s_in <-> s_fl handover, one kit gate (a nor2b) first takes the
+// AND of its two fed-back gates, "both gates off" (in_idle0 = !s_in_fb & s_in_b_fb; fl_idle0 likewise), and that one
+// signal passes through a chain of NDLY kit delay cells (sg13g2_dlygate4sd3_1, the kit's slowest delay gate: 0.24 ns
+// at light load in the fast Liberty, 1.32 V and -40 C; 0.26 ns per cell measured at ff, 0 C) before the output gates
+// read it, so the next switch starts to turn on at least 1 ns after the last gate of the previous one has turned off,
+// in the logic's fastest case (ff, 0 C, 1.32 V). Until issue 12 each of the four feedback inputs had its own chain
+// of 5 cells, 20 in all, before the busy/idle gates: the delay per handover is the same (the AND gate moved from the
+// chain's end to its start) with half the cells, and the twenty cells were about two thirds of every whole-macro
+// transient's cost in the simulator (DR28; design notes, issue 12, part 1, for the costs before and after).
+// The chain's end gives both polarities: idle as it leaves the last delay cell (read by the NAND of the PMOS gate)
+// and busy through one inverter (read by the NOR of the NMOS gate). At a turn-on the PMOS gate therefore starts one
+// inverter delay before the NMOS gate; the old busy/idle gates had the same one-inverter skew the other way round
+// (nor2b/nand2b invert one input inside the cell), so the s_X / s_X_b pairs still switch within a gate delay.
 // The s_bp feedback has no delay cells: it orders s_in after s_bp (bottom-plate sampling), a handover that the
 // standard clock already spaces by 10 ns; it needs order, not a non-overlap margin.
 //
@@ -25,9 +33,9 @@
 // one gate level each. Yosys reads the cells as black boxes from the kit's Liberty; the gate netlist, the logic bench
 // and the flow all hold the same cells and delays.
 //
-// Gate structure: a first level of inverters and busy/idle/act gates on the inputs, then each of the eight outputs
-// from ONE inverting gate fed by the inputs and that first level (a NOR for the NMOS gate, the dual NAND for the PMOS
-// gate). A complement is never made by inverting its true output, so s_X and s_X_b switch together.
+// Gate structure: a first level of inverters and idle/act gates on the inputs (the idle gates through their delay
+// chains, the busy inverters after them), then each of the eight outputs from ONE inverting gate fed by the inputs
+// and those signals (a NOR for the NMOS gate, the dual NAND for the PMOS gate). A complement is never made by inverting its true output, so s_X and s_X_b switch together.
 // Combinational: no state.
 module phase_logic (
   input  logic trk,        // track
@@ -49,36 +57,36 @@ module phase_logic (
   output logic s_rst_b
 );
 
-  localparam int NDLY = 5;  // delay cells per feedback input of the s_in <-> s_fl handover (4 gave 1.03 ns at ff, 0 C)
+  localparam int NDLY = 5;  // delay cells per switch chain (see the header: the gap at ff, 0 C, 1.32 V)
 
-  // ---- delay chains on the handover's feedback (kit cells, kept)
-  logic [NDLY:0] in_c, in_b_c, fl_c, fl_b_c;
-  assign in_c[0]   = s_in_fb;
-  assign in_b_c[0] = s_in_b_fb;
-  assign fl_c[0]   = s_fl_fb;
-  assign fl_b_c[0] = s_fl_b_fb;
-  for (genvar k = 0; k < NDLY; k++) begin : g_dly
-    (* keep *) sg13g2_dlygate4sd3_1 u_in   (.X(in_c[k+1]),   .A(in_c[k]));
-    (* keep *) sg13g2_dlygate4sd3_1 u_in_b (.X(in_b_c[k+1]), .A(in_b_c[k]));
-    (* keep *) sg13g2_dlygate4sd3_1 u_fl   (.X(fl_c[k+1]),   .A(fl_c[k]));
-    (* keep *) sg13g2_dlygate4sd3_1 u_fl_b (.X(fl_b_c[k+1]), .A(fl_b_c[k]));
-  end
-
-  // ---- first level (kit cells): inverters, and each handover switch's busy / idle from its two delayed gates
-  logic trk_n, trk_e_n, hld_n, bp_n, bp_b_n, in_busy, in_idle, fl_busy, fl_idle, act, act_n;
+  // ---- first level (kit cells): inverters, and each handover switch's idle from its two fed-back gates
+  logic trk_n, trk_e_n, hld_n, bp_n, bp_b_n, in_idle0, fl_idle0, act, act_n;
   (* keep *) sg13g2_inv_1    u_trk_n   (.Y(trk_n),   .A(trk));
   (* keep *) sg13g2_inv_1    u_trk_e_n (.Y(trk_e_n), .A(trk_e));
   (* keep *) sg13g2_inv_1    u_hld_n   (.Y(hld_n),   .A(hld));
   (* keep *) sg13g2_inv_1    u_bp_n    (.Y(bp_n),    .A(s_bp_fb));
   (* keep *) sg13g2_inv_1    u_bp_b_n  (.Y(bp_b_n),  .A(s_bp_b_fb));
-  // in_busy = s_in_d | !s_in_b_d (either gate on); in_idle = !s_in_d & s_in_b_d (both off); fl_* likewise
-  (* keep *) sg13g2_nand2b_1 u_in_busy (.Y(in_busy), .A_N(in_c[NDLY]), .B(in_b_c[NDLY]));
-  (* keep *) sg13g2_nor2b_1  u_in_idle (.Y(in_idle), .A(in_c[NDLY]),   .B_N(in_b_c[NDLY]));
-  (* keep *) sg13g2_nand2b_1 u_fl_busy (.Y(fl_busy), .A_N(fl_c[NDLY]), .B(fl_b_c[NDLY]));
-  (* keep *) sg13g2_nor2b_1  u_fl_idle (.Y(fl_idle), .A(fl_c[NDLY]),   .B_N(fl_b_c[NDLY]));
+  // in_idle0 = !s_in_fb & s_in_b_fb (both gates of s_in off, undelayed); fl_idle0 likewise
+  (* keep *) sg13g2_nor2b_1  u_in_idle0 (.Y(in_idle0), .A(s_in_fb), .B_N(s_in_b_fb));
+  (* keep *) sg13g2_nor2b_1  u_fl_idle0 (.Y(fl_idle0), .A(s_fl_fb), .B_N(s_fl_b_fb));
   // act = trk | trk_e | bp_busy (a track request, or s_bp not yet open: either gate); act_n its complement
   (* keep *) sg13g2_nor4_1   u_act_n   (.Y(act_n), .A(trk),   .B(trk_e),   .C(s_bp_fb), .D(bp_b_n));
   (* keep *) sg13g2_nand4_1  u_act     (.Y(act),   .A(trk_n), .B(trk_e_n), .C(bp_n),    .D(s_bp_b_fb));
+
+  // ---- one delay chain per handover switch, after its idle gate (kit cells, kept)
+  logic [NDLY:0] in_c, fl_c;
+  assign in_c[0] = in_idle0;
+  assign fl_c[0] = fl_idle0;
+  for (genvar k = 0; k < NDLY; k++) begin : g_dly
+    (* keep *) sg13g2_dlygate4sd3_1 u_in (.X(in_c[k+1]), .A(in_c[k]));
+    (* keep *) sg13g2_dlygate4sd3_1 u_fl (.X(fl_c[k+1]), .A(fl_c[k]));
+  end
+  // the delayed idle in both polarities: idle as the chain leaves it, busy one inverter after it
+  logic in_idle, in_busy, fl_idle, fl_busy;
+  assign in_idle = in_c[NDLY];
+  assign fl_idle = fl_c[NDLY];
+  (* keep *) sg13g2_inv_1    u_in_busy (.Y(in_busy), .A(in_c[NDLY]));
+  (* keep *) sg13g2_inv_1    u_fl_busy (.Y(fl_busy), .A(fl_c[NDLY]));
 
   // ---- outputs, one inverting gate each
   // s_bp = trk & trk_e & fl_idle

@@ -248,24 +248,43 @@ def test_logic_equations_and_structure(phase_logic, kit):
 
 
 def test_handover_feedback_through_delay_cells(phase_logic, kit):
-    """DR15: each feedback input of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb, s_fl_fb, s_fl_b_fb) reaches the
-    logic only through a chain of at least 5 kit delay cells (sg13g2_dlygate4sd*), and no other cell reads it."""
+    """DR15: every path from a feedback input of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb, s_fl_fb, s_fl_b_fb)
+    to a switch output passes through at least 5 kit delay cells (sg13g2_dlygate4sd*), and a delay chain has no tap
+    (a delay cell's output that feeds the next delay cell feeds nothing else). Since issue 12 the logic takes each switch's two fed-back
+    gates into one idle gate first and delays that (one chain per switch); the check holds for any such form."""
     find, drivers, pins_of = nets_and_drivers(phase_logic, kit)
     _, cells, _ = kit
     readers = {}
     for name, (cell, pins) in pins_of.items():
         for p, n in pins.items():
             if cells[cell].get(p, (None,))[0] == "input":
-                readers.setdefault(find(n), []).append((name, cell, pins))
+                readers.setdefault(find(n), []).append(name)
+
+    def outputs_of(name):
+        cell, pins = pins_of[name]
+        return [find(n) for p, n in pins.items() if cells[cell].get(p, (None,))[0] == "output"]
+
+    is_dly = {name: cell.startswith("sg13g2_dlygate4sd") for name, (cell, _) in pins_of.items()}
+    switch_nets = {find(n) for n in TG_NETS}
+    for name in pins_of:
+        if is_dly[name]:
+            (out,) = outputs_of(name)
+            rd = readers.get(out, [])
+            assert len(rd) == 1 or not any(is_dly[r] for r in rd), f"{name}: its output is read by {rd} (a tap)"
     for start in ("s_in_fb", "s_in_b_fb", "s_fl_fb", "s_fl_b_fb"):
-        net, depth = find(start), 0
-        while True:
-            rd = readers.get(net, [])
-            assert rd, f"{start}: nothing reads it after {depth} delay cells"
-            dly = [r for r in rd if r[1].startswith("sg13g2_dlygate4sd")]
-            if not dly:
-                break
-            assert len(rd) == 1, f"{start}: after {depth} delay cells, read by {[r[0] for r in rd]} (a tap)"
-            depth += 1
-            net = find(dly[0][2]["X"])
-        assert depth >= 5, f"{start}: {depth} delay cells before {[r[0] for r in rd]}"
+        # least delay cells to reach each net from start (0-1 breadth-first search over the cells)
+        best = {find(start): 0}
+        todo = [find(start)]
+        while todo:
+            todo.sort(key=lambda n: best[n])
+            net = todo.pop(0)
+            for name in readers.get(net, []):
+                for out in outputs_of(name):
+                    d = best[net] + (1 if is_dly[name] else 0)
+                    if d < best.get(out, 1 << 30):
+                        best[out] = d
+                        todo.append(out)
+        reached = {n: d for n, d in best.items() if n in switch_nets}
+        assert reached, f"{start}: reaches no switch output"
+        least = min(reached.values())
+        assert least >= 5, f"{start}: a path to a switch output through only {least} delay cells"
