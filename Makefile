@@ -66,7 +66,14 @@ pytest: netlists logic
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists logic layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; rc=0; signoff run $$config || rc=$$?; \
+	  $(PYTHON) tools/schedule.py build/signoff/$$(basename $$config .toml); [ $$rc = 0 ] || exit $$rc; done
+
+# The schedule (DR28): each bench's runs, the faults' reruns, DRC, LVS and extraction, in core-seconds, from the
+# run folders that `signoff run` left in build/signoff/ (tools/schedule.py; an unreadable folder is an error).
+.PHONY: schedule
+schedule:
+	$(PYTHON) tools/schedule.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 pending:
 	@echo "== signoff/pending (unmet and not yet built)"; cat signoff/pending

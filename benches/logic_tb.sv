@@ -24,8 +24,11 @@
 // Cases, each one 1000 ns period (the standard clock shifted by 10 ns: hld falls at 0, trk and trk_e rise at 10,
 // trk_e falls at 500, trk at 510, hld rises at 520), each with three input values: the standard clock; hld
 // rising 5 ns before trk_e falls, 210 ns before, and between the trk_e and trk falls; trk_e falling late (after
-// trk) and with trk; trk, trk_e or both rising 10 ns before hld falls (early track); trk_e rising late; and a
-// glitch of 20 ps (shorter than any gate delay) on each phase in each state.
+// trk) and with trk; trk, trk_e or both rising 10 ns before hld falls (early track); trk_e rising late; a
+// glitch of 20 ps (shorter than any gate delay) on each phase in each state; and two slow switches: the gate nets
+// of s_in (and s_rst) or of s_fl lag their drivers by 5 ns on the turn-off edge (a slowly opening switch, longer
+// than the logic's delay chain at every Liberty corner), so that the next phase must wait on the fed-back gates
+// themselves, not on the phases' timing (DR15).
 // Prints per case only what failed, then "failures = N", "checks = N", "gap_min_ns = X" and "logic_tb: done".
 // Icarus (iverilog -g2012 -gspecify): it runs the kit's cell models with their specify paths, annotated from SDF,
 // and the model's real numbers; Verilator has no SDF annotation and would drop the cell delays that the gap
@@ -34,12 +37,24 @@
 module logic_tb;
   // ---- phases in, switches out; the feedback tied as the top level ties it
   logic trk = 1'b0, trk_e = 1'b0, hld = 1'b1;
-  wire s_bp, s_bp_b, s_in, s_in_b, s_fl, s_fl_b, s_rst, s_rst_b;
+  // d_*: the drivers' outputs; s_*: the switch gate nets after them, which the feedback and every check read. A case
+  // may let the gates of s_in (with s_rst, the same net at the top level) or of s_fl lag their drivers on the
+  // turn-off edge by lag_in or lag_fl (ns; 0: the net follows at once).
+  wire d_bp, d_bp_b, d_in, d_in_b, d_fl, d_fl_b, d_rst, d_rst_b;
+  wire s_bp = d_bp, s_bp_b = d_bp_b;
+  logic s_in, s_in_b, s_rst, s_rst_b, s_fl, s_fl_b;
+  real lag_in = 0.0, lag_fl = 0.0;
+  always @(d_in)    if (d_in !== 1'b0 || lag_in == 0.0)    s_in    = d_in;    else fork begin #(lag_in) if (d_in === 1'b0) s_in = 1'b0; end join_none
+  always @(d_in_b)  if (d_in_b !== 1'b1 || lag_in == 0.0)  s_in_b  = d_in_b;  else fork begin #(lag_in) if (d_in_b === 1'b1) s_in_b = 1'b1; end join_none
+  always @(d_rst)   if (d_rst !== 1'b0 || lag_in == 0.0)   s_rst   = d_rst;   else fork begin #(lag_in) if (d_rst === 1'b0) s_rst = 1'b0; end join_none
+  always @(d_rst_b) if (d_rst_b !== 1'b1 || lag_in == 0.0) s_rst_b = d_rst_b; else fork begin #(lag_in) if (d_rst_b === 1'b1) s_rst_b = 1'b1; end join_none
+  always @(d_fl)    if (d_fl !== 1'b0 || lag_fl == 0.0)    s_fl    = d_fl;    else fork begin #(lag_fl) if (d_fl === 1'b0) s_fl = 1'b0; end join_none
+  always @(d_fl_b)  if (d_fl_b !== 1'b1 || lag_fl == 0.0)  s_fl_b  = d_fl_b;  else fork begin #(lag_fl) if (d_fl_b === 1'b1) s_fl_b = 1'b1; end join_none
   phase_logic dut (
     .trk(trk), .trk_e(trk_e), .hld(hld),
     .s_bp_fb(s_bp), .s_bp_b_fb(s_bp_b), .s_in_fb(s_in), .s_in_b_fb(s_in_b), .s_fl_fb(s_fl), .s_fl_b_fb(s_fl_b),
-    .s_bp(s_bp), .s_bp_b(s_bp_b), .s_in(s_in), .s_in_b(s_in_b), .s_fl(s_fl), .s_fl_b(s_fl_b),
-    .s_rst(s_rst), .s_rst_b(s_rst_b));
+    .s_bp(d_bp), .s_bp_b(d_bp_b), .s_in(d_in), .s_in_b(d_in_b), .s_fl(d_fl), .s_fl_b(d_fl_b),
+    .s_rst(d_rst), .s_rst_b(d_rst_b));
 
   // ---- the behavioural model: tick of 1 ns, input in uV
   logic tick = 1'b0;
@@ -233,8 +248,12 @@ module logic_tb;
 
   // one case: a period at each input value (the input after the sampling edge: -0.5 v + 0.05 V)
   task automatic run_case(input string name, input real hf, tr, ter, tef, tf, hr, input int gl_phase = 0,
-                          input real gl_at = 0.0);
+                          input real gl_at = 0.0, input real lag_i = 0.0, input real lag_f = 0.0);
+    lag_in = lag_i;
+    lag_fl = lag_f;
     foreach (vals[k]) period(name, hf, tr, ter, tef, tf, hr, gl_phase, gl_at, vals[k], -0.5 * vals[k] + 0.05);
+    lag_in = 0.0;
+    lag_fl = 0.0;
   endtask
 
   initial begin
@@ -269,6 +288,9 @@ module logic_tb;
     run_case("20 ps high glitch on trk in hold",    0, 10, 10, 500, 510, 520, 1, 800);
     run_case("20 ps high glitch on trk_e in hold",  0, 10, 10, 500, 510, 520, 2, 800);
     run_case("20 ps low glitch on hld in hold",     0, 10, 10, 500, 510, 520, 3, 800);
+    //       name                                  hf  tr ter  tef   tf   hr  glitch  lag: s_in, s_fl
+    run_case("s_in opens 5 ns late, hld early",     0, 10, 10, 500, 510, 495, 0, 0.0, 5.0, 0.0);
+    run_case("s_fl opens 5 ns late, trk early",    15,  5, 20, 500, 510, 520, 0, 0.0, 0.0, 5.0);
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $display("gap_min_ns = %0.3f", gap_min);

@@ -200,10 +200,50 @@ def liberty_eval(fn, values):
     return bool(eval(expr, {"__builtins__": {}}, dict(values)))
 
 
+def equations(trk, trk_e, hld, bp_fb, bp_b_fb, in_fb, in_b_fb, fl_fb, fl_b_fb):
+    """rtl/phase_logic.sv's equations, the feedback inputs free (the delay cells as wires): the eight gate nets."""
+    bp_busy = bp_fb or not bp_b_fb
+    in_idle = not in_fb and in_b_fb
+    fl_busy = fl_fb or not fl_b_fb
+    act = trk or trk_e or bp_busy
+    p = (hld and not act and in_idle) or fl_busy       # the hold permit
+    want = {"s_bp": trk and trk_e and not p,
+            "s_in": act and not p,
+            "s_fl": hld and not (trk or trk_e) and p}
+    want["s_rst"] = want["s_in"]
+    for k in list(want):
+        want[k + "_b"] = not want[k]
+    return want
+
+
+def test_closed_loop_settles_to_architecture():
+    """With the feedback tied as the top level ties it, every state of trk, trk_e and hld settles, from every start
+    of the eight gate nets, to architecture.md's equations s_bp = trk & trk_e & fl_idle,
+    s_in = (trk | trk_e | bp_busy) & fl_idle, s_fl = hld & !(trk | trk_e) & in_idle (with the settled gates), and
+    never to s_fl on with s_in or s_bp. The netlist's own equations are test_logic_equations_and_structure's."""
+    for trk, trk_e, hld in itertools.product([False, True], repeat=3):
+        for start in itertools.product([False, True], repeat=6):
+            g = dict(zip(["s_bp", "s_bp_b", "s_in", "s_in_b", "s_fl", "s_fl_b"], start))
+            for _ in range(20):
+                new = equations(trk, trk_e, hld, g["s_bp"], g["s_bp_b"], g["s_in"], g["s_in_b"], g["s_fl"], g["s_fl_b"])
+                new = {k: new[k] for k in g}
+                if new == g:
+                    break
+                g = new
+            else:
+                pytest.fail(f"trk {trk} trk_e {trk_e} hld {hld}, start {start}: no rest in 20 steps")
+            bp_busy, in_idle, fl_idle = g["s_bp"] or not g["s_bp_b"], not g["s_in"] and g["s_in_b"], \
+                not g["s_fl"] and g["s_fl_b"]
+            arch = {"s_bp": trk and trk_e and fl_idle, "s_in": (trk or trk_e or bp_busy) and fl_idle,
+                    "s_fl": hld and not (trk or trk_e) and in_idle}
+            assert {k: g[k] for k in arch} == arch, f"trk {trk} trk_e {trk_e} hld {hld}, start {start}: {g}"
+            assert not (g["s_fl"] and (g["s_in"] or g["s_bp"])), f"trk {trk} trk_e {trk_e} hld {hld}: {g}"
+
+
 def test_logic_equations_and_structure(phase_logic, kit):
-    """The converted netlist computes architecture.md's equations for all 512 input states (each phase waits for
-    both gates of the switch it follows, DR15), and no complement is made from its own true output (nor the
-    reverse)."""
+    """The converted netlist computes rtl/phase_logic.sv's equations (equations() above) for all 512 input states
+    (each phase waits for both gates of the switch it follows, DR15), and no complement is made from its own true
+    output (nor the reverse)."""
     _, cells, _ = kit
     find, drivers, pins_of = nets_and_drivers(phase_logic, kit)
     inputs = PORTS[:9]
@@ -226,17 +266,8 @@ def test_logic_equations_and_structure(phase_logic, kit):
                             changed = True
             if not changed:
                 break
-        trk, trk_e, hld, bp_fb, bp_b_fb, in_fb, in_b_fb, fl_fb, fl_b_fb = (bool(v[k]) for k in inputs)
-        bp_busy = bp_fb or not bp_b_fb
-        in_idle = not in_fb and in_b_fb
-        fl_idle = not fl_fb and fl_b_fb
-        want = {"s_bp": trk and trk_e and fl_idle,
-                "s_in": (trk or trk_e or bp_busy) and fl_idle,
-                "s_fl": hld and not (trk or trk_e) and in_idle}
-        want["s_rst"] = want["s_in"]
-        for k in list(want):
-            want[k + "_b"] = not want[k]
-        got = {k: val.get(find(k)) for k in want}
+        got = {k: val.get(find(k)) for k in TG_NETS}
+        want = equations(*(bool(v[k]) for k in inputs))
         assert got == want, f"inputs {v}: got {got}"
     # structure: the gate driving s_X_b does not read s_X, and the reverse
     for x in ("s_bp", "s_in", "s_fl"):

@@ -1,0 +1,1 @@
+cd copy && signoff run signoff/railtrim.toml --only =spec
