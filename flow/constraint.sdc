@@ -19,7 +19,10 @@ set switches [get_ports {s_bp s_bp_b s_in s_in_b s_fl s_fl_b s_rst s_rst_b}]
 set_max_delay 5.0 -from $phases -to $switches
 set_max_delay 1.0 -fall_from [get_ports trk_e] -to [get_ports {s_bp s_bp_b}]
 
-# handover feedback: s_in's gates -> s_fl's gates, s_fl's gates -> s_in's and s_bp's gates
+# handover feedback: s_in's gates -> s_fl's gates, s_fl's gates -> s_in's and s_bp's gates. Since issue 12 both run
+# through the one delay chain of the hold permit (rtl/phase_logic.sv), and s_bp closes after s_in's gates: the
+# block has no path from s_fl's gates to s_bp's (its wait runs through s_in and the top level's tie), so the s_bp
+# ports of the second line find no path and the first ones carry the check.
 set_min_delay 1.0 -from [get_ports {s_in_fb s_in_b_fb}] -to [get_ports {s_fl s_fl_b}]
 set_min_delay 1.0 -from [get_ports {s_fl_fb s_fl_b_fb}] -to [get_ports {s_in s_in_b s_rst s_rst_b s_bp s_bp_b}]
 

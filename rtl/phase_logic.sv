@@ -2,14 +2,17 @@
 //
 // Equations (architecture.md, Timing; DR11, DR15). s_X drives the NMOS gate of TG X, s_X_b its PMOS gate. A switch
 // is "busy" while either of its gates is on (s_X high or s_X_b low), "idle" when both are off:
-//   s_bp         = trk & trk_e & !p_d
+//   s_bp         = trk & trk_e & in_busy
 //   s_in = s_rst = act & !p_d,                  act = trk | trk_e | bp_busy
 //   s_fl         = hld & !(trk | trk_e) & p_d
 //   p            = (hld & !act & in_idle) | fl_busy,   p_d = p delayed by the chain (below)
-// with in_idle = !s_in_fb & s_in_b_fb, fl_busy = s_fl_fb | !s_fl_b_fb, bp_busy = s_bp_fb | !s_bp_b_fb.
+// with in_idle = !s_in_fb & s_in_b_fb, in_busy = !in_idle, fl_busy = s_fl_fb | !s_fl_b_fb, bp_busy = s_bp_fb | !s_bp_b_fb.
 // p is the hold permit: it rises once the hold is asked for, no track phase is high, s_bp is open and both gates of
 // s_in are off; it stays high while either gate of s_fl is on; it falls once s_fl is idle and the hold permit's
-// condition is gone. Settled (feedback equal to the outputs), these are architecture.md's equations
+// condition is gone. s_bp closes after s_in (either gate of s_in on), so the track's start reaches s_bp through s_in's
+// own wait on the chain, and no path from a phase pin to s_bp passes the chain: the sampling edge (trk_e falling ->
+// s_bp opening) stays one gate, with no longer path beside it for the timing to report. Settled (feedback equal to
+// the outputs), these are architecture.md's equations
 // s_bp = trk & trk_e & fl_idle, s_in = (trk | trk_e | bp_busy) & fl_idle, s_fl = hld & !(trk | trk_e) & in_idle,
 // for every state of trk, trk_e and hld (tests/test_gates2spice.py runs the loop to rest from every start).
 // The top level ties each s_X_fb / s_X_b_fb input to the driven gate net, after the drivers and the gate wires, so a
@@ -75,8 +78,11 @@ module phase_logic (
   // act = trk | trk_e | bp_busy (a track request, or s_bp not yet open: either gate); act_n its complement
   (* keep *) sg13g2_nor4_1   u_act_n   (.Y(act_n), .A(trk),   .B(trk_e),   .C(s_bp_fb), .D(bp_b_n));
   (* keep *) sg13g2_nand4_1  u_act     (.Y(act),   .A(trk_n), .B(trk_e_n), .C(bp_n),    .D(s_bp_b_fb));
-  // in_idle = !s_in_fb & s_in_b_fb (both gates of s_in off); fl_idle likewise
+  // in_idle = !s_in_fb & s_in_b_fb (both gates of s_in off), in_busy its complement (from the inputs, not from
+  // in_idle, so s_bp and s_bp_b each stay one gate from s_in's gates); fl_idle likewise
+  logic in_busy;
   (* keep *) sg13g2_nor2b_1  u_in_idle (.Y(in_idle), .A(s_in_fb), .B_N(s_in_b_fb));
+  (* keep *) sg13g2_nand2b_1 u_in_busy (.Y(in_busy), .A_N(s_in_fb), .B(s_in_b_fb));
   (* keep *) sg13g2_nor2b_1  u_fl_idle (.Y(fl_idle), .A(s_fl_fb), .B_N(s_fl_b_fb));
 
   // ---- the hold permit p = (hld & !act & in_idle) | fl_busy, and its one delay chain (kit cells, kept)
@@ -93,9 +99,9 @@ module phase_logic (
   (* keep *) sg13g2_inv_1    u_p_d_n   (.Y(p_d_n), .A(p_d));
 
   // ---- outputs, one inverting gate each
-  // s_bp = trk & trk_e & !p_d
-  (* keep *) sg13g2_nor3_1   u_s_bp    (.Y(s_bp),   .A(trk_n), .B(trk_e_n), .C(p_d));
-  (* keep *) sg13g2_nand3_1  u_s_bp_b  (.Y(s_bp_b), .A(trk),   .B(trk_e),   .C(p_d_n));
+  // s_bp = trk & trk_e & in_busy
+  (* keep *) sg13g2_nor3_1   u_s_bp    (.Y(s_bp),   .A(trk_n), .B(trk_e_n), .C(in_idle));
+  (* keep *) sg13g2_nand3_1  u_s_bp_b  (.Y(s_bp_b), .A(trk),   .B(trk_e),   .C(in_busy));
   // s_in = act & !p_d
   (* keep *) sg13g2_nor2_1   u_s_in    (.Y(s_in),   .A(act_n), .B(p_d));
   (* keep *) sg13g2_nand2_1  u_s_in_b  (.Y(s_in_b), .A(act),   .B(p_d_n));

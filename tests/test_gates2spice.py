@@ -207,7 +207,7 @@ def equations(trk, trk_e, hld, bp_fb, bp_b_fb, in_fb, in_b_fb, fl_fb, fl_b_fb):
     fl_busy = fl_fb or not fl_b_fb
     act = trk or trk_e or bp_busy
     p = (hld and not act and in_idle) or fl_busy       # the hold permit
-    want = {"s_bp": trk and trk_e and not p,
+    want = {"s_bp": trk and trk_e and not in_idle,
             "s_in": act and not p,
             "s_fl": hld and not (trk or trk_e) and p}
     want["s_rst"] = want["s_in"]
@@ -279,10 +279,13 @@ def test_logic_equations_and_structure(phase_logic, kit):
 
 
 def test_handover_feedback_through_delay_cells(phase_logic, kit):
-    """DR15: every path from a feedback input of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb, s_fl_fb, s_fl_b_fb)
-    to a switch output passes through at least 5 kit delay cells (sg13g2_dlygate4sd*), and a delay chain has no tap
-    (a delay cell's output that feeds the next delay cell feeds nothing else). Since issue 12 the logic takes each switch's two fed-back
-    gates into one idle gate first and delays that (one chain per switch); the check holds for any such form."""
+    """DR15: every path from a feedback input of the s_in <-> s_fl handover to a switch output of the other side
+    (s_in_fb, s_in_b_fb -> s_fl, s_fl_b; s_fl_fb, s_fl_b_fb -> s_in, s_in_b, s_rst, s_rst_b, s_bp, s_bp_b, as
+    flow/constraint.sdc's min-delay checks name them) passes through at least 5 kit delay cells
+    (sg13g2_dlygate4sd*), each side reaches the other's gates (s_fl's and s_in's) at all, and a delay chain has no
+    tap (a delay cell's output that feeds the next delay cell feeds nothing else). Since issue 12 the handover runs
+    through one chain on the hold permit; s_bp closes after s_in, so s_bp's wait for s_fl runs through s_in's gates
+    and the top level's tie (s_in -> s_in_fb -> s_bp is an order, not a handover)."""
     find, drivers, pins_of = nets_and_drivers(phase_logic, kit)
     _, cells, _ = kit
     readers = {}
@@ -296,7 +299,9 @@ def test_handover_feedback_through_delay_cells(phase_logic, kit):
         return [find(n) for p, n in pins.items() if cells[cell].get(p, (None,))[0] == "output"]
 
     is_dly = {name: cell.startswith("sg13g2_dlygate4sd") for name, (cell, _) in pins_of.items()}
-    switch_nets = {find(n) for n in TG_NETS}
+    other_side = {"s_in_fb": ["s_fl", "s_fl_b"], "s_in_b_fb": ["s_fl", "s_fl_b"],
+                  "s_fl_fb": ["s_in", "s_in_b", "s_rst", "s_rst_b", "s_bp", "s_bp_b"],
+                  "s_fl_b_fb": ["s_in", "s_in_b", "s_rst", "s_rst_b", "s_bp", "s_bp_b"]}
     for name in pins_of:
         if is_dly[name]:
             (out,) = outputs_of(name)
@@ -315,7 +320,9 @@ def test_handover_feedback_through_delay_cells(phase_logic, kit):
                     if d < best.get(out, 1 << 30):
                         best[out] = d
                         todo.append(out)
-        reached = {n: d for n, d in best.items() if n in switch_nets}
-        assert reached, f"{start}: reaches no switch output"
+        targets = {find(n) for n in other_side[start]}
+        reached = {n: d for n, d in best.items() if n in targets}
+        must = {find("s_fl")} if start.startswith("s_in") else {find("s_in")}
+        assert must <= set(reached), f"{start}: does not reach {other_side[start][0]}'s gate"
         least = min(reached.values())
-        assert least >= 5, f"{start}: a path to a switch output through only {least} delay cells"
+        assert least >= 5, f"{start}: a path to the other side's gates through only {least} delay cells"
