@@ -44,12 +44,24 @@ module logic_tb;
   wire s_bp = d_bp, s_bp_b = d_bp_b;
   logic s_in, s_in_b, s_rst, s_rst_b, s_fl, s_fl_b;
   real lag_in = 0.0, lag_fl = 0.0;
-  always @(d_in)    if (d_in !== 1'b0 || lag_in == 0.0)    s_in    = d_in;    else fork begin #(lag_in) if (d_in === 1'b0) s_in = 1'b0; end join_none
-  always @(d_in_b)  if (d_in_b !== 1'b1 || lag_in == 0.0)  s_in_b  = d_in_b;  else fork begin #(lag_in) if (d_in_b === 1'b1) s_in_b = 1'b1; end join_none
-  always @(d_rst)   if (d_rst !== 1'b0 || lag_in == 0.0)   s_rst   = d_rst;   else fork begin #(lag_in) if (d_rst === 1'b0) s_rst = 1'b0; end join_none
-  always @(d_rst_b) if (d_rst_b !== 1'b1 || lag_in == 0.0) s_rst_b = d_rst_b; else fork begin #(lag_in) if (d_rst_b === 1'b1) s_rst_b = 1'b1; end join_none
-  always @(d_fl)    if (d_fl !== 1'b0 || lag_fl == 0.0)    s_fl    = d_fl;    else fork begin #(lag_fl) if (d_fl === 1'b0) s_fl = 1'b0; end join_none
-  always @(d_fl_b)  if (d_fl_b !== 1'b1 || lag_fl == 0.0)  s_fl_b  = d_fl_b;  else fork begin #(lag_fl) if (d_fl_b === 1'b1) s_fl_b = 1'b1; end join_none
+  always @(d_in)
+    if (d_in !== 1'b0 || lag_in == 0.0) s_in = d_in;
+    else fork begin #(lag_in) if (d_in === 1'b0) s_in = 1'b0; end join_none
+  always @(d_in_b)
+    if (d_in_b !== 1'b1 || lag_in == 0.0) s_in_b = d_in_b;
+    else fork begin #(lag_in) if (d_in_b === 1'b1) s_in_b = 1'b1; end join_none
+  always @(d_rst)
+    if (d_rst !== 1'b0 || lag_in == 0.0) s_rst = d_rst;
+    else fork begin #(lag_in) if (d_rst === 1'b0) s_rst = 1'b0; end join_none
+  always @(d_rst_b)
+    if (d_rst_b !== 1'b1 || lag_in == 0.0) s_rst_b = d_rst_b;
+    else fork begin #(lag_in) if (d_rst_b === 1'b1) s_rst_b = 1'b1; end join_none
+  always @(d_fl)
+    if (d_fl !== 1'b0 || lag_fl == 0.0) s_fl = d_fl;
+    else fork begin #(lag_fl) if (d_fl === 1'b0) s_fl = 1'b0; end join_none
+  always @(d_fl_b)
+    if (d_fl_b !== 1'b1 || lag_fl == 0.0) s_fl_b = d_fl_b;
+    else fork begin #(lag_fl) if (d_fl_b === 1'b1) s_fl_b = 1'b1; end join_none
   phase_logic dut (
     .trk(trk), .trk_e(trk_e), .hld(hld),
     .s_bp_fb(s_bp), .s_bp_b_fb(s_bp_b), .s_in_fb(s_in), .s_in_b_fb(s_in_b), .s_fl_fb(s_fl), .s_fl_b_fb(s_fl_b),

@@ -6,7 +6,8 @@
 //   s_in = s_rst = act & !p_d,                  act = trk | trk_e | bp_busy
 //   s_fl         = hld & !(trk | trk_e) & p_d
 //   p            = (hld & !act & in_idle) | fl_busy,   p_d = p delayed by the chain (below)
-// with in_idle = !s_in_fb & s_in_b_fb, in_busy = !in_idle, fl_busy = s_fl_fb | !s_fl_b_fb, bp_busy = s_bp_fb | !s_bp_b_fb.
+// with in_idle = !s_in_fb & s_in_b_fb, in_busy = !in_idle, fl_busy = s_fl_fb | !s_fl_b_fb and
+// bp_busy = s_bp_fb | !s_bp_b_fb.
 // p is the hold permit: it rises once the hold is asked for, no track phase is high, s_bp is open and both gates of
 // s_in are off; it stays high while either gate of s_fl is on; it falls once s_fl is idle and the hold permit's
 // condition is gone. s_bp closes after s_in (either gate of s_in on), so the track's start reaches s_bp through s_in's
@@ -29,6 +30,11 @@
 // cells (20 cells), whose edges ran four times a period, two of them (a switch turning on) of no use; in a
 // whole-macro transient the simulator follows every cell edge with short steps, and those chains were about two
 // thirds of the cost (DR28; design notes, issue 12, part 1, for the costs of each form).
+// Its one cost: p's set needs hld, so the hold starts one chain delay after hld rises even when s_in opened long
+// before (s_fl closes 11.3 ns after s_in opens in the standard clock at ff, 0 C, 1.32 V, against 10.0 ns with the
+// four chains; function's fl_after_in_nominal_ns), and the held output has that much less of its 450 ns. A single
+// chain cannot do better without a storage cell: the state between track and hold (all three phases low, both
+// switches open) comes twice a period, and p must be high in one and low in the other.
 // The chain's end gives both polarities: p_d as it leaves the last delay cell and p_d_n through one inverter. At a
 // turn-on one gate of a switch therefore starts one inverter delay before the other, as the old busy/idle gates
 // did (nor2b/nand2b invert one input inside the cell), so the s_X / s_X_b pairs still switch within a gate delay.

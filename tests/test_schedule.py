@@ -62,7 +62,8 @@ def test_prints_table_and_sum(tree):
 @pytest.mark.parametrize("damage, message", [
     (lambda t: (t / "railtrim" / "report.json").unlink(), "report.json"),
     (lambda t: (t / "railtrim" / "report.json").write_text("{not json"), "report.json"),
-    (lambda t: (t / "core" / "report.json").write_text(json.dumps({"checks": {"drc": {"status": "pass"}}})), "no seconds"),
+    (lambda t: (t / "core" / "report.json").write_text(json.dumps({"checks": {"drc": {"status": "pass"}}})),
+     "no seconds"),
     (lambda t: (t / "railtrim" / "spec" / "gain" / "tt" / "run.log").unlink(), "neither run.log nor command.log"),
     (lambda t: shutil.rmtree(t / "railtrim" / "faults" / "logic_no_s_in_fb" / "run"), "report.json"),
     (lambda t: shutil.rmtree(t / "railtrim" / "spec" / "settle" / "tt"), "no run"),

@@ -154,9 +154,11 @@ def schedule(folder):
 def table(result, indent=""):
     lines = []
     report = result["report"]
-    lines.append(f"{indent}== {result['folder']} (report.json: {report.get('name', '?')}, verdict {report.get('verdict', '?')})")
+    lines.append(f"{indent}== {result['folder']} (report.json: {report.get('name', '?')}, "
+                 f"verdict {report.get('verdict', '?')})")
     if result["benches"]:
-        lines.append(f"{indent}{'bench':<16}{'runs':>5}{'core-s':>10}  each run: core-s (wall s, ngspice runs if a command)")
+        lines.append(f"{indent}{'bench':<16}{'runs':>5}{'core-s':>10}  "
+                     "each run: core-s (wall s, ngspice runs if a command)")
         for bench, runs in result["benches"].items():
             core = sum(r[1] for r in runs)
             each = ", ".join(f"{name} {c:.0f}" + (f" ({w:.0f} s, {n})" if kind == "command" else "")
@@ -166,11 +168,13 @@ def table(result, indent=""):
         lines.append(f"{indent}{name.upper() + ' (check)':<21}{seconds:>10.0f}")
     if result["extraction"]:
         held = result["extraction_in_checks"]
-        lines.append(f"{indent}{'extraction':<21}{'(in LVS/PEX)' if held else format(sum(s for _, s in result['extraction']), '10.0f'):>10}  "
+        seconds = "(in LVS/PEX)" if held else f"{sum(s for _, s in result['extraction']):.0f}"
+        lines.append(f"{indent}{'extraction':<21}{seconds:>10}  "
                      + ", ".join(f"{n} {s:.0f}" for n, s in result["extraction"]))
     for name, setup, nested in result["faults"]:
         rerun = nested["total"] if nested else 0.0
-        lines.append(f"{indent}{'fault ' + name:<21}{setup + rerun:>10.0f}  patch and build {setup:.0f}, rerun {rerun:.0f}")
+        lines.append(f"{indent}{'fault ' + name:<21}{setup + rerun:>10.0f}  "
+                     f"patch and build {setup:.0f}, rerun {rerun:.0f}")
         if nested:
             lines.extend(table(nested, indent + "    "))
     walls = ", ".join(f"{name} {check['seconds']:.0f}" for name, check in report["checks"].items()
