@@ -180,6 +180,8 @@ def table(result, indent=""):
     walls = ", ".join(f"{name} {check['seconds']:.0f}" for name, check in report["checks"].items()
                       if check.get("status") not in ("n/a",))
     lines.append(f"{indent}checks' wall seconds (report.json, for reference): {walls}")
+    if report.get("not_run"):
+        lines.append(f"{indent}note: not run in this folder (a partial run): {', '.join(map(str, report['not_run']))}")
     lines.append(f"{indent}sum {result['total']:.0f} core-seconds")
     return lines
 

@@ -1090,3 +1090,99 @@ point printed; each rerun gives the bench's onoise_total to 5 digits. (R3) `sign
    Every core row (dc_gain, settle, gain_err, boost_pm, cm_*, headroom_*, sfdr) would have to be rerun. The pair's
    1/f below 100 kHz, 90 uVrms, could go only with the OTA's offset sampled in track (an architecture change, not
    proposed here).
+
+## Issue 12: the check's cost, the held CM and the drawn sampler
+
+### The check's cost: the phase logic's delay chain and the schedule (issue 12, part 1; DR28)
+
+What was built: `rtl/phase_logic.sv` with ONE delay chain (5 sg13g2_dlygate4sd3_1) on a hold permit
+p = (hld & !act & in_idle) | fl_busy, in place of a chain of 5 on each of the four handover feedback inputs (20
+cells); s_bp now closes after s_in (s_bp = trk & trk_e & in_busy). 24 kit cells, was 37. logic_tb gains two
+slow-switch cases (s_in's or s_fl's gates lag their drivers by 5 ns on turn-off); the fault patch
+logic_no_s_in_fb is rewritten for the new form; tests/test_gates2spice.py checks the new equations, the closed
+loop's rest states against architecture.md's equations, and the handover paths (>= 5 delay cells from each side's
+gates to the other side's); `tools/schedule.py` with `make schedule`, printed after each configuration by
+`make test`'s signoff step (tests/test_schedule.py on tests/cases/schedule/).
+
+Runs: each `signoff sim signoff/railtrim.toml BENCH --corner C --samples 0 -j 1` in this worktree (extracted core,
+bb11188's sampler schematic), 2026-12-26, against the same command in a scratch export of bb11188
+(/work/runs/A/base); seconds are each ngspice run's (run.log's birth to its last write), one core each, two of my
+runs at once on a shared machine.
+
+| form (cells) | gain tt | gain 1.08 V 85 C | function tt | function tt, 0 C 1.32 V | cm_track tt | cm_track 1.08 V 85 C |
+|---|---|---|---|---|---|---|
+| bb11188: a chain per feedback input (20) | 77 s | 67 s | 213 s | 204 s | 124 s | 91 s |
+| a chain per switch after its idle gate (10) | 55 s | 48 s | | | | |
+| one chain on the hold permit (5), kept | 37 s | 35 s | 118 s | 117 s | 56 s | 51 s |
+
+settle (a command: the trim search's static run, then three transients, one after another): 273.5 -> 170.2 s (tt),
+238.5 -> 178.4 s (1.08 V 85 C); idd at tt: 64 -> 47 s (signoff sim's wall time). The whole-macro transients take
+0.48-0.57 of their time, settle 0.68 (its 5 us reference holds gain least: 100 -> 64 s). Figures, bb11188 -> kept
+form: gain err_pct 0.035307 ->
+0.035387 % (slope 0.99965 both, offset -6.63 -> -6.95 uV), at 1.08 V 85 C 0.14774 -> 0.14779 %; function max_err
+0.1118 -> 0.1122 mV, gap_ns 1.7788 -> 1.9275 ns (tt), 1.4686 -> 1.579 ns (tt, 0 C, 1.32 V); cm_track err_mv 2.4728 ->
+2.4666 mV (tt), 5.7922 -> 5.7851 mV (1.08 V 85 C); settle err_mv 0.007 -> 0.004 mV (tt), 0.0037 -> 0.0036 mV
+(1.08 V 85 C), trim code 5 in both; idd 28.186 -> 27.655 uA (tt: 15 fewer delay cells switching, and the chain's
+edges twice a period instead of four times); `make ratio-check`: the committed mirror ratio within 0.029% of a
+fresh one (bound 0.1%: the static track current does not see the logic). phase_gap_ff_cold (function, ff_hot, at temp 0, vdd 1.32):
+1.4073 ns, max_err 0.1507 mV (was 1.29 ns with 20 cells, design notes issue 6, item 26; 1.3055 ns with 10 cells).
+logic_tb: failures 0, checks 10101, least gap 2.46 / 3.87 / 1.64 ns (typ / slow / fast Liberty; was 2.23 / 3.51 /
+1.52 ns); logic_reset: unknowns 0 of 560; flow: route_violations 0, slack_slow_ns 0.569 (the sampling edge),
+slack_fast_ns 0.393 (hold: the handover), 24 of 24 cells kept (make logic-tb, logic-reset, flow, 2026-12-26).
+
+Where the time goes (ngspice `rusage all` on scratch copies of the gain deck that signoff wrote at tt; same
+machine): bb11188 70.0 s, 23,123 transient iterations; one chain per switch 54.1 s, 21,180; 2 cells per switch
+36.2 s, 15,796; the first one-chain form 38.3 s, 17,599; the 10 delay cells as wires 24.8 s, 12,424. Each edge
+of a chain makes the whole circuit take short steps (about 1,750 iterations per cell over the run), so the cost
+follows the number of chain edges in a period times the cells per chain, not the number of cells.
+
+C1. **A chain per switch (10 cells) took only 23% off the gain run (70 -> 54 s).** Cause: the simulator pays for
+    chain edges, not cells: the two chains still ran four times a period (s_in turning off and on, s_fl likewise),
+    and two of those edges (a switch turning on) are of no use to the non-overlap; the two parallel chains of the
+    old form had cost little more than one. Fix: one chain on the hold permit p, whose rise (s_in idle, hold asked
+    for) and fall (s_fl idle, hold gone) are the two handovers: two edges a period, each needed.
+C2. **The first one-chain form failed the flow's sampling-edge constraint: setup slack -3.27 ns (slow), -0.85 ns
+    (fast)** (make flow). Cause: s_bp read p_d, and p reads trk_e through act, so trk_e falling -> p -> the chain ->
+    s_bp_b was a 4.27 ns path against the 1 ns sampling edge, although it only re-asserts s_bp's off state after
+    the direct gate has opened it. Fix: s_bp = trk & trk_e & in_busy (s_bp closes after s_in at the track's start,
+    which is where its wait on the chain comes from); no path from a phase pin to s_bp passes the chain: slack
+    0.569 / 0.393 ns. The s_bp ports of flow/constraint.sdc's second min-delay line now find no path (the wait
+    runs through s_in and the top level's tie); its comment says so.
+C3. **The fault logic_no_s_in_fb, rewritten for the new form (p set by hld & !act alone), was not caught by
+    logic_tb's cases:** s_fl then closes one chain delay after the track ends, and in every clock case s_in opens
+    within a gate of act falling. Cause: the bench tied the switch nets to the drivers, so no switch ever opened
+    slowly. Fix: two cases in which s_in's (with s_rst's) or s_fl's gates lag their drivers by 5 ns on turn-off
+    (longer than the chain at the slow Liberty, 5 x 0.55 ns; the latency checks still pass); with the fault,
+    failures 90 (30 at each Liberty corner: s_fl conducts with s_in and s_rst, the model flags the phase state),
+    without it 0 (a scratch copy with the patch applied by patch -p1 and make logic, 2026-12-26). Not run: signoff
+    run with the fault (CI runs it).
+C4. **Cost kept, not a failure: the hold starts one chain delay after hld rises.** p's set needs hld, so s_fl
+    closes about 1.3 ns (ff, 0 C) to 3 ns (slow) after hld even when s_in opened 10 ns before: function's
+    fl_after_in_nominal_ns 9.98 -> 11.78 ns (tt), the held output has that much less of its 450 ns (no figure
+    moved by more than 0.01 mV above), and hld -> s_fl is now the flow's longest phase path (4.34 ns of 5 at slow).
+    A single combinational chain cannot avoid it: the state between track and hold (all phases low, both switches
+    open) comes twice a period and p must differ between the two.
+C5. Kept at 5 cells: the kept form's gap at ff, 0 C, 1.32 V is 1.41 ns; 4 cells would leave about 1.15 ns for about
+    2 s less per gain run (0.26 ns and about 7% a cell, from the runs above). Not tried.
+
+The schedule: `tools/schedule.py FOLDER...` reads a `signoff run` folder (report.json and its checks' seconds;
+spec/BENCH/RUN/ logs: a deck run's run.log from its birth to its last write, a command's ngspice runs from each
+X.sp to its X.log plus its wall time outside them, so sfdr's and model's parallel runs count as the cores they
+used; cells/ logs for extraction; DRC, LVS and pex from their checks; faults/NAME/ with its patch, build and nested
+rerun) and prints each bench's runs, the faults, DRC, LVS and extraction and the sum in core-seconds; a missing or
+unreadable part exits 1. Not run on a whole railtrim run: none exists on this machine; `signoff run
+signoff/core.toml` (2026-12-26): 43 core-seconds (core_gain 18, DRC 17, LVS 1, pex 1, the fault 5).
+
+The whole schedule, estimated (not measured): bb11188's per-bench core-seconds scaled by the ratios above (gain
+0.50, function 0.56, cm_track 0.50, settle 0.68; trim 0.65, as settle's own trim search; macro_start and sfdr 0.6;
+boost_loop 1,700, which holds no phase logic, unchanged; the rest, about 1,100 with idd and model in it, about
+1,000): settle 3,060, cm_track 1,900, gain 1,150, function 1,290, trim 1,430, boost_loop 1,700, macro_start 780, sfdr
+480, the rest 1,000: about 12,800 core-seconds, plus the faults (379 s on 8 cores at bb11188, most of it cm_track's
+and cm_loop's reruns). That is clearly above 10,000.
+The simulator option (part 2) was left as it is. On the kept form, one scratch copy of the gain deck at tt at
+reltol 1e-3 took 26.4 s against 37.1 s (ngspice rusage, 11,443 against 17,948 transient iterations), err_pct
+0.033793 against 0.035387 % (0.3% of its distance to 0.5 %), offset_mv +0.0020 against -0.0070: at that ratio
+(0.71) the schedule would be about 9,100 core-seconds plus the faults. The change needs a side-by-side of every
+figure at three corners, about two whole CI runs of benches (about 25,000 core-seconds now), more than this
+helper's two cores hold before its deadline; it is for a run on the 8 cores, or per bench in the long decks
+(settle, cm_track, trim) by their owners.
