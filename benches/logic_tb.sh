@@ -8,6 +8,8 @@
 # Prints "failures = N", "checks = N" (sums over the corners) and each corner's least gap, only from runs that
 # completed. Exits non-zero, printing no figure, when a tool or file is missing, the compile fails, the SDF does not
 # annotate cleanly, or a run ends without its "logic_tb: done" line. Works in $SIGNOFF_DIR (else build/logic_tb).
+# Cost: about 2 core-seconds, one thread (1.9 s for the three corners with issue 12's slow-switch cases, 10,101
+# checks; make logic-tb, 2026-12-26).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${PDK_ROOT:?logic_tb: PDK_ROOT is not set}"

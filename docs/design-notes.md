@@ -1126,6 +1126,10 @@ form: gain err_pct 0.035307 ->
 edges twice a period instead of four times); `make ratio-check`: the committed mirror ratio within 0.029% of a
 fresh one (bound 0.1%: the static track current does not see the logic). phase_gap_ff_cold (function, ff_hot, at temp 0, vdd 1.32):
 1.4073 ns, max_err 0.1507 mV (was 1.29 ns with 20 cells, design notes issue 6, item 26; 1.3055 ns with 10 cells).
+The kept form at the other corners (same command, 2026-12-26; no bb11188 run there): gain err_pct 0.03643 % (ss_cold),
+0.14533 % (ff_hot), at 1.08 V 85 C 0.10185 / 0.27035 %; function max_err 0.1303 mV, gap 2.685 ns (ss_cold), 0.5199 mV,
+1.6315 ns (ff_hot); cm_track 6.157 / 3.054 mV, at 1.08 V 85 C 6.678 / 5.038 mV; settle 0.007 / 0.0088 mV, at 1.08 V
+85 C 0.0032 / 0.0054 mV (trim codes 3 and 8). All inside their limits, settle far inside with the later hold start.
 logic_tb: failures 0, checks 10101, least gap 2.46 / 3.87 / 1.64 ns (typ / slow / fast Liberty; was 2.23 / 3.51 /
 1.52 ns); logic_reset: unknowns 0 of 560; flow: route_violations 0, slack_slow_ns 0.569 (the sampling edge),
 slack_fast_ns 0.393 (hold: the handover), 24 of 24 cells kept (make logic-tb, logic-reset, flow, 2026-12-26).
