@@ -1116,7 +1116,9 @@ runs at once on a shared machine.
 | one chain on the hold permit (5), kept | 37 s | 35 s | 118 s | 117 s | 56 s | 51 s |
 
 settle (a command: the trim search's static run, then three transients, one after another): 273.5 -> 170.2 s (tt),
-238.5 -> 178.4 s (1.08 V 85 C); idd at tt: 64 -> 47 s (signoff sim's wall time). The whole-macro transients take
+238.5 -> 178.4 s (1.08 V 85 C); idd at tt: 64 -> 47 s (signoff sim's wall time); macro_start at tt: 174 -> 103 s
+(cm_err_mv 0.0567 -> 0.0559, held_err_mv 0.0603 -> 0.0608; signoff sim reports row start_cm "not measured" at tt
+in both, its 0.056 mV against 10 mV looking like a missing unit prefix: the bench has no as_printed for it). The whole-macro transients take
 0.48-0.57 of their time, settle 0.68 (its 5 us reference holds gain least: 100 -> 64 s). Figures, bb11188 -> kept
 form: gain err_pct 0.035307 ->
 0.035387 % (slope 0.99965 both, offset -6.63 -> -6.95 uV), at 1.08 V 85 C 0.14774 -> 0.14779 %; function max_err
@@ -1178,7 +1180,7 @@ unreadable part exits 1. Not run on a whole railtrim run: none exists on this ma
 signoff/core.toml` (2026-12-26): 43 core-seconds (core_gain 18, DRC 17, LVS 1, pex 1, the fault 5).
 
 The whole schedule, estimated (not measured): bb11188's per-bench core-seconds scaled by the ratios above (gain
-0.50, function 0.56, cm_track 0.50, settle 0.68; trim 0.65, as settle's own trim search; macro_start and sfdr 0.6;
+0.50, function 0.56, cm_track 0.50, settle 0.68, macro_start 0.59; trim 0.65, as settle's own trim search; sfdr 0.6;
 boost_loop 1,700, which holds no phase logic, unchanged; the rest, about 1,100 with idd and model in it, about
 1,000): settle 3,060, cm_track 1,900, gain 1,150, function 1,290, trim 1,430, boost_loop 1,700, macro_start 780, sfdr
 480, the rest 1,000: about 12,800 core-seconds, plus the faults (379 s on 8 cores at bb11188, most of it cm_track's
