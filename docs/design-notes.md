@@ -1118,7 +1118,8 @@ runs at once on a shared machine.
 settle (a command: the trim search's static run, then three transients, one after another): 273.5 -> 170.2 s (tt),
 238.5 -> 178.4 s (1.08 V 85 C); idd at tt: 64 -> 47 s (signoff sim's wall time); macro_start at tt: 174 -> 103 s
 (cm_err_mv 0.0567 -> 0.0559, held_err_mv 0.0603 -> 0.0608; signoff sim reports row start_cm "not measured" at tt
-in both, its 0.056 mV against 10 mV looking like a missing unit prefix: the bench has no as_printed for it). The whole-macro transients take
+in both, its 0.056 mV against 10 mV looking like a missing unit prefix: the bench has no as_printed for it); trim at
+27 C, 1.2 V under tt: 97.9 -> 40.2 core-seconds (bias_err_pct 0.2267 -> 0.2266 %, code 5 in both). The whole-macro transients take
 0.48-0.57 of their time, settle 0.68 (its 5 us reference holds gain least: 100 -> 64 s). Figures, bb11188 -> kept
 form: gain err_pct 0.035307 ->
 0.035387 % (slope 0.99965 both, offset -6.63 -> -6.95 uV), at 1.08 V 85 C 0.14774 -> 0.14779 %; function max_err
@@ -1180,15 +1181,15 @@ unreadable part exits 1. Not run on a whole railtrim run: none exists on this ma
 signoff/core.toml` (2026-12-26): 43 core-seconds (core_gain 18, DRC 17, LVS 1, pex 1, the fault 5).
 
 The whole schedule, estimated (not measured): bb11188's per-bench core-seconds scaled by the ratios above (gain
-0.50, function 0.56, cm_track 0.50, settle 0.68, macro_start 0.59; trim 0.65, as settle's own trim search; sfdr 0.6;
+0.50, function 0.56, cm_track 0.50, settle 0.68, macro_start 0.59, trim 0.41; sfdr 0.6;
 boost_loop 1,700, which holds no phase logic, unchanged; the rest, about 1,100 with idd and model in it, about
-1,000): settle 3,060, cm_track 1,900, gain 1,150, function 1,290, trim 1,430, boost_loop 1,700, macro_start 780, sfdr
-480, the rest 1,000: about 12,800 core-seconds, plus the faults (379 s on 8 cores at bb11188, most of it cm_track's
+1,000): settle 3,060, cm_track 1,900, gain 1,150, function 1,290, trim 900, boost_loop 1,700, macro_start 770, sfdr
+480, the rest 1,000: about 12,300 core-seconds, plus the faults (379 s on 8 cores at bb11188, most of it cm_track's
 and cm_loop's reruns). That is clearly above 10,000.
 The simulator option (part 2) was left as it is. On the kept form, one scratch copy of the gain deck at tt at
 reltol 1e-3 took 26.4 s against 37.1 s (ngspice rusage, 11,443 against 17,948 transient iterations), err_pct
 0.033793 against 0.035387 % (0.3% of its distance to 0.5 %), offset_mv +0.0020 against -0.0070: at that ratio
-(0.71) the schedule would be about 9,100 core-seconds plus the faults. The change needs a side-by-side of every
+(0.71) the schedule would be about 8,700 core-seconds plus the faults. The change needs a side-by-side of every
 figure at three corners, about two whole CI runs of benches (about 25,000 core-seconds now), more than this
 helper's two cores hold before its deadline; it is for a run on the 8 cores, or per bench in the long decks
 (settle, cm_track, trim) by their owners.
