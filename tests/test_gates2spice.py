@@ -200,10 +200,50 @@ def liberty_eval(fn, values):
     return bool(eval(expr, {"__builtins__": {}}, dict(values)))
 
 
+def equations(trk, trk_e, hld, bp_fb, bp_b_fb, in_fb, in_b_fb, fl_fb, fl_b_fb):
+    """rtl/phase_logic.sv's equations, the feedback inputs free (the delay cells as wires): the eight gate nets."""
+    bp_busy = bp_fb or not bp_b_fb
+    in_idle = not in_fb and in_b_fb
+    fl_busy = fl_fb or not fl_b_fb
+    act = trk or trk_e or bp_busy
+    p = (hld and not act and in_idle) or fl_busy       # the hold permit
+    want = {"s_bp": trk and trk_e and not in_idle,
+            "s_in": act and not p,
+            "s_fl": hld and not (trk or trk_e) and p}
+    want["s_rst"] = want["s_in"]
+    for k in list(want):
+        want[k + "_b"] = not want[k]
+    return want
+
+
+def test_closed_loop_settles_to_architecture():
+    """With the feedback tied as the top level ties it, every state of trk, trk_e and hld settles, from every start
+    of the eight gate nets, to architecture.md's equations s_bp = trk & trk_e & fl_idle,
+    s_in = (trk | trk_e | bp_busy) & fl_idle, s_fl = hld & !(trk | trk_e) & in_idle (with the settled gates), and
+    never to s_fl on with s_in or s_bp. The netlist's own equations are test_logic_equations_and_structure's."""
+    for trk, trk_e, hld in itertools.product([False, True], repeat=3):
+        for start in itertools.product([False, True], repeat=6):
+            g = dict(zip(["s_bp", "s_bp_b", "s_in", "s_in_b", "s_fl", "s_fl_b"], start))
+            for _ in range(20):
+                new = equations(trk, trk_e, hld, g["s_bp"], g["s_bp_b"], g["s_in"], g["s_in_b"], g["s_fl"], g["s_fl_b"])
+                new = {k: new[k] for k in g}
+                if new == g:
+                    break
+                g = new
+            else:
+                pytest.fail(f"trk {trk} trk_e {trk_e} hld {hld}, start {start}: no rest in 20 steps")
+            bp_busy, in_idle, fl_idle = g["s_bp"] or not g["s_bp_b"], not g["s_in"] and g["s_in_b"], \
+                not g["s_fl"] and g["s_fl_b"]
+            arch = {"s_bp": trk and trk_e and fl_idle, "s_in": (trk or trk_e or bp_busy) and fl_idle,
+                    "s_fl": hld and not (trk or trk_e) and in_idle}
+            assert {k: g[k] for k in arch} == arch, f"trk {trk} trk_e {trk_e} hld {hld}, start {start}: {g}"
+            assert not (g["s_fl"] and (g["s_in"] or g["s_bp"])), f"trk {trk} trk_e {trk_e} hld {hld}: {g}"
+
+
 def test_logic_equations_and_structure(phase_logic, kit):
-    """The converted netlist computes architecture.md's equations for all 512 input states (each phase waits for
-    both gates of the switch it follows, DR15), and no complement is made from its own true output (nor the
-    reverse)."""
+    """The converted netlist computes rtl/phase_logic.sv's equations (equations() above) for all 512 input states
+    (each phase waits for both gates of the switch it follows, DR15), and no complement is made from its own true
+    output (nor the reverse)."""
     _, cells, _ = kit
     find, drivers, pins_of = nets_and_drivers(phase_logic, kit)
     inputs = PORTS[:9]
@@ -226,17 +266,8 @@ def test_logic_equations_and_structure(phase_logic, kit):
                             changed = True
             if not changed:
                 break
-        trk, trk_e, hld, bp_fb, bp_b_fb, in_fb, in_b_fb, fl_fb, fl_b_fb = (bool(v[k]) for k in inputs)
-        bp_busy = bp_fb or not bp_b_fb
-        in_idle = not in_fb and in_b_fb
-        fl_idle = not fl_fb and fl_b_fb
-        want = {"s_bp": trk and trk_e and fl_idle,
-                "s_in": (trk or trk_e or bp_busy) and fl_idle,
-                "s_fl": hld and not (trk or trk_e) and in_idle}
-        want["s_rst"] = want["s_in"]
-        for k in list(want):
-            want[k + "_b"] = not want[k]
-        got = {k: val.get(find(k)) for k in want}
+        got = {k: val.get(find(k)) for k in TG_NETS}
+        want = equations(*(bool(v[k]) for k in inputs))
         assert got == want, f"inputs {v}: got {got}"
     # structure: the gate driving s_X_b does not read s_X, and the reverse
     for x in ("s_bp", "s_in", "s_fl"):
@@ -248,24 +279,50 @@ def test_logic_equations_and_structure(phase_logic, kit):
 
 
 def test_handover_feedback_through_delay_cells(phase_logic, kit):
-    """DR15: each feedback input of the s_in <-> s_fl handover (s_in_fb, s_in_b_fb, s_fl_fb, s_fl_b_fb) reaches the
-    logic only through a chain of at least 5 kit delay cells (sg13g2_dlygate4sd*), and no other cell reads it."""
+    """DR15: every path from a feedback input of the s_in <-> s_fl handover to a switch output of the other side
+    (s_in_fb, s_in_b_fb -> s_fl, s_fl_b; s_fl_fb, s_fl_b_fb -> s_in, s_in_b, s_rst, s_rst_b, s_bp, s_bp_b, as
+    flow/constraint.sdc's min-delay checks name them) passes through at least 5 kit delay cells
+    (sg13g2_dlygate4sd*), each side reaches the other's gates (s_fl's and s_in's) at all, and a delay chain has no
+    tap (a delay cell's output that feeds the next delay cell feeds nothing else). Since issue 12 the handover runs
+    through one chain on the hold permit; s_bp closes after s_in, so s_bp's wait for s_fl runs through s_in's gates
+    and the top level's tie (s_in -> s_in_fb -> s_bp is an order, not a handover)."""
     find, drivers, pins_of = nets_and_drivers(phase_logic, kit)
     _, cells, _ = kit
     readers = {}
     for name, (cell, pins) in pins_of.items():
         for p, n in pins.items():
             if cells[cell].get(p, (None,))[0] == "input":
-                readers.setdefault(find(n), []).append((name, cell, pins))
+                readers.setdefault(find(n), []).append(name)
+
+    def outputs_of(name):
+        cell, pins = pins_of[name]
+        return [find(n) for p, n in pins.items() if cells[cell].get(p, (None,))[0] == "output"]
+
+    is_dly = {name: cell.startswith("sg13g2_dlygate4sd") for name, (cell, _) in pins_of.items()}
+    other_side = {"s_in_fb": ["s_fl", "s_fl_b"], "s_in_b_fb": ["s_fl", "s_fl_b"],
+                  "s_fl_fb": ["s_in", "s_in_b", "s_rst", "s_rst_b", "s_bp", "s_bp_b"],
+                  "s_fl_b_fb": ["s_in", "s_in_b", "s_rst", "s_rst_b", "s_bp", "s_bp_b"]}
+    for name in pins_of:
+        if is_dly[name]:
+            (out,) = outputs_of(name)
+            rd = readers.get(out, [])
+            assert len(rd) == 1 or not any(is_dly[r] for r in rd), f"{name}: its output is read by {rd} (a tap)"
     for start in ("s_in_fb", "s_in_b_fb", "s_fl_fb", "s_fl_b_fb"):
-        net, depth = find(start), 0
-        while True:
-            rd = readers.get(net, [])
-            assert rd, f"{start}: nothing reads it after {depth} delay cells"
-            dly = [r for r in rd if r[1].startswith("sg13g2_dlygate4sd")]
-            if not dly:
-                break
-            assert len(rd) == 1, f"{start}: after {depth} delay cells, read by {[r[0] for r in rd]} (a tap)"
-            depth += 1
-            net = find(dly[0][2]["X"])
-        assert depth >= 5, f"{start}: {depth} delay cells before {[r[0] for r in rd]}"
+        # least delay cells to reach each net from start (0-1 breadth-first search over the cells)
+        best = {find(start): 0}
+        todo = [find(start)]
+        while todo:
+            todo.sort(key=lambda n: best[n])
+            net = todo.pop(0)
+            for name in readers.get(net, []):
+                for out in outputs_of(name):
+                    d = best[net] + (1 if is_dly[name] else 0)
+                    if d < best.get(out, 1 << 30):
+                        best[out] = d
+                        todo.append(out)
+        targets = {find(n) for n in other_side[start]}
+        reached = {n: d for n, d in best.items() if n in targets}
+        must = {find("s_fl")} if start.startswith("s_in") else {find("s_in")}
+        assert must <= set(reached), f"{start}: does not reach {other_side[start][0]}'s gate"
+        least = min(reached.values())
+        assert least >= 5, f"{start}: a path to the other side's gates through only {least} delay cells"
