@@ -1346,3 +1346,32 @@ M4. **Next step: a CM trim of the CMFB's reference.** The spread is nearly one n
     5.14 mV at 1.08 V, 85 C: cm_track --corner tt --samples 2), the trim devices' own mismatch, the tester procedure
     and its refusals. Not run in this part: cm_track over 40 seeds (`make mc` is the lead's) and the rows that M3
     lists on the attempts.
+
+### Review repairs and records (lead)
+
+1. **headroom judged stacks as one device.** The CMFB half-tails' reference MEG is drawn as two devices in series
+   with one gate (MEG over MEG2), as are MLR3, MLR2 and MLR; the lower device of such a stack works below
+   V_DS,sat by design, and the bench judged each device alone, so the worst "device" had been MEG2 at -268.8 mV
+   (ff_hot, the clean-clone .ci/run at 1a95918). Cause: the bench had no notion of a stack. Fix: benches/
+   core_devices.py reads the series stacks (devices in series that share their gate) from the schematic's devices,
+   and benches/headroom.py judges a stack by its drain-end device at the stack's whole V_DS; the OTA's and the
+   CMFB's worst devices are printed apart (min_margin_ota_mv, min_margin_cmfb_mv; min_margin_mv the worse of the
+   two, the row's figure). tests/test_headroom.py checks the stack finder on tests/cases/headroom/stacks.spice.
+   At ff_hot on the extracted core: OTA -132.8 mV (an M4 finger), CMFB -110.3 mV (M4a); at 1.08 V, 85 C, ff
+   process: -122.05 / -116.1 mV (signoff sim headroom and headroom at lowv_hot, ff_hot, 2026-12-26). The rows stay
+   unmet; headroom_margin, headroom_lowv_hot and cm_hold_gain are marked out_of_reach in signoff/railtrim.toml as
+   this issue's review decided (x is held at vicm, so the window is about 130 mV short at ff_hot whatever the
+   split: issue 6, note 15), each naming its three recorded attempts; they stay in signoff/pending.
+2. **make mc.** gain, cm_track and trim over 40 fixed seeds at tt through `signoff sim --samples 40`; samples 1-8
+   are CI's own draws (cm_track sample 2: 7.7606 mV in both, 2026-12-26), so the 40 hold CI's 8. tools/mismatch.py
+   writes docs/mismatch.md (mean, sigma, worst, count over each row's limit; failed samples listed) even when a
+   sample fails, and `make mc` exits with signoff's status. cm_track prints the signed held CM at vocm 0.6 V at
+   zero and full scale (cm0_mv, cmfs_mv) so that the sigma at full scale is read, not the worst of |err|.
+3. **Layout PNGs.** tools/layout_png.py draws each drawn block from its GDS at 1800 px with a scale bar and its
+   groups outlined, found by the instance names Magic writes into the GDS (a group that matches no instance is an
+   error, so a renamed device cannot drop a label silently).
+4. **The model's dynamics.** The model bench prints its error against the transistors 50 ns and 200 ns into hold
+   (err_50ns_mv, err_200ns_mv; figures, no rows) beside err_mv at 450 ns, in place of issue 7's err_early_mv (the
+   same figure as err_50ns_mv): at tt 10.243 mV at 50 ns, 0.0168 mV at 200 ns and 0.0044 mV at 450 ns (signoff sim
+   model --corner tt, the core extracted, 2026-12-26). By 200 ns the single-pole model follows the transistors to
+   17 uV; at 50 ns it misses the switch kick and the overshoot (issue 7, model).
