@@ -108,9 +108,12 @@ module phase_logic (
   // s_bp = trk & trk_e & in_busy
   (* keep *) sg13g2_nor3_1   u_s_bp    (.Y(s_bp),   .A(trk_n), .B(trk_e_n), .C(in_idle));
   (* keep *) sg13g2_nand3_1  u_s_bp_b  (.Y(s_bp_b), .A(trk),   .B(trk_e),   .C(in_busy));
-  // s_in = act & !p_d
-  (* keep *) sg13g2_nor2_1   u_s_in    (.Y(s_in),   .A(act_n), .B(p_d));
-  (* keep *) sg13g2_nand2_1  u_s_in_b  (.Y(s_in_b), .A(act),   .B(p_d_n));
+  // s_in = act & !p_d. Drive 2 (nor2_2, nand2_2): since DR31, s_in's TGs load s_in with 185 fF and s_in_b with
+  // 291 fF (both sides, the drawn sampler; was 22 and 55 fF), and s_rst shares the nets; at drive 1 the gap at ff,
+  // 0 C, 1.32 V fell to 1.07 ns and a whole-macro transient (sfdr at tt) stopped on a too-small time step at a hold
+  // edge (design notes, issue 12, integration).
+  (* keep *) sg13g2_nor2_2   u_s_in    (.Y(s_in),   .A(act_n), .B(p_d));
+  (* keep *) sg13g2_nand2_2  u_s_in_b  (.Y(s_in_b), .A(act),   .B(p_d_n));
   // s_fl = hld & !trk & !trk_e & p_d
   (* keep *) sg13g2_nor4_1   u_s_fl    (.Y(s_fl),   .A(hld_n), .B(trk),     .C(trk_e),   .D(p_d_n));
   (* keep *) sg13g2_nand4_1  u_s_fl_b  (.Y(s_fl_b), .A(hld),   .B(trk_n),   .C(trk_e_n), .D(p_d));
