@@ -131,17 +131,8 @@ set trunks {vss s1a s1b s2a s2b vbl e eg vbcm vocm d8 c8 ctl_o k tail vbn ctl_i 
             outp outn vbcp pp pn sap san vbp lr1 lr2 lr do dr vdd}
 
 # ---------------------------------------------------------------------------------------------------------------
-# Geometry helpers (um). Magic's grid is 5 nm: every coordinate is snapped to it.
-proc g {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-# a via (0.2 um square, Magic's contact size) centred at x y
-proc via {n x y} { rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
-# a vertical or horizontal wire of width w
-proc vwire {layer x y1 y2 w} { rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
-proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+# Geometry helpers (um; g, rect, via, vwire, hwire): layout/paint.tcl, shared with layout/sampler.tcl.
+source layout/paint.tcl
 
 set m4rects {}
 set trunkx [dict create]

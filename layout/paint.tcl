@@ -1,5 +1,6 @@
-# paint.tcl: paint procedures shared by the drawn blocks' Magic scripts (sourced by layout/sampler.tcl; layout/core.tcl
-# keeps its own copies). Coordinates in um; Magic's grid is 5 nm and every coordinate is snapped to it.
+# paint.tcl: paint procedures shared by the drawn blocks' Magic scripts (sourced by layout/sampler.tcl and
+# layout/core.tcl, which defines its own mos after it). Coordinates in um; Magic's grid is 5 nm and every coordinate
+# is snapped to it.
 proc g {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
 proc rect {layer x1 y1 x2 y2} {
     box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
