@@ -1418,7 +1418,20 @@ N4. **The schedule, measured** (tools/schedule.py on the run folders): run 2, ra
     8 cores); helper A's estimate from single-core runs was
     12,300: the per-run seconds under CI's full load are not those of bb11188's CI figures scaled. reltol stays at
     1e-4 (helper A measured 0.71 of the time at 1e-3 on gain; not needed).
-N5. **signoff run --release** (nothing may be open): railtrim ends SIGNOFF FAIL in both runs: the rows in
-    signoff/pending (cm_track_mc and the stretch row noise) fail the release bar; the three out-of-reach rows stand
-    with their recorded attempts, once those are files (run 2 read them as text: "there is no file attempt (b)...",
-    so the out_of_reach entries are now docs/attempts/*.md). core and sampler: see the release lines below.
+    The clean-clone `.ci/run` at 6555484 (an empty HOME, a clone beside a copy of the shared folder): exit 0 in
+    1108 s (18 min 28 s) on 8 cores; its schedule 7,704 core-seconds (railtrim 7,661 with the faults' reruns, core
+    31, sampler 12), about 64 minutes on a 2-core machine if the runs scale.
+N5. **signoff run --release** (nothing may be open; run on each configuration, 2026-12-26): core.toml and
+    sampler.toml end SIGNOFF PASS (at 6555484). railtrim.toml ends SIGNOFF FAIL at each of its three runs: at
+    081cf00 on the ss_cold operating points, sfdr and cm_track_mc, with the out_of_reach entries read as missing
+    files ("there is no file attempt (b), ..."; they were text); at 401ecb3 on cm_track_mc and the same entries; at
+    14b9836, with the entries as files (docs/attempts/*.md, one per recorded attempt), on cm_track_mc alone: the
+    three out-of-reach rows are reported as failing with may_stand = true (report.json), the stretch row noise as a
+    note, and cm_track_mc (pending, not out of reach: a CM trim is the next step) keeps the release open.
+N6. **make mc on the final design (40 seeds at tt, extracted core and sampler; make mc at commit f32816c,
+    2026-12-26; docs' "Mismatch record"):** the held CM's sigma at full scale 5.80 mV (cmfs_mv at vocm 0.6 V; mean
+    1.34 mV, worst 15.62 mV), at zero output 4.54 mV; cm_track_mc over 10 mV in 5 of 40 seeds (worst 17.40 mV at
+    sample 16; mean 6.70 mV); the 2.5 mV aim is missed as M0-M3 foresaw (5.47 mV before the drawn sampler, 4.78 mV
+    at the best attempt), and a CM trim of the CMFB's reference (M4) stays the next step. The other rows over the
+    40: gain_err 0.053% worst (limit 0.5), bias_trim 3.20% worst (limit 4; sample 16 at code 6), all met. The output
+    offset (no row): 4.72 mV mean, 16.0 mV sigma, 39.2 mV worst, for issue 13's offset trim.

@@ -38,7 +38,7 @@ waiting): the failing case in short, the test or run that shows it in this proje
 | DR26 | the first plan's offset trim covers +-31 mV against +-60 mV (4 sigma); a current DAC breaks idd or G_cm; a charge DAC on x costs beta and noise | a resistor-string DAC below vicm as each top plate's track reference (the sampler's ports xrefp, xrefn, drawn in this step); offset.py refusals in sign and magnitude | waiting: step 5, issue 13; the ports xrefp and xrefn exist (on vicm at the top level) |
 | DR27 | power-down misses the start-up string, the logic's leakage and a running clock; nodes float | pd-gated pull-up string, pd at the logic's inputs, s_rst's own feedback; idd_pd and wakeup rows | waiting: step 6 (modes) |
 | DR28 | CI time: about 20,000 core-seconds at bb11188 (3103 s on 8 cores), past two hours on a 2-core machine; the phase logic's 20 delay cells took about two thirds of each whole-macro transient | one delay chain of 5 cells on the hold permit (24 kit cells, was 37); `tools/schedule.py` prints each bench's runs, the faults, DRC, LVS and extraction and the sum in core-seconds after each configuration's run in `make test`; reltol unchanged | gain deck at tt 77 -> 37 s on one core (helper A's runs, 2026-12-26); railtrim's schedule 7,528 core-seconds, 17.0 minutes on 8 cores (signoff run --release in the work tree at 401ecb3, extracted core and sampler, 2026-12-26); the clean-clone `.ci/run`: see the README's run |
-| DR29 | cm_track_mc passed CI's 8 seeds by their draw: 10 of 30 parts over 10 mV at the review | three recorded attempts on the CM path's ratio accuracy (design notes, issue 12, held CM, M1-M3); `make mc` (40 seeds) records the spread in docs/mismatch.md; a CM trim of the CMFB's reference named as the next step | unmet: sigma at full scale 5.47 mV over the 40 seeds before the drawn sampler (cm_fs, 2026-12-26), 4.78 mV at best in the attempts; with issue 12's netlist CI's own draw now shows it: cm_track_mc 14.46 mV at sample 3 (signoff run --release in the work tree at 401ecb3, extracted core and sampler, 2026-12-26); pending |
+| DR29 | cm_track_mc passed CI's 8 seeds by their draw: 10 of 30 parts over 10 mV at the review | three recorded attempts on the CM path's ratio accuracy (design notes, issue 12, held CM, M1-M3); `make mc` (40 seeds) records the spread in docs/mismatch.md; a CM trim of the CMFB's reference named as the next step | unmet: the held CM's sigma at full scale 5.80 mV over make mc's 40 seeds, 5 of 40 over 10 mV, worst 17.40 mV (make mc at commit f32816c, 2026-12-26); 4.78 mV at best in the attempts (before the drawn sampler); with issue 12's netlist CI's own draw now shows it: cm_track_mc 14.46 mV at sample 3 (signoff run --release in the work tree at 401ecb3, extracted core and sampler, 2026-12-26); pending |
 | DR30 | the CM loop's second pole above 2.2 f_u was not shown (f_135 bound 1.73-2.01) | benches/cm_p2.py fits T(f) of cm_loop's track case with a rational function; project row cm_p2_ratio >= 2.2 at every corner | met: 2.792 (tt), 2.727 (ss_cold), 2.751 (ff_hot), fit residual under 0.8% (signoff run --release in the work tree at 401ecb3, extracted core and sampler, 2026-12-26) |
 | DR31 | s_in's R_on variation 2125 Ohm at ss_cold against 300 (held at tt only) | s_in at NMOS 16.8 um (4 x 4.2, L 0.4) and PMOS 42 um (6 x 7, L 0.3); project row tg_in_ron_var at every corner; s_in and s_in_b driven at drive 2 for the 185 and 291 fF they now carry; the sampler drawn (layout/sampler.tcl; signoff/sampler.toml: DRC, LVS, tg_in_tau on the extraction, a plate with 3 of 4 units caught by LVS) | met: 61.8 (tt), 231.7 (ss_cold), 9.8 Ohm (ff_hot) on the extracted sampler; tg_in_tau 1.25 / 1.75 / 1.05 ns; phase_gap_ff_cold 1.360 ns (signoff run --release in the work tree at 401ecb3, extracted core and sampler, 2026-12-26) |
 
