@@ -1421,6 +1421,9 @@ N4. **The schedule, measured** (tools/schedule.py on the run folders): run 2, ra
     The clean-clone `.ci/run` at 6555484 (an empty HOME, a clone beside a copy of the shared folder): exit 0 in
     1108 s (18 min 28 s) on 8 cores; its schedule 7,704 core-seconds (railtrim 7,661 with the faults' reruns, core
     31, sampler 12), about 64 minutes on a 2-core machine if the runs scale.
+    A second clean-clone `.ci/run` at 5e179a2 (this issue's last code; later commits are notes): exit 0 in 1149 s
+    (19 min 9 s), schedule 8,007 core-seconds (railtrim 7,963, core 32, sampler 12), every figure of its values.csv
+    equal to 6555484's; railtrim SIGNOFF OPEN, core and sampler SIGNOFF PASS.
 N5. **signoff run --release** (nothing may be open; run on each configuration, 2026-12-26): core.toml and
     sampler.toml end SIGNOFF PASS (at 6555484). railtrim.toml ends SIGNOFF FAIL at each of its three runs: at
     081cf00 on the ss_cold operating points, sfdr and cm_track_mc, with the out_of_reach entries read as missing
