@@ -44,24 +44,19 @@ module logic_tb;
   wire s_bp = d_bp, s_bp_b = d_bp_b;
   logic s_in, s_in_b, s_rst, s_rst_b, s_fl, s_fl_b;
   real lag_in = 0.0, lag_fl = 0.0;
-  always @(d_in)
-    if (d_in !== 1'b0 || lag_in == 0.0) s_in = d_in;
-    else fork begin #(lag_in) if (d_in === 1'b0) s_in = 1'b0; end join_none
-  always @(d_in_b)
-    if (d_in_b !== 1'b1 || lag_in == 0.0) s_in_b = d_in_b;
-    else fork begin #(lag_in) if (d_in_b === 1'b1) s_in_b = 1'b1; end join_none
-  always @(d_rst)
-    if (d_rst !== 1'b0 || lag_in == 0.0) s_rst = d_rst;
-    else fork begin #(lag_in) if (d_rst === 1'b0) s_rst = 1'b0; end join_none
-  always @(d_rst_b)
-    if (d_rst_b !== 1'b1 || lag_in == 0.0) s_rst_b = d_rst_b;
-    else fork begin #(lag_in) if (d_rst_b === 1'b1) s_rst_b = 1'b1; end join_none
-  always @(d_fl)
-    if (d_fl !== 1'b0 || lag_fl == 0.0) s_fl = d_fl;
-    else fork begin #(lag_fl) if (d_fl === 1'b0) s_fl = 1'b0; end join_none
-  always @(d_fl_b)
-    if (d_fl_b !== 1'b1 || lag_fl == 0.0) s_fl_b = d_fl_b;
-    else fork begin #(lag_fl) if (d_fl_b === 1'b1) s_fl_b = 1'b1; end join_none
+  // LAG(net, driver, off level, lag): net follows its driver at once, except on the turn-off edge (to the gate's
+  // off level) while lag > 0, where it follows lag ns later unless the driver has turned on again by then.
+`define LAG(S, D, OFF, L) \
+  always @(D) \
+    if (D !== OFF || L == 0.0) S = D; \
+    else fork begin #(L) if (D === OFF) S = OFF; end join_none
+  `LAG(s_in, d_in, 1'b0, lag_in)
+  `LAG(s_in_b, d_in_b, 1'b1, lag_in)
+  `LAG(s_rst, d_rst, 1'b0, lag_in)
+  `LAG(s_rst_b, d_rst_b, 1'b1, lag_in)
+  `LAG(s_fl, d_fl, 1'b0, lag_fl)
+  `LAG(s_fl_b, d_fl_b, 1'b1, lag_fl)
+`undef LAG
   phase_logic dut (
     .trk(trk), .trk_e(trk_e), .hld(hld),
     .s_bp_fb(s_bp), .s_bp_b_fb(s_bp_b), .s_in_fb(s_in), .s_in_b_fb(s_in_b), .s_fl_fb(s_fl), .s_fl_b_fb(s_fl_b),
