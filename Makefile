@@ -71,6 +71,8 @@ pytest: netlists logic
 signoff: netlists logic layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; rc=0; signoff run $$config || rc=$$?; \
 	  $(PYTHON) tools/schedule.py build/signoff/$$(basename $$config .toml); [ $$rc = 0 ] || exit $$rc; done
+	@echo "== the whole schedule (DR28)"; \
+	  $(PYTHON) tools/schedule.py --sum $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 # The schedule (DR28): each bench's runs, the faults' reruns, DRC, LVS and extraction, in core-seconds, from the
 # run folders that `signoff run` left in build/signoff/ (tools/schedule.py; an unreadable folder is an error).

@@ -59,6 +59,14 @@ def test_prints_table_and_sum(tree):
     assert len(lines) == 1 and 280 <= float(lines[0].split()[2]) <= 290
 
 
+def test_sum_only(tree):
+    done = run("--sum", tree / "railtrim", tree / "core")
+    assert done.returncode == 0, done.stderr
+    assert "bench" not in done.stdout and "fault" not in done.stdout
+    lines = done.stdout.splitlines()
+    assert len(lines) == 3 and lines[-1].startswith("== all:") and 280 <= float(lines[-1].split()[2]) <= 290
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda t: (t / "railtrim" / "report.json").unlink(), "report.json"),
     (lambda t: (t / "railtrim" / "report.json").write_text("{not json"), "report.json"),

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """The check's schedule: what each part of a `signoff run` cost, in core-seconds, read from its run folder.
 
-usage: tools/schedule.py FOLDER [FOLDER ...]      (each a signoff run folder, e.g. build/signoff/railtrim)
+usage: tools/schedule.py [--sum] FOLDER [FOLDER ...]   (each a signoff run folder, e.g. build/signoff/railtrim)
+       --sum: each folder's sum and the whole sum only, without the tables (make test prints it after the
+       configurations' own tables)
 
 For each folder it prints a table and the sum in core-seconds (DR28: the whole schedule's aim is 10,000):
 - each bench: its runs (spec/BENCH/RUN/) with their seconds. A deck run is one ngspice process: its run.log is
@@ -190,16 +192,24 @@ def main(argv):
     if not argv or argv[0] in ("-h", "--help"):
         print(__doc__)
         return 0 if argv else 2
+    only_sum = argv[0] == "--sum"
+    folders = argv[1:] if only_sum else argv
+    if not folders:
+        print(__doc__)
+        return 2
     total = 0.0
     try:
-        for folder in argv:
+        for folder in folders:
             result = schedule(folder)
-            print("\n".join(table(result)))
+            if only_sum:
+                print(f"== {result['folder']}: {result['total']:.0f} core-seconds")
+            else:
+                print("\n".join(table(result)))
             total += result["total"]
     except Unreadable as error:
         print(f"schedule: {error}", file=sys.stderr)
         return 1
-    if len(argv) > 1:
+    if len(folders) > 1 or only_sum:
         print(f"== all: {total:.0f} core-seconds (aim: 10,000; DR28)")
     return 0
 

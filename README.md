@@ -123,7 +123,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
   `docs/core-layout.png` and `docs/sampler-layout.png` from them (1800 px, a scale bar, the device groups outlined).
 - `make schedule` prints, from the last `signoff run` folders, each bench's runs with their seconds, the faults'
   reruns, DRC, LVS and extraction, and the sum in core-seconds (`tools/schedule.py`; `make test` prints it after
-  each configuration).
+  each configuration, then the whole sum over the configurations).
 - `make mc` runs gain, cm_track and trim over 40 fixed seeds at tt (`signoff sim --samples 40`; CI keeps 8) and
   writes `docs/mismatch.md` (mean, sigma, worst and the count over each limit; failures too); not part of CI.
 - `make ratio` regenerates `trim/mirror_ratio.json` from a typical schematic simulation (commit the result).
