@@ -1424,6 +1424,13 @@ N4. **The schedule, measured** (tools/schedule.py on the run folders): run 2, ra
     A second clean-clone `.ci/run` at 5e179a2 (this issue's last code; later commits are notes): exit 0 in 1149 s
     (19 min 9 s), schedule 8,007 core-seconds (railtrim 7,963, core 32, sampler 12), every figure of its values.csv
     equal to 6555484's; railtrim SIGNOFF OPEN, core and sampler SIGNOFF PASS.
+    A third, at 1a8dba7 (after the review's mends: core.tcl sources paint.tcl, logic_tb's LAG macro, the whole
+    sum printed), run as `HOME=$d/home CI=true bash .ci/run` in a clone beside a copy of the shared folder: exit 0 in
+    1212 s (20 min 12 s), the whole schedule 8,451 core-seconds as make test now prints it (railtrim 8,407, core 35,
+    sampler 10), every figure equal to 5e179a2's. signoff notes for gain, function and cm_track that an operating
+    point (at ss_cold) "converged only by ngspice's transient fallback, so a node may float or be unsettled": it is
+    N1's ramped start; those benches read their figures hundreds of ns later in the transient (settle against a 5 us
+    hold), and no node is left floating by design in track (x on vicm through s_bp, the left plates on the inputs).
 N5. **signoff run --release** (nothing may be open; run on each configuration, 2026-12-26): core.toml and
     sampler.toml end SIGNOFF PASS (at 6555484). railtrim.toml ends SIGNOFF FAIL at each of its three runs: at
     081cf00 on the ss_cold operating points, sfdr and cm_track_mc, with the out_of_reach entries read as missing
