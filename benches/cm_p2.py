@@ -3,6 +3,11 @@
     python3 benches/cm_p2.py DECK PARAM=VALUE [...]   runs benches/from_track.py DECK PARAM=VALUE [...] (cm_loop, as
                                                      railtrim.toml's bench), relays what it prints, then fits the
                                                      T of each case that the deck wrote into $SIGNOFF_DIR
+    python3 benches/cm_p2.py --trimmed DECK P=V ...  the same at the code that the trim procedure picks at the corner's
+                                                     process (bench cm_loop_trim, row cm_p2_ratio_trim): first the
+                                                     tester's search at 27 C and 1.2 V (benches/trim_bench.py, as
+                                                     settle does), then the deck with the trim pins at that code
+                                                     (from_track.py --code); prints code = N
     python3 benches/cm_p2.py --fit DIR               fits DIR/cm_loop_t_<case>.txt alone (a finished run's folder)
 
 Why: the specification says that the split tail puts the CM loop's second pole above 2.2 times its unity-gain
@@ -31,6 +36,8 @@ Figures: p2_fit_mhz_<case> and p2_ratio_fit_<case> = f_p2 / f_u per case; p2_rat
 A case without its T file fails the bench, unless the deck refused the loop (it printed pm_deg = -180 and writes no T
 then: the planted wrong-sign fault), where this prints no p2 figure, so that row cm_p2_ratio fails as cm_pm does.
 Cost: the fit is well under a second; the bench's cost is cm_loop's (about 11 core-seconds at tt, extracted core).
+With --trimmed the tester's search comes first: one transient of the whole macro static in track over the 16 codes,
+as settle's and trim's (COST_TRIMMED below, measured).
 """
 import os
 import re
@@ -41,6 +48,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 CASES = {"t0": 10.0, "h0": 1e4, "hf": 1e4}   # case: the frequency above which the deck takes its 0 dB crossing
 DECADES = 1.0          # the window: f_u / 10^DECADES .. f_u x 10^DECADES
 ORDERS = (3, 4, 5, 6)  # denominator degrees tried, lowest first; numerator degree n - 2
@@ -188,9 +196,24 @@ def refused(text):
     return False
 
 
+def trimmed_code():
+    """The code that the tester's procedure picks at 27 C and 1.2 V under the corner's process (benches/trim_bench.py,
+    whole-macro supply current static in track, trim/trim.py). Prints it; raises SimulationFailed when a simulation
+    fails or the procedure refuses the part."""
+    import trim_bench  # (needs the whole macro's cells in $SIGNOFF_NETLIST)
+    picked, _ = trim_bench.trim_search(temp=27, vdd=1.2)
+    print(f"cm_p2: the trim procedure picks code {picked['code']} at 27 C, 1.2 V "
+          f"(estimate {picked['error_pct']:+.2f}% from 2 uA)")
+    print(f"code = {picked['code']}")
+    return picked["code"]
+
+
 def main():
     args = sys.argv[1:]
-    if len(args) == 2 and args[0] == "--fit":
+    trimmed = bool(args) and args[0] == "--trimmed"
+    if trimmed:
+        args = args[1:]
+    if len(args) == 2 and args[0] == "--fit" and not trimmed:
         folder = Path(args[1])
         if not folder.is_dir():
             print(f"cm_p2: {folder} is not a folder", file=sys.stderr)
@@ -208,7 +231,15 @@ def main():
         stale = folder / f"cm_loop_t_{case}.txt"
         if stale.exists():
             stale.unlink()
-    run = subprocess.run([sys.executable, str(ROOT / "benches" / "from_track.py"), *args], cwd=ROOT,
+    code = []
+    if trimmed:
+        import macro
+        try:
+            code = ["--code", str(trimmed_code())]
+        except macro.SimulationFailed as err:
+            print(f"cm_p2: {err}", file=sys.stderr)
+            return 1
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "from_track.py"), *code, *args], cwd=ROOT,
                          capture_output=True, text=True)
     sys.stdout.write(run.stdout)
     sys.stderr.write(run.stderr)

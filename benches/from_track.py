@@ -3,6 +3,9 @@
     python3 benches/from_track.py DECK PARAM=VALUE [PARAM=VALUE ...]
     python3 benches/from_track.py --newton DECK (no PARAM: run 1 is the deck's own circuit; ota_ac, and core_gain
                                                 of signoff/core.toml)
+    python3 benches/from_track.py --code N DECK ...   both runs with the trim pins at code N (0..15) instead of the
+                                                nominal code: the deck's one '.param trim_code = {code_nom}' line
+                                                (benches/include/trim_nominal.spice) becomes '.param trim_code = N'
 
 In hold the sampler's top plates x float on Cs; a hold bench gives them only a huge DC path (1 GOhm to vicm), so
 its .op is a high-gain, nearly floating problem. On the extracted core at ss_cold ngspice's Newton iteration, gmin
@@ -45,10 +48,44 @@ _VALUE = re.compile(r"(?m)^([A-Za-z_][\w.]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?
 _FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$")
 
 
+TRIM_CODE = re.compile(r"(?m)^\.param trim_code = \{code_nom\}\s*$")
+
+
+def take_code(argv):
+    """Removes '--code N' from argv; returns N (an int in 0..15) or None. Raises ValueError on a bad value."""
+    if "--code" not in argv:
+        return None
+    i = argv.index("--code")
+    if i + 1 >= len(argv):
+        raise ValueError("--code needs a value")
+    value = argv[i + 1]
+    del argv[i:i + 2]
+    if not re.fullmatch(r"[0-9]+", value) or not 0 <= int(value) <= 15:
+        raise ValueError(f"--code takes a trim code 0..15, not {value!r}")
+    return int(value)
+
+
+def set_code(circuit, code):
+    """The circuit with its trim pins at code: the one trim_code line replaced. Raises SimulationFailed if the
+    circuit has not exactly one such line (a deck that does not include benches/include/trim_nominal.spice)."""
+    if code is None:
+        return circuit
+    circuit, count = TRIM_CODE.subn(f".param trim_code = {code}", circuit)
+    if count != 1:
+        raise macro.SimulationFailed(f"--code {code}: the deck has {count} '.param trim_code = {{code_nom}}' lines, "
+                                     "not one (it must include benches/include/trim_nominal.spice)")
+    return circuit
+
+
 def main():
     newton = "--newton" in sys.argv[1:]
     if newton:
         sys.argv.remove("--newton")
+    try:
+        code = take_code(sys.argv)
+    except ValueError as err:
+        print(f"from_track: {err}", file=sys.stderr)
+        return 2
     if len(sys.argv) < 2 or not all("=" in a for a in sys.argv[2:]):
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
@@ -58,6 +95,7 @@ def main():
         folder = Path(macro.env("SIGNOFF_DIR"))
         netlist = macro.env("SIGNOFF_NETLIST")
         title, circuit, control = macro.split_deck(deck)
+        circuit = set_code(circuit, code)
         cells = core_devices.subckts(Path(netlist).read_text())
         if "ota" not in cells and "cmfb" not in cells:
             # the extracted core is flat: an inner net that the deck probes as in the schematic, xdut.x1.tail, is
