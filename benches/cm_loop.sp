@@ -25,6 +25,8 @@
 *       vicm -/+ fb/2, fb a 1 GOhm / 1 F low-pass of (outp - outn - vod); it sets the output difference (0 for h0,
 *       vfs for hf) and leaves x floating above its pole (about 145 Hz with Cs + C_par).
 * Each case prints the output difference it really ran at (od_t0, od_h0, od_hf).
+* Trim pins: the nominal code (benches/include/trim_nominal.spice; bench cm_loop). Bench cm_loop_trim runs this deck
+* at the code that the trim procedure picks at the corner's process instead (benches/cm_p2.py --trimmed).
 * Figures:
 *   pm_deg          least phase margin of the three cases (row cm_pm). Track: at the first 0 dB crossing. Hold: at
 *                   the first 0 dB crossing above 10 kHz, i.e. above the pole of x's 1 GOhm DC path, where x

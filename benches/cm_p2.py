@@ -36,8 +36,10 @@ Figures: p2_fit_mhz_<case> and p2_ratio_fit_<case> = f_p2 / f_u per case; p2_rat
 A case without its T file fails the bench, unless the deck refused the loop (it printed pm_deg = -180 and writes no T
 then: the planted wrong-sign fault), where this prints no p2 figure, so that row cm_p2_ratio fails as cm_pm does.
 Cost: the fit is well under a second; the bench's cost is cm_loop's (about 11 core-seconds at tt, extracted core).
-With --trimmed the tester's search comes first: one transient of the whole macro static in track over the 16 codes,
-as settle's and trim's (COST_TRIMMED below, measured).
+With --trimmed the tester's search comes first (one transient of the whole macro static in track, the code stepping
+over 0..15, as settle's and trim's): 70 (tt), 114 (ss_cold) and 66 (ff_hot) core-seconds a run, of which the search
+is 55, 64 and 50 (signoff sim cm_loop_trim at each corner, extracted core and sampler, the work tree of commit a6d477e,
+one ngspice thread at a time, 2026-12-26).
 """
 import os
 import re

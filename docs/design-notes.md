@@ -1445,3 +1445,64 @@ N6. **make mc on the final design (40 seeds at tt, extracted core and sampler; m
     at the best attempt), and a CM trim of the CMFB's reference (M4) stays the next step. The other rows over the
     40: gain_err 0.053% worst (limit 0.5), bias_trim 3.20% worst (limit 4; sample 16 at code 6), all met. The output
     offset (no row): 4.72 mV mean, 16.0 mV sigma, 39.2 mV worst, for issue 13's offset trim.
+
+## Issue 18: the CM loop's second pole at the code that trim sets
+
+Runs are `signoff sim signoff/railtrim.toml BENCH --corner C --samples 0` on the extracted core and sampler,
+2026-12-26, unless a note says otherwise; the attempts ran in git worktrees of commit a6d477e with only the change
+named, their folders under /work/runs (not kept). "As built" is commit a6d477e.
+
+Q0. **The fault, shown.** cm_loop and its row cm_p2_ratio ran at the nominal code 5 at every corner, but a part runs
+    at the code that trim sets: 3 at ss, 8 at ff. Bench cm_loop_trim (benches/cm_p2.py --trimmed: the tester's search
+    at 27 C and 1.2 V, then cm_loop with the pins at that code) and project row cm_p2_ratio_trim: **2.026 at ss_cold
+    (code 3), 1.828 at ff_hot (code 8)**, 2.792 at tt (code 5), the track case the least at each; cm_pm there 72.6
+    and 68.9 deg. At ss_cold the track fit has a real pole at 3.48 MHz, the CC zero at 2.07 MHz and a complex pair
+    at 5.37 +- 2.11j MHz (f_u 1.716 MHz); at ff_hot 3.52 MHz, 2.30 MHz and 4.40 +- 3.11j (f_u 1.926). Cost: 70, 114
+    and 66 core-seconds a corner (the search 55, 64 and 50).
+Q1. **Cause: where the control stack's closed poles lie.** Stage by stage at ss_cold, code 3 (a scratch copy of the
+    run with a CM current injected at the outputs, then at do; node-voltage ratios fitted): the CMFB stage do/vo has
+    its pole at 6.6 MHz (the M5 diode), the stack ctl_o/do a zero at 2.58 MHz and a pair at 4.66 MHz with damping
+    0.90, the OTA ctl_o/vo one pole; their product matches cm_loop's T within 0.5% and 1 deg from 0.3 to 8 MHz. So
+    the fit's "real pole above the zero" is one root of the stack's pair, split or not. The stack's local loop
+    (ctl_o -> M8 -> k -> MSF, CC across MSF) is nearly an integrator crossing at w_c = gm8 / (C_o + C_k (1 +
+    C_o / CC)), C_o the split tails' and M8's gates, with a zero at w_z = gmf / CC; its margin is about atan(w_c /
+    w_z) less about 10 deg of further poles, and closed, its poles are the roots of s^2 + w_c s + w_c w_z. As built
+    r = w_c / w_z is about 4.3 (boost_pm's loop c 66.4 deg at ff_hot): the roots sit at the boundary of real and
+    complex (r = 4), two poles near 0.37 and 0.63 w_c, the lower 1.5-1.7 times the zero, where the fit's doublet
+    factor 1.5 lies, so the bias decides whether it counts. A second pole clear of 2.2 f_u,CM needs w_c well above
+    about 6 f_u,CM: more gm8 per unit of ctl_o's capacitance (C_o is set by M8's and the split tail's area, the held
+    CM's sigma), or a lower f_u,CM (G_cm, the held CM's accuracy).
+Q2. **Attempt 1: raise the zero (r down to about 2, a clean complex pair).** (a) The follower MSF and its sink MSB at
+    twice the current (MSF 2 x 0.5 / 4 um, MSB 2 x 1 / 2 um, +0.53 uA); (b) CC at 10 x 10 um (was 14 x 14). Both
+    drawn (signoff run signoff/core.toml: DRC, LVS, dc_gain pass), then cm_loop_trim, cm_loop and boost_loop at the
+    three corners: (a) cm_p2_ratio_trim 3.54 (ff_hot) to 3.88, cm_p2_ratio 3.50-3.91, cm_pm 73.3 deg; (b) 3.17-3.53,
+    3.13-3.57, 72.5 deg. **Not kept: boost_pm fails**, loop c at 54.62 / 57.27 / 59.67 deg (a) and 54.53 / 57.18 /
+    59.63 deg (b) at ff_hot / tt / ss_cold against 60 (as built 66.42 / 68.48 / 70.29).
+    Scratch runs the other way (edits of the extracted netlist in copies of the ss_cold and ff_hot runs, not drawn):
+    MSF at half or a quarter of its current, CC at twice its area, or both, put the zero at 0.6-1.4 MHz, near f_u,CM;
+    the track fit at ff_hot then reached no order within 1% (2.8-18% worst residual), the hold fit at full scale at
+    ss_cold found a complex pair near 1.6 MHz against two real zeros (cm_p2 2.05-2.30), and cm_pm fell to 61-65 deg.
+Q3. **Attempt 2: a lower f_u,CM at zero output (degeneration R1, R2 at 24 um segments, about 200 kOhm; was 18).**
+    G_cm0 19.68 uS (22.60) at tt, G_cm at full scale 16.50 (16.38). cm_p2_ratio_trim 2.752 (ss_cold) to 3.162,
+    cm_p2_ratio 2.80-3.08, cm_pm 73.7 deg, boost_pm 66.44 deg, cm_hold_gain 9.19 dB (8.46). But the held CM: cm_track
+    8.877 mV at ss_cold (6.225), cm_track_lowv_hot 9.868 mV there (6.687; limit 10), cmfs_mv at tt 2.29 mV (0.65);
+    cm_track_mc 15.07 mV at sample 3 (14.46), 3 of CI's 8 over 10 mV (1), the same devices and so the same draw;
+    headroom's CMFB at ss_cold -93.9 mV (-85.85). No listed miss moved by a tenth. **Not kept**, by judgment: it buys
+    a stable loop's fit with the held CM's accuracy, the macro's known weakness, and leaves cm_track_lowv_hot 1.3%
+    from its limit (R1's note: V_d at zero output rises with R, and so does every ratio error's share of held CM).
+Q4. **Attempt 3: a faster stack, the control mirror at 3:1** (M7 6 fingers, M8 12 fingers of the split tail's
+    1 x 4 um, so split : M8 = 4 : 3, MC8 0.6 um, MC8B 12 fingers; +1.07 uA; issue 12's M3 without its longer L):
+    drawn (core 23,098 um2, was 22,685; DRC and LVS pass), trim/mirror_ratio.json regenerated, then the whole
+    `signoff run signoff/railtrim.toml` in the work tree: cm_p2_ratio 2.962-4.176, cm_p2_ratio_trim 3.002-4.038,
+    boost_pm 68.48 deg, cm_pm 66.76 deg (68.85), cm_track 7.116 mV (6.225), cm_track_lowv_hot 7.472 mV, cm_track_mc
+    12.75 mV (a new draw), idd 29.42 uA (28.34; limit 30). **Not kept: bias_trim_mc fails** at sample 1, 4.264%
+    against 4 (as built 1.153% worst of 8): the procedure estimated -2.19% and the bias sits at -4.09% at 1.2 V,
+    the part's IDD / I_bias 2.0% above the typical ratio (14.33 against 14.05 at code 6). With I_M8 = (3/4) I_split
+    (was 1/2) the supply current carries 1.5 times as much of the split current's spread; the finger count's new
+    draw does not let a run separate that from the draw itself. And phase_gap_ff_cold gave no value: function's
+    transient at ff, 0 C, 1.32 V stopped at 6.0 us (timestep too small, node vocm).
+Q5. **State after three recorded attempts:** none kept; the circuit is as built. cm_p2_ratio_trim stays unmet,
+    2.026 (ss_cold) and 1.828 (ff_hot) at the trimmed codes (2.792 at tt), in signoff/pending; cm_p2_ratio at the
+    nominal code stays met (2.727 least). The loop is stable there (cm_pm 72.6 and 68.9 deg at the trimmed codes).
+    The levers left each cost a held row: M8's current with the trim's sensitivity solved first (attempt 3), or f_u,CM
+    once a CM trim takes the held CM's ratio errors (issue 12, M4), after which attempt 2's cost would no longer bind.

@@ -3,7 +3,7 @@
 One line for each finding of the design review of the plan (DR1-DR12, in the project's design review), for each
 case of the second review (issue 4, cases 1-3), for each finding of the review of the first cut (DR13-DR23) and for
 each finding of the review of the plan for steps 4-6 (DR24-DR31; DR24-DR27 belong to later steps and stand as
-waiting): the failing case in short, the test or run that shows it in this project, and its state now. "Now" is the state at the last landing; each state names the run it comes from.
+waiting), and for the fault of issue 18: the failing case in short, the test or run that shows it in this project, and its state now. "Now" is the state at the last landing; each state names the run it comes from.
 
 | id | failing case (short) | test or run that shows it | state now |
 |---|---|---|---|
@@ -41,6 +41,7 @@ waiting): the failing case in short, the test or run that shows it in this proje
 | DR29 | cm_track_mc passed CI's 8 seeds by their draw: 10 of 30 parts over 10 mV at the review | three recorded attempts on the CM path's ratio accuracy (design notes, issue 12, held CM, M1-M3); `make mc` (40 seeds) records the spread in docs/mismatch.md; a CM trim of the CMFB's reference named as the next step | unmet: the held CM's sigma at full scale 5.80 mV over make mc's 40 seeds, 5 of 40 over 10 mV, worst 17.40 mV (make mc at commit f32816c, 2026-12-26); 4.78 mV at best in the attempts (before the drawn sampler); with issue 12's netlist CI's own draw now shows it: cm_track_mc 14.46 mV at sample 3 (signoff run --release in the work tree at 401ecb3, extracted core and sampler, 2026-12-26); pending |
 | DR30 | the CM loop's second pole above 2.2 f_u was not shown (f_135 bound 1.73-2.01) | benches/cm_p2.py fits T(f) of cm_loop's track case with a rational function; project row cm_p2_ratio >= 2.2 at every corner | met: 2.792 (tt), 2.727 (ss_cold), 2.751 (ff_hot), fit residual under 0.8% (signoff run --release in the work tree at 401ecb3, extracted core and sampler, 2026-12-26) |
 | DR31 | s_in's R_on variation 2125 Ohm at ss_cold against 300 (held at tt only) | s_in at NMOS 16.8 um (4 x 4.2, L 0.4) and PMOS 42 um (6 x 7, L 0.3); project row tg_in_ron_var at every corner; s_in and s_in_b driven at drive 2 for the 185 and 291 fF they now carry; the sampler drawn (layout/sampler.tcl; signoff/sampler.toml: DRC, LVS, tg_in_tau on the extraction, a plate with 3 of 4 units caught by LVS) | met: 61.8 (tt), 231.7 (ss_cold), 9.8 Ohm (ff_hot) on the extracted sampler; tg_in_tau 1.25 / 1.75 / 1.05 ns; phase_gap_ff_cold 1.360 ns (signoff run --release in the work tree at 401ecb3, extracted core and sampler, 2026-12-26) |
+| issue 18 | cm_p2_ratio ran at the nominal code only; at trim's codes the second pole falls under 2.2 f_u,CM | bench cm_loop_trim, row cm_p2_ratio_trim; three recorded attempts (design notes, issue 18) | unmet: 2.026 (ss_cold), 1.828 (ff_hot) (signoff sim, a6d477e); pending |
 
 Figures come from `signoff run signoff/railtrim.toml` on the schematic (2026-12-25) unless the line names another run; the lines of issue 12 name theirs.
 Issue 4's cases were entered here, in the project's review table, rather than in a separate file.
