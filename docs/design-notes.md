@@ -1506,3 +1506,11 @@ Q5. **State after three recorded attempts:** none kept; the circuit is as built.
     nominal code stays met (2.727 least). The loop is stable there (cm_pm 72.6 and 68.9 deg at the trimmed codes).
     The levers left each cost a held row: M8's current with the trim's sensitivity solved first (attempt 3), or f_u,CM
     once a CM trim takes the held CM's ratio errors (issue 12, M4), after which attempt 2's cost would no longer bind.
+Q6. **The clean-clone `.ci/run` at 3167189** (`HOME=$d/home CI=true bash .ci/run` in a clone beside a copy of the
+    shared folder, 8 cores): exit 0 in 1928 s (32 min 8 s), over the 30-minute aim; railtrim SIGNOFF OPEN, core and
+    sampler SIGNOFF PASS; every figure of the datasheet's table equal to 6555484's but the new row (cm_p2_ratio_trim
+    2.026 / 1.828 / 2.792, as Q0). The whole schedule 13,563 core-seconds (railtrim 13,501, core 45, sampler 16)
+    against 8,451 at 1a8dba7: cm_loop_trim adds 260 of them, and the benches that this issue left alone ran 1.6 to
+    1.9 times their issue-12 figures (settle 2,669 against 1,428, sfdr 1,540 against 875, gain 1,160 against 686):
+    this machine runs the same decks slower (gain at tt alone, two runs in parallel on an idle machine: 85 s wall,
+    where helper A measured 37 s a run at issue 12). Not changed under this issue; recorded.
