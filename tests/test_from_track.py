@@ -18,7 +18,8 @@ def test_cm_loop_deck_gets_the_code():
     _, circuit, _ = macro.split_deck(ROOT / "benches" / "cm_loop.sp")
     assert ".param trim_code = {code_nom}" in circuit
     out = from_track.set_code(circuit, 3)
-    assert ".param trim_code = 3" in out and "{code_nom}\n" not in out.split(".param trim_code")[1][:20]
+    assert ".param trim_code = 3" in out
+    assert ".param trim_code = {code_nom}" not in out
     assert from_track.set_code(circuit, None) == circuit
 
 
